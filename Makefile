@@ -1,0 +1,26 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+PITCH ?=
+
+.PHONY: all build test signoff-leaf clean
+
+all: build
+
+$(BIN)/deft-ring: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+build: $(BIN)/deft-ring
+	$(BIN)/deft-ring build $(if $(PITCH),--pitch $(PITCH))
+
+test: $(BIN)/deft-ring
+	$(BIN)/python -m pytest -q
+
+signoff-leaf: build
+	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/leaf.toml
+
+clean:
+	rm -rf build

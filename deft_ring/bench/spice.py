@@ -1,0 +1,136 @@
+"""Reading extracted netlists and running ngspice in a bench's own folder."""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+OSDI = ("psp103.osdi", "r3_cmc.osdi")
+# ngspice goes on after these in batch mode, so the log is read for them
+FAILURES = ("Error:", "Error on line", "Fatal error", "Timestep too small", "simulation(s) aborted", "no such vector")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class BenchError(Exception):
+    """A bench could not produce its figures."""
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str = None
+    params: dict = field(default_factory=dict)
+    value: str = None
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    elements: list
+
+    def instances(self, model):
+        return [e for e in self.elements if e.model == model]
+
+
+def logical_lines(text):
+    """SPICE lines with '+' continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"continuation line with nothing to continue: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subckt(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"extracted netlist missing: {path}")
+    body = None
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            body = Subckt(cell, words[2:], [])
+        elif body is not None and head == ".ends":
+            return body
+        elif body is not None:
+            body.elements.append(parse_element(line, path))
+    raise BenchError(f"{path}: no complete .subckt {cell}")
+
+
+def parse_element(line, path):
+    words = line.split()
+    name = words[0]
+    kind = name[0].upper()
+    if kind == "X":
+        positional = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        if len(positional) < 2:
+            raise BenchError(f"{path}: unreadable instance: {line!r}")
+        return Element(name, positional[:-1], positional[-1], params)
+    if kind in "RC" and len(words) >= 4:
+        return Element(name, words[1:3], value=words[3])
+    raise BenchError(f"{path}: element the bench does not know: {line!r}")
+
+
+def element_line(element):
+    if element.model is not None:
+        params = " ".join(f"{k}={v}" for k, v in element.params.items())
+        return f"{element.name} {' '.join(element.nodes)} {element.model} {params}".rstrip()
+    return f"{element.name} {' '.join(element.nodes)} {element.value}"
+
+
+def spiceinit(kit_root):
+    folder = Path(kit_root) / "libs.tech" / "ngspice" / "osdi"
+    lines = []
+    for name in OSDI:
+        if not (folder / name).is_file():
+            raise BenchError(f"compiled model missing: {folder / name}")
+        lines.append(f"osdi '{folder / name}'")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name, kit_root):
+    """Run one deck in batch mode, one thread, and return the figures it printed as name = value."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(kit_root))
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}); see {name}.out")
+    for line in log.splitlines():
+        if any(mark in line for mark in FAILURES):
+            raise BenchError(f"ngspice reported a failure on {path}: {line.strip()}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise BenchError(f"{path}: {match.group(1)} is not finite")
+            figures[match.group(1)] = value
+    return figures
+
+
+def need(figures, *names, deck=""):
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)} {deck}".rstrip())
+    return [figures[n] for n in names]

@@ -1,0 +1,11 @@
+"""Leaf cell generators, by cell name."""
+
+from types import SimpleNamespace
+
+from . import diode_pair, res_secondary
+
+LEAVES = {
+    diode_pair.PRIMARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.PRIMARY)),
+    diode_pair.SECONDARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.SECONDARY)),
+    res_secondary.CELL: SimpleNamespace(draw=res_secondary.draw),
+}

@@ -1,0 +1,11 @@
+# the pad site has no width
+VERSION 5.7 ;
+
+SITE sg13g2_ioSite
+    SIZE 0.00 BY 180.00 ;
+END sg13g2_ioSite
+
+MACRO sg13g2_IOPadInOut16mA
+    CLASS PAD INOUT ;
+    SIZE 80.000 BY 180.000 ;
+END sg13g2_IOPadInOut16mA

@@ -1,0 +1,16 @@
+* dio_ss calls an include that is not there, dio_ff adds a garbled card
+
+.LIB dio_tt
+  .param unused_scale = 1.0
+  .include "diodes.lib"
+.ENDL dio_tt
+
+.LIB dio_ss
+  .include "diodes.lib"
+  .include "absent.lib"
+.ENDL dio_ss
+
+.LIB dio_ff
+  .include "diodes.lib"
+  .include "garbled.lib"
+.ENDL dio_ff

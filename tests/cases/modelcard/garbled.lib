@@ -1,0 +1,6 @@
+.MODEL dgarbled D (tnom=27 is=1E-015 n=1.5 rs=1.0.0e3)
+
+.subckt dgarbled 1 2
+.params l=1u  w=1u  DEV_A=(l*w)/1p
+D1 1 2 dgarbled area=DEV_A
+.ends dgarbled

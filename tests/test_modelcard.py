@@ -1,0 +1,60 @@
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from deft_ring.bench.modelcard import ModelCardError, forward_voltage, load_diode, ratio
+
+CASES = Path(__file__).parent / "cases" / "modelcard"
+
+
+def test_hand_calculation():
+    card = load_diode(CASES, "tt", "dhand")
+
+    # 2 um x 5 um gives area 10; two devices share 2 mA; 27 C is tnom, so is needs no scaling
+    vt = 1.38064852e-23 * 300.15 / 1.6021766208e-19
+    expected = 1.5 * vt * math.log(1e-3 / (1e-15 * 10) + 1) + 1e-3 * 1e3 / 10
+
+    computed = forward_voltage(card, l_um=2.0, w_um=5.0, current_a=2e-3, temp_c=27.0, m=2)
+    assert computed == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set, so the kit's model card is not at hand")
+def test_kit_dantenna_against_ngspice():
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    card = load_diode(models, "tt", "dantenna")
+
+    # ngspice 45, .op with 100 mA into X1 a 0 dantenna l=26.5u w=1.26u m=6 at 25 C
+    simulated = 87.311804
+
+    computed = forward_voltage(card, l_um=26.5, w_um=1.26, current_a=0.1, temp_c=25.0, m=6)
+    assert computed == pytest.approx(simulated, rel=1e-2)
+
+
+def test_ratio_limits():
+    computed = 6.7
+    assert ratio(1.1001 * computed, computed) > 1.1
+    assert ratio(1.0999 * computed, computed) <= 1.1
+    assert ratio(0.8999 * computed, computed) < 0.9
+    assert ratio(0.9001 * computed, computed) >= 0.9
+    for bad in (0.0, -1.0, math.nan, math.inf):
+        with pytest.raises(ValueError):
+            ratio(1.0, bad)
+
+
+@pytest.mark.parametrize("process, device, names", [
+    ("ss", "dhand", ("cornerDIO.lib", "absent.lib")),
+    ("ff", "dgarbled", ("garbled.lib", "1.0.0e3")),
+    ("tt", "dorphan", ("diodes.lib", "dnowhere")),
+])
+def test_broken_cards(process, device, names):
+    with pytest.raises(ModelCardError) as error:
+        load_diode(CASES, process, device)
+    for name in names:
+        assert name in str(error.value)
+
+
+def test_folder_without_corner_file(tmp_path):
+    with pytest.raises(ModelCardError, match="cornerDIO.lib"):
+        load_diode(tmp_path, "tt", "dantenna")

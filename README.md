@@ -1,0 +1,46 @@
+# deft-ring
+
+deft-ring builds radiation-aware pad banks for IHP SG13G2 from its own leaf cells. A bank is a row of
+slices at the pad-ring pitch, each 180 um tall, with the supply rails on the same bands as the kit's
+sg13g2_io cells. Every leaf is drawn with klayout.db and the kit's SG13_dev PCells, and every figure
+in its views comes from ngspice runs on extracted netlists.
+
+The tool reads the kit at build time: slice height, default pitch, site width, rail bands and pin
+layers from sg13g2_io's LEF, and the design rules from the SG13_dev rule table. Nothing of the kit is
+typed into the project.
+
+## Set-up
+
+    make          # builds the site LEF and every leaf into build/ at the default pitch (80 um)
+    make test     # runs the tests
+
+`make` creates a virtual environment in .venv and installs the package with its dependencies.
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2`. Another pitch is built with
+`make PITCH=90`; it must be a whole number of the kit's 1 um site widths.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| ihp-sg13g2 under `PDK_ROOT` | LEF, rule table, PCells, ngspice models |
+| ngspice | benches and characterisation |
+| Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and DRC |
+| `signoff` | the project's sign-off |
+
+Sign-off is `signoff run signoff/leaf.toml` for the leaf cells (`make signoff-leaf`). Only a last line
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+signoff/pending with its reason, and that list is the one list of what is still open. `.ci/run` runs
+the whole flow as CI does.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| deft_ring/kit.py | kit reader |
+| deft_ring/leaf/ | leaf generators |
+| deft_ring/bench/ | the project's own benches, run by `signoff` as commands |
+| cells/ | hand-written schematics |
+| lef/ | generated LEF views, committed |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, leaf reference, kit notes |
+| tests/ | tests, their cases (tests/cases) and fixtures (tests/fixtures); planted faults in tests/faults |
