@@ -1,0 +1,193 @@
+Design review
+=============
+
+The plan was reviewed twice before layout began. The first review (findings R1 to R17) worked
+cases through the plan with small ngspice probes on the kit's models. The second (cases S1 to S5)
+read the plan and the specification without simulating. The table gives each failing case, its
+severity, the fix taken and what now covers it. Where the part is not built yet, the pending row
+in signoff/pending stands until it is, and holds the rule that the part must meet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With an ideal switch the pad capacitance takes V0 / 1.5 kOhm at t = 0+, so the HBM peak-current
+       row passes with no protection at all.
+     - serious
+     - The tester switch closes over 10 ns; the row sums the currents of the discharge devices, and a
+       planted slice without protection must fail it.
+     - pending ``deft_ring:spec:hbm_peak_current``
+   * - R2
+     - Fixed diode limits (1.2 V at 10 mA, 50 V at 1 A) fail every diode that fits a slice, so a
+       diode with a lost area scale could never turn a pass into a fail.
+     - serious
+     - Conduction is judged against the model card at the drawn size: DC forward voltage within 10%
+       of the computed value, pulse peak within 10% of the DC value.
+     - ``tests/test_review.py::test_r2_*``; rows ``diode_pn_*`` and ``diode_secondary_*`` of
+       signoff/leaf.toml; fault ``diode_area_1e-12``
+   * - R3
+     - Keeping the receiver gate within 1 V of its rails needs about 20,000 um2 of secondary diode
+       behind 520 Ohm.
+     - serious
+     - The secondary resistor is 8 squares of rppd (about 2.1 kOhm), and the receiver gate peak is
+       reported against the hv BVDSS minimum.
+     - resistor: ``dr_res_secondary`` and row ``resistance``; gate peak: pending
+       ``deft_ring:spec:hbm_bvdss``
+   * - R4
+     - In an unpowered bench NOT_EN cannot hold the driver off, and the NOT_EN fault had no gated row.
+     - serious
+     - Control pins follow the slice's rails in the bench, dr_poc holds the 3.3 V driver off, and a
+       gate-drive row below 0.3 V catches the fault on dr_bidir_1v2.
+     - pending ``deft_ring:spec:hbm_gate_drive``, ``deft_ring:faults:not_en_inverted``,
+       ``leaf:spec:poc_*``
+   * - R5
+     - Powering iovdd before vdd leaves the level shifter in a state set by mismatch, so an off pad
+       can drive.
+     - serious
+     - New leaf dr_poc forces the shifter outputs and driver gates off while vdd is low; rst_n forces
+       the filter and predriver off.
+     - pending ``leaf:spec:poc_off_time``, ``leaf:spec:poc_power_up``
+   * - R6
+     - The SEU bench holds the 1.2 V pad at iovdd/2, so the off lv PMOS conducts over the upset mark
+       with no charge.
+     - serious
+     - The pad is held at half the slice's own driver supply, upset is 1 mA over the undisturbed
+       current, and a run upset at zero charge is an error.
+     - pending ``deft_ring:spec:seu_critical_charge``
+   * - R7
+     - The 3.3 V stdcell reference cannot turn the hv PMOS off, so it is upset at zero charge.
+     - serious
+     - The reference drives the driver through dr_levelup, and the report says so.
+     - pending ``deft_ring:spec:seu_critical_charge``
+   * - R8
+     - The filter-bypass fault may leave the least critical charge unchanged.
+     - serious
+     - The fault is caught by the filter's pulse-rejection rows.
+     - pending ``deft_ring:faults:filter_bypassed``, ``leaf:spec:filter_*``
+   * - R9
+     - The CI budget did not close: the SEU bisection alone needed about 100 CPU-minutes a corner.
+     - serious
+     - Log-scale bisection, one ngspice process a node, SEU at typ and slow, faults replay their own
+       cell, a 110 CPU-minute budget with each step timed.
+     - ``.ci/run`` prints wall and CPU time of each step; the steps not built stand in pending
+   * - R10
+     - Metal4 trunks and Metal3 branches short the rail bands, which cover Metal3 to TopMetal1.
+     - minor
+     - Bands are blockages; trunks on Metal2, branches on Metal1, Metal3 only in the band gaps.
+     - pending ``deft_ring:lvs:placer``
+   * - R11
+     - A track grid at minimum spacing beside 10 um ESD straps breaks the wide-metal rules.
+     - minor
+     - Tracks beside wide wires are blocked from the rule table's wide-metal rules.
+     - pending ``deft_ring:lvs:placer``
+   * - R12
+     - The rppd heads take most of the 10% hand-sum margin with a 2-square resistor.
+     - minor
+     - The resistor is 8 squares, so the heads stay under 2% of the body.
+     - ``tests/test_review.py::test_r12_*``; row ``resistance``
+   * - R13
+     - NMOS 100 um and PMOS 200 um do not make a 16 mA driver at the slow corner.
+     - minor
+     - The class is 16 mA at 0.4 V from either rail at the slow corner (PMOS about 380 um).
+     - pending ``leaf:spec:driver_hv_ion_n``, ``leaf:spec:driver_hv_ion_p``
+   * - R14
+     - Two 3,000 um clamps with triggers do not fit one 80 um slice.
+     - minor
+     - One clamp of about 2,000 um a rail slice; dr_rail_iovdd is built with the first slices.
+     - pending ``leaf:spec:clamp_*``, ``deft_ring:goals:dr_rail_iovdd.area_um2``
+   * - R15
+     - The level shifter's worst case is in no corner, a fast supply ramp fires the clamp, and HBM runs
+       can stop on a small time step.
+     - minor
+     - A level-shifter bench at vdd 1.08 V, iovdd 3.6 V, sf, -40 C; a 10 us ramp the clamp must
+       ignore; solver options in the HBM deck.
+     - pending ``leaf:spec:levelup_switches``, ``leaf:spec:clamp_ramp``,
+       ``deft_ring:spec:hbm_peak_current``
+   * - R16
+     - Primary diodes sized for 79 Ohm give 2.7 pF of pad capacitance and still carry under 20% of the
+       HBM current in simulation.
+     - minor
+     - Primary diodes are sized by the 0.5 pF pad budget, about 200 um2 each; the input-only slice
+       gets gate-off driver fingers.
+     - ``dr_diode_pn`` is drawn at 200.3 um2 a diode; the pad capacitance row is pending
+       ``deft_ring:spec:pad_capacitance``
+   * - R17
+     - dr_bank4 had no views, and the pitch-wide site cannot hold the kit's 1 um fillers.
+     - minor
+     - dr_bank4 gets a schematic and LEF; own filler slices on a second site come later.
+     - pending ``deft_ring:drc:dr_bank4``
+
+Second review
+-------------
+
+Each case below holds for the plan. The arithmetic of S1, S3 and S5 was repeated and agrees (the
+switch of S5 takes 2 kV x 1.333 A x 10 ns / 6 = 4.4 uJ over a linear 10 ns close), and the reasoning
+of S2 and S4 follows from the plan's bench set-ups. None of the parts they concern is built yet, so
+none was simulated. The rule each part must meet is written into
+its pending row and, where it is a leaf row, into signoff/leaf.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 22 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule taken
+     - Covered by
+   * - S1
+     - A 2 kV zap drops 1.333 A x 3.5 Ohm in the clamp plus a junction, so the pad passes 5.3 V, the
+       hv BVDSS minimum, while the current row barely moves and BVDSS is only reported.
+     - serious
+     - Peak drain and receiver-gate voltages become pass limits at the BVDSS minimums; each domain
+       gets a clamp sized to meet them, with an lv clamp for vdd.
+     - pending ``deft_ring:spec:hbm_bvdss``, ``leaf:spec:clamp_on``
+   * - S2
+     - With not_en and c2p left open the SEU bench misses a strike on the latch's le buffer that
+       stores en = 1 for good, and a c2p of 1 hides the NOR's enable input.
+     - serious
+     - Strike every node, the internal le buffers too, with rst_n high and not_en 0 after off is
+       stored, with c2p at 0 and at 1; the reference path alike.
+     - pending ``deft_ring:spec:seu_states``
+   * - S3
+     - dr_bank4 checks three of the 25 ordered slice pairs; two slices clean alone can break the
+       wide-metal spacing where they abut.
+     - serious
+     - Shapes other than the rails stay half the largest applicable spacing from the side edges, and
+       DRC runs on an array that holds every ordered pair.
+     - pending ``deft_ring:abutment:ordered_pairs``
+   * - S4
+     - A filter of 0.85 ns at the fast corner rejects 0.8 ns and passes 2 ns, yet passes a 0.9 ns
+       transient that the 1 ns rule forbids.
+     - serious
+     - At the fast corner a 0.99 ns pulse must be rejected in both senses; the 2 ns pass stays.
+     - pending ``leaf:spec:filter_reject_0p99_on``, ``leaf:spec:filter_reject_0p99_off``
+   * - S5
+     - The energy row allows 4 uJ of a 200 uJ balance, while the slice takes about 1 uJ, so a device
+       energy of zero or twice its value passes; the switch's 4.4 uJ is left out.
+     - serious
+     - The summed device energy is compared within 2% with the integral of pad voltage times pad
+       current, and the switch energy enters the balance.
+     - pending ``deft_ring:spec:hbm_energy``
+
+Where a diode area loses its scale
+----------------------------------
+
+The kit's ``dantenna`` and ``dpantenna`` subcircuits take ``l`` and ``w`` in metres and compute their
+area in square micrometres (``DEV_A = l w / 1p``). Magic's netlist, which ``signoff`` simulates,
+writes ``l`` and ``w`` with unit suffixes, and the diode bench rewrites each extracted instance in
+metres before it simulates the diode alone (``diode_instance`` in deft_ring/bench/diode.py). KLayout's
+LVS netlist instead writes an area ``A`` in square metres, so any code that hands that value on as
+``DEV_A`` scales the area by 1e-12, and klayout-pex's netlists, which the HBM benches will use, pass
+through the same kind of conversion. The fault ``diode_area_1e-12`` plants the slip in
+``diode_instance``: the n+/substrate diode then reads about 420 V at 100 mA against 87 V from the
+model card, and the DC row ``diode_pn_dn_dc`` fails at every corner.
