@@ -41,9 +41,6 @@ class Canvas:
         self.top.shapes(self.layer(layer)).insert(shape)
         return shape
 
-    def shapes(self, layer):
-        return [s.dbbox() for s in self.top.shapes(self.layer(layer)).each()]
-
     def pcell(self, device, params, x, y, rotation=0):
         """Place an SG13_dev PCell with its own origin at (x, y); return the instance's bounding box."""
         library = sg13_dev(self.kit)

@@ -3,7 +3,9 @@ Leaf cells
 
 The leaves of the ESD front end are drawn by the generators in deft_ring/leaf/ from SG13_dev PCells
 and the kit's drawing layers. Each has a hand-written schematic in cells/ and a LEF in lef/, and every
-port is labelled on metal in the top cell. The figures below come from
+port is labelled on metal in the top cell. The leaf configuration, signoff/leaf.toml, is of kind
+analog, which has drc, lvs, pex, lef and rebuilt but no ``original`` check; the leaves meet that check
+inside the slices of the cells configuration once those are built. The figures below come from
 ``signoff run signoff/leaf.toml`` on commit 2e46b47 (clean clone, ``.ci/run``), at the corner named.
 
 dr_diode_pn

@@ -15,6 +15,13 @@ def test_instance_is_written_in_metres():
     assert diode.diode_instance(first).endswith("dantenna l=2.650000e-05 w=1.260000e-06")
 
 
+def test_other_parameters_are_kept(tmp_path):
+    netlist = tmp_path / "multiplied.spice"
+    netlist.write_text(FIXTURE.read_text().replace("dantenna l=26.5u w=1.26u", "dantenna l=26.5u w=1.26u m=2", 1))
+    first = read_subckt(netlist, "dr_diode_pn").instances("dantenna")[0]
+    assert diode.diode_instance(first).endswith("w=1.260000e-06 m=2")
+
+
 def test_alone_keeps_one_device_and_the_wiring():
     subckt = read_subckt(FIXTURE, "dr_diode_pn")
     text = diode.alone(subckt, "dpantenna", "alone_dpantenna")

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+from .. import kit as kitreader
+from ..kit import KitError
 from ..leaf import diode_pair
 from . import modelcard
 from .spice import BenchError, element_line, need, read_subckt, run
@@ -33,10 +35,11 @@ def metres(text):
 
 
 def diode_instance(element):
-    """The extracted diode as the bench writes it, with l and w in metres."""
+    """The extracted diode as the bench writes it, with l and w in metres and any other parameter as it came."""
     length = metres(element.params["l"])
     width = metres(element.params["w"])
-    return f"{element.name} {' '.join(element.nodes)} {element.model} l={length:.6e} w={width:.6e}"
+    others = "".join(f" {k}={v}" for k, v in element.params.items() if k not in ("l", "w"))
+    return f"{element.name} {' '.join(element.nodes)} {element.model} l={length:.6e} w={width:.6e}{others}"
 
 
 def alone(subckt, device, name):
@@ -57,7 +60,7 @@ def alone(subckt, device, name):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, subckt, device, anode, cathode, current):
+def deck(header, subckt, device, anode, current):
     """Current forced into the anode, cathode and every other port grounded."""
     name = f"alone_{device}"
     ports = [("a" if p == anode else "0") for p in subckt.ports]
@@ -92,7 +95,7 @@ def measure(cell, netlist, header, folder, process, temp, kit_root):
         for port in (anode, cathode):
             if port not in subckt.ports:
                 raise BenchError(f"{netlist}: {cell} has no port {port}")
-        text = deck(header, subckt, device, anode, cathode, current)
+        text = deck(header, subckt, device, anode, current)
         printed = run(text, folder, f"{tag}_{device}", kit_root)
         vf_dc, vf_peak = need(printed, "vf_dc", "vf_peak", deck=f"for {device}")
         card = modelcard.load_diode(Path(kit_root) / "libs.tech" / "ngspice" / "models", process, device)
@@ -117,12 +120,12 @@ def main(argv=None):
     except KeyError as missing:
         print(f"diode bench: {missing} is not set; signoff runs this bench", file=sys.stderr)
         return 2
-    kit_root = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
     try:
+        kit_root = kitreader.kit_root()
         figures = measure(args.cell, environment["SIGNOFF_NETLIST"], environment["SIGNOFF_HEADER"],
                           environment["SIGNOFF_DIR"], environment["SIGNOFF_PROCESS"],
                           float(environment["SIGNOFF_TEMP"]), kit_root)
-    except (BenchError, modelcard.ModelCardError, ValueError) as error:
+    except (BenchError, KitError, modelcard.ModelCardError, ValueError) as error:
         print(f"diode bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from ..layout import Canvas, ring
 
 # design values, each above the kit's minimum
@@ -86,4 +88,4 @@ def place_stripe(canvas, device, pair, x, y):
     """One diode stripe; the PCell's Activ spans (0, 0) to (w, l) in its own frame."""
     canvas.pcell(device, {"w": f"{pair.stripe_width}u", "l": f"{pair.stripe_length}u"}, x, y)
     x, y = canvas.snap(x), canvas.snap(y)
-    return type(canvas.bbox())(x, y, x + pair.stripe_width, y + pair.stripe_length)
+    return db.DBox(x, y, x + pair.stripe_width, y + pair.stripe_length)
