@@ -82,6 +82,8 @@ def test_small_lef(fake_pdk):
     ("macro_unclosed.lef", "MACRO sg13g2_IOPadInOut16mA", "MACRO inside MACRO sg13g2_IOPadIn, which has no END"),
     ("end_mismatch.lef", "END sg13g2_IOPadInOut4mA", "END sg13g2_IOPadInOut4mA does not close MACRO sg13g2_IOPadInOut16mA"),
     ("macro_no_name.lef", "MACRO", "MACRO without a name"),
+    ("pin_open.lef", "END sg13g2_IOPadInOut16mA", "END sg13g2_IOPadInOut16mA while PIN pad is open"),
+    ("macro_twice.lef", "MACRO sg13g2_IOPadInOut16mA  # again", "second MACRO sg13g2_IOPadInOut16mA"),
 ])
 def test_garbled_line(fake_pdk, case, text, why):
     with pytest.raises(KitError) as error:
