@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before layout began. The first review (findings R1 to R17) worked
-cases through the plan with small ngspice probes on the kit's models. The second (cases S1 to S5)
-read the plan and the specification without simulating. The table gives each failing case, its
+The plan was reviewed three times. The first review (findings R1 to R17) worked cases through the
+plan with small ngspice probes on the kit's models. The second (cases S1 to S5) read the plan and the
+specification without simulating. The third (T1 to T9) read the plan as changed after the second and
+an HBM probe; T9 came from a front-end delay sketch made beside it. The table gives each failing case, its
 severity, the fix taken and what now covers it. Where the part is not built yet, the pending row
 in signoff/pending stands until it is, and holds the rule that the part must meet.
 
@@ -41,7 +42,7 @@ First review
      - The secondary resistor is 8 squares of rppd (about 2.1 kOhm), and the receiver gate peak is
        reported against the hv BVDSS minimum.
      - resistor: ``dr_res_secondary`` and row ``resistance``; gate peak: pending
-       ``deft_ring:spec:hbm_bvdss``
+       ``deft_ring:spec:hbm_bvdss``; receiver ``dr_schmitt_hv`` behind one secondary stripe a diode (T9)
    * - R4
      - In an unpowered bench NOT_EN cannot hold the driver off, and the NOT_EN fault had no gated row.
      - serious
@@ -98,7 +99,8 @@ First review
      - NMOS 100 um and PMOS 200 um do not make a 16 mA driver at the slow corner.
      - minor
      - The class is 16 mA at 0.4 V from either rail at the slow corner (PMOS about 380 um).
-     - pending ``leaf:spec:driver_hv_ion_n``, ``leaf:spec:driver_hv_ion_p``
+     - ``dr_driver_hv`` (NMOS 120 um, PMOS 420 um); rows ``driver_hv_ion_n`` and ``driver_hv_ion_p``
+       give 19.4 and 17.9 mA at slow; tests/test_driver_bench.py
    * - R14
      - Two 3,000 um clamps with triggers do not fit one 80 um slice.
      - minor
@@ -178,6 +180,76 @@ its pending row and, where it is a leaf row, into signoff/leaf.toml.
      - The summed device energy is compared within 2% with the integral of pad voltage times pad
        current, and the switch energy enters the balance.
      - pending ``deft_ring:spec:hbm_energy``
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 22 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule taken
+     - Covered by
+   * - T1
+     - With rst_n and le tied low in the HBM bench, reset holds the driver off, so the NOT_EN fault
+       cannot fail the gate-drive row, and an untied c2p can keep an enabled driver off.
+     - serious
+     - not_en, le and rst_n tied to vdd in the bench; c2p tied so that an enabled driver conducts; a
+       reset-held run reported beside it.
+     - pending ``deft_ring:spec:hbm_gate_drive``, ``deft_ring:faults:not_en_inverted``
+   * - T2
+     - Summing the clamp into the peak-current row counts the current twice where the clamp is in
+       series with a primary diode (1.95 times V0 / 1.5 kOhm on a good design).
+     - serious
+     - The row sums the devices on the pad net; the clamp's current is a reported share.
+     - pending ``deft_ring:spec:hbm_peak_current``
+   * - T3
+     - A gate-chain filter changes its delay by 2.24 to 2.33 times from fast to slow, so it cannot
+       reject 0.99 ns at fast and pass 2 ns at slow.
+     - serious
+     - The filter delay is an RC to a threshold.
+     - pending ``leaf:spec:filter_*``
+   * - T4
+     - A 4000 um hv clamp at the kit's density does not fit the slice, and the probe's 5.19 V at typ
+       leaves no room for the slow corner and the wiring.
+     - serious
+     - Close the hv BVDSS row mainly by growing the primary stripes, with a denser clamp near 3000 um,
+       checked at slow on the extracted netlist; report the pad capacitance it costs.
+     - pending ``deft_ring:spec:hbm_bvdss``, ``leaf:spec:clamp_on``, ``deft_ring:spec:pad_capacitance``
+   * - T5
+     - Four SEU states cost about 28 runs a node, over the 15 CPU minutes of the SEU line; the budget
+       counted serial steps on two cores.
+     - serious
+     - SEU line of 30 CPU minutes at about 0.2 s a run; serial steps counted in full.
+     - pending ``deft_ring:spec:seu_critical_charge``, ``deft_ring:spec:seu_states``
+   * - T6
+     - The HBM margin in every direction for both cards was not in the budget.
+     - minor
+     - Margins at typ for each direction with the ESD cards, and for the worst 2 kV direction with the
+       antenna cards.
+     - pending ``deft_ring:spec:hbm_margin``
+   * - T7
+     - The receiver-gate row named the hv limit for every slice, while the 1.2 V slice's Schmitt is lv.
+     - minor
+     - Each drain and gate is judged against the BVDSS of its device type.
+     - pending ``deft_ring:spec:hbm_bvdss``
+   * - T8
+     - The kit notes gave the substrate diode's 0.86 V at 1.4 A for diodevss_2kv's pad diode.
+     - minor
+     - Kit notes and plan corrected.
+     - the kit notes that the plan started from
+   * - T9
+     - Nine secondary stripes a diode behind 2.1 kOhm gave 968 ps rising and 1,524 ps falling from pad
+       to p2c in a sketch at typ, against 83 ps and 450 ps for the kit's sg13g2_IOPadIn.
+     - serious
+     - One secondary stripe a diode; the receiver gate is judged on the ESD cards; the front-end delay
+       is reported beside the kit's.
+     - ``dr_diode_secondary`` at one stripe; ``dr_schmitt_hv``; rows ``front_end_rise`` and
+       ``front_end_fall`` (401 and 443 ps at typ against 83 and 450 ps) beside ``front_end_kit_rise``
+       and ``front_end_kit_fall``; tests/test_front_end.py
 
 Where a diode area loses its scale
 ----------------------------------

@@ -81,3 +81,68 @@ and 50 V would fail both.
 A current pulse of 10 ns rise and 100 ns width into these diodes ran in about half a second a run in
 ngspice, despite the dantenna's 0.7 us transit time, and its peak lay within 2% of the DC value at
 every corner.
+
+Antenna diodes in a transient
+-----------------------------
+
+The dantenna card has a step in its reverse current close to zero bias. A DC sweep of the darea diode of
+one 1.26 um by 26.5 um stripe (33.39 um2) in steps of 10 mV gives:
+
+.. list-table:: darea reverse current at the step
+   :header-rows: 1
+
+   * - Temperature
+     - Bias
+     - Current
+   * - 25 C
+     - -0.08 V / -0.07 V
+     - -34.9 pA / -0.070 pA
+   * - 125 C
+     - -0.11 V / -0.10 V
+     - -380 pA / -1.16 pA
+
+The card's transit time (tt = 7.009e-7 s) turns the step into a step of stored charge, so a transient in
+which a dantenna's bias passes through it stops with "Timestep too small ... trouble with node
+d1#internal" or crawls at steps of about 1e-14 s. A 0 to 3 V pulse through 2.1 kOhm onto the same darea
+and 50 fF stopped at 25 and 50 C as the node decayed through 20 to 30 mV, and crawled at 75, 100 and
+125 C. Of the options tried (method, maxord, reltol, abstol, vntol, chgtol, trtol, gmin, rshunt,
+cshunt, itl4, bypass), only a loose set (reltol = 1e-2 with abstol, vntol and chgtol raised) took the
+25 C run through, and none the 125 C run. A copy of the card without nbv, or without tt, ran in 0.1 s;
+this was a probe, and the project simulates the kit's files unchanged. In the front-end bench the
+antenna cards stopped at typ on the primary dantenna after the pad's falling edge and, with the primary
+pair left out, on the secondary one, and crawled at slow. The kit's cards for the
+same junctions in sg13g2_esd.lib (diodevss_mod, diodevdd_mod) have no transit time and nbv of 1 to 1.3,
+and ran at every corner. dpantenna (tt = 1e-12 s) did not stop any run. The kit's issue tracker reports
+the same stop on the kit's own input pad (IHP-Open-PDK issue 921).
+
+hv devices in one cell
+----------------------
+
+The pmosHV and nmosHV PCells draw ThickGateOx 0.62 um beyond their Activ. Two such regions closer than
+0.86 um fail TGO.e, so a cell of several hv devices draws one ThickGateOx region over all of them. An
+NWell of thick-oxide PMOS on iovdd and an lv NWell on vdd need 1.8 um between them (NW.b1), which sets
+most of the width of dr_schmitt_hv. Both were seen in ``signoff run`` on the leaf while it was drawn.
+
+The input pad of the kit
+------------------------
+
+sg13g2_IOPadIn has no Schmitt trigger. Its receiver (sg13g2_LevelDown in sg13g2_io.spi) is an hv
+inverter powered from vdd (sg13_hv_pmos 4.65 um, sg13_hv_nmos 2.65 um) and an lv inverter, behind a
+secondary rppd of w = 1 um and l = 2 um and antenna diodes of 1.98 um2 and 3.19 um2. Its first inverter
+therefore switches near vdd / 2 on a 3.3 V pad.
+
+ngspice threads
+---------------
+
+ngspice 45 runs a transient on two threads unless the deck or its .spiceinit says ``set num_threads=1``:
+with OMP_NUM_THREADS=1 alone a run took twice as much CPU time as wall time. Every bench of the project
+writes the setting into the .spiceinit of its run folder (deft_ring/bench/spice.py).
+
+signoff's post scripts
+----------------------
+
+A bench with a deck and a ``post`` script runs the script with SIGNOFF_HEADER and SIGNOFF_NETLIST set.
+SIGNOFF_NETLIST is the run folder's cells.spice, which holds every extracted cell that the deck
+instantiates. SIGNOFF_HEADER names a header.spice that is not in the folder: the corner's libraries and
+parameters stand instead at the head of run.sp, before ``.include cells.spice``, and the front-end bench
+reads them from there (deft_ring/bench/front_end.py).

@@ -98,6 +98,7 @@ def spiceinit(kit_root):
         if not (folder / name).is_file():
             raise BenchError(f"compiled model missing: {folder / name}")
         lines.append(f"osdi '{folder / name}'")
+    lines.append("set num_threads=1")
     return "\n".join(lines) + "\n"
 
 

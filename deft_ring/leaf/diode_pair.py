@@ -37,7 +37,7 @@ class DiodePair:
 
 
 PRIMARY = DiodePair("dr_diode_pn", "pad", 1.26, 26.5, 6)
-SECONDARY = DiodePair("dr_diode_secondary", "rxin", 1.26, 26.5, 9)
+SECONDARY = DiodePair("dr_diode_secondary", "rxin", 1.26, 26.5, 1)
 
 
 def draw(kit, pair):

@@ -37,8 +37,9 @@ the whole flow as CI does.
 | Path | Contents |
 |---|---|
 | deft_ring/kit.py | kit reader |
-| deft_ring/leaf/ | leaf generators |
-| deft_ring/bench/ | the project's own benches, run by `signoff` as commands |
+| deft_ring/liberty.py | reader of the timing tables in the kit's IO Liberty files |
+| deft_ring/leaf/ | leaf generators; mos.py places MOS finger blocks from the SG13_dev PCells |
+| deft_ring/bench/ | the project's own benches, run by `signoff` as commands or as decks with a script after them |
 | cells/ | hand-written schematics |
 | lef/ | generated LEF views, committed |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
