@@ -1,15 +1,13 @@
 """Diode bench: each antenna diode of a leaf alone, extracted, in DC and in a current pulse."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from .. import kit as kitreader
-from ..kit import KitError
 from ..leaf import diode_pair
 from . import modelcard
-from .spice import BenchError, element_line, need, read_subckt, run
+from .spice import BenchError, bench_main, element_line, need, read_subckt, run
 
 PAIRS = {pair.cell: pair for pair in (diode_pair.PRIMARY, diode_pair.SECONDARY)}
 
@@ -114,23 +112,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m deft_ring.bench.diode")
     parser.add_argument("--cell", required=True, choices=sorted(PAIRS))
     args = parser.parse_args(argv)
-    try:
-        environment = {k: os.environ[k] for k in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR",
-                                                  "SIGNOFF_PROCESS", "SIGNOFF_TEMP")}
-    except KeyError as missing:
-        print(f"diode bench: {missing} is not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    try:
-        kit_root = kitreader.kit_root()
-        figures = measure(args.cell, environment["SIGNOFF_NETLIST"], environment["SIGNOFF_HEADER"],
-                          environment["SIGNOFF_DIR"], environment["SIGNOFF_PROCESS"],
-                          float(environment["SIGNOFF_TEMP"]), kit_root)
-    except (BenchError, KitError, modelcard.ModelCardError, ValueError) as error:
-        print(f"diode bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_TEMP")
+    return bench_main("diode bench", names, lambda env: measure(
+        args.cell, env["SIGNOFF_NETLIST"], env["SIGNOFF_HEADER"], env["SIGNOFF_DIR"], env["SIGNOFF_PROCESS"],
+        float(env["SIGNOFF_TEMP"]), kitreader.kit_root()), errors=(modelcard.ModelCardError,))
 
 
 if __name__ == "__main__":

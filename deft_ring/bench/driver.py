@@ -1,12 +1,10 @@
 """Driver bench: on-current of each finger block at its output level, and off leakage, on the extracted leaf."""
 
 import argparse
-import os
 import sys
 
 from .. import kit as kitreader
-from ..kit import KitError
-from .spice import BenchError, need, read_subckt, run
+from .spice import BenchError, bench_main, need, read_subckt, run
 
 # output level of the 16 mA class: the pad this far from the rail that the conducting block ties it to (V)
 LEVEL = {"dr_driver_hv": 0.4}
@@ -74,20 +72,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m deft_ring.bench.driver")
     parser.add_argument("--cell", required=True, choices=sorted(LEVEL))
     args = parser.parse_args(argv)
-    try:
-        environment = {k: os.environ[k] for k in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDDIO")}
-    except KeyError as missing:
-        print(f"driver bench: {missing} is not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    try:
-        result = measure(args.cell, environment["SIGNOFF_NETLIST"], environment["SIGNOFF_HEADER"],
-                         environment["SIGNOFF_DIR"], float(environment["SIGNOFF_VDDIO"]), kitreader.kit_root())
-    except (BenchError, KitError, ValueError) as error:
-        print(f"driver bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDDIO")
+    return bench_main("driver bench", names, lambda env: measure(
+        args.cell, env["SIGNOFF_NETLIST"], env["SIGNOFF_HEADER"], env["SIGNOFF_DIR"],
+        float(env["SIGNOFF_VDDIO"]), kitreader.kit_root()))
 
 
 if __name__ == "__main__":

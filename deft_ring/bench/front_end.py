@@ -1,15 +1,13 @@
 """Front-end delay from pad to p2c through the extracted leaves of an input slice, beside the kit's sg13g2_IOPadIn."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from .. import kit as kitreader
 from .. import liberty
-from ..kit import KitError
 from .diode import metres
-from .spice import BenchError, element_line, need, read_subckt, run
+from .spice import BenchError, bench_main, element_line, need, read_subckt, run
 
 CHAIN = (
     ("dr_diode_pn", {"pad": "pad", "iovdd": "iovdd", "iovss": "0"}),
@@ -149,22 +147,10 @@ def main(argv=None):
     parser.parse_args(argv)
     names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
              "SIGNOFF_VDDIO", "SIGNOFF_TEMP")
-    try:
-        environment = {k: os.environ[k] for k in names}
-    except KeyError as missing:
-        print(f"front-end bench: {missing} is not set; signoff runs this bench after front_end.sp", file=sys.stderr)
-        return 2
-    try:
-        corner = (environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]),
-                  float(environment["SIGNOFF_VDDIO"]), float(environment["SIGNOFF_TEMP"]))
-        result = measure(environment["SIGNOFF_NETLIST"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_DIR"],
-                         corner, kitreader.kit_root())
-    except (BenchError, KitError, ValueError) as error:
-        print(f"front-end bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_main("front-end bench", names, lambda env: measure(
+        env["SIGNOFF_NETLIST"], env["SIGNOFF_HEADER"], env["SIGNOFF_DIR"],
+        (env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDIO"]), float(env["SIGNOFF_TEMP"])),
+        kitreader.kit_root()))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 """Schmitt bench: rising and falling input thresholds and hysteresis of the extracted receiver."""
 
 import argparse
-import os
 import sys
 
 from .. import kit as kitreader
-from ..kit import KitError
-from .spice import BenchError, need, read_subckt, run
+from .spice import BenchError, bench_main, need, read_subckt, run
 
 PORTS = ("rxin", "p2c", "iovdd", "vdd", "vss")
 RAMP = 1e-6   # each way; the receiver's delay then moves a threshold by under 1 mV
@@ -62,21 +60,9 @@ def main(argv=None):
     parser.add_argument("--cell", required=True, choices=["dr_schmitt_hv"])
     args = parser.parse_args(argv)
     names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDIO")
-    try:
-        environment = {k: os.environ[k] for k in names}
-    except KeyError as missing:
-        print(f"Schmitt bench: {missing} is not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    try:
-        result = measure(args.cell, environment["SIGNOFF_NETLIST"], environment["SIGNOFF_HEADER"],
-                         environment["SIGNOFF_DIR"], float(environment["SIGNOFF_VDD"]),
-                         float(environment["SIGNOFF_VDDIO"]), kitreader.kit_root())
-    except (BenchError, KitError, ValueError) as error:
-        print(f"Schmitt bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_main("Schmitt bench", names, lambda env: measure(
+        args.cell, env["SIGNOFF_NETLIST"], env["SIGNOFF_HEADER"], env["SIGNOFF_DIR"],
+        float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDDIO"]), kitreader.kit_root()))
 
 
 if __name__ == "__main__":

@@ -4,8 +4,11 @@ import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from ..kit import KitError
 
 OSDI = ("psp103.osdi", "r3_cmc.osdi")
 # ngspice goes on after these in batch mode, so the log is read for them
@@ -135,3 +138,20 @@ def need(figures, *names, deck=""):
     if missing:
         raise BenchError(f"ngspice printed no {', '.join(missing)} {deck}".rstrip())
     return [figures[n] for n in names]
+
+
+def bench_main(label, names, measure, errors=()):
+    """Run a bench on the SIGNOFF_ variables it names and print its figures; return the exit status."""
+    try:
+        environment = {name: os.environ[name] for name in names}
+    except KeyError as missing:
+        print(f"{label}: {missing} is not set; signoff runs this bench", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(environment)
+    except (BenchError, KitError, ValueError, *errors) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..layout import Canvas
+from ..layout import Canvas, ring
 from . import mos
 
 CELL = "dr_driver_hv"
@@ -47,13 +47,13 @@ def draw(kit, driver=DRIVER):
     ring_x1 = pmos.activ.right + CLEAR + TAP
     well = db.DBox(well_x0, ring_y0 - WELL_OVER, ring_x1 + WELL_OVER, ring_y1 + WELL_OVER)
     canvas.box("NWell", well.left, well.bottom, well.right, well.top)
-    tap_ring(canvas, "n", ring_x0, ring_y0, ring_x1, ring_y1)
+    ring(canvas, "n", ring_x0, ring_y0, ring_x1, ring_y1, TAP)
 
     outer_x0 = nmos.activ.left - CLEAR - TAP
     outer_x1 = well.right + WELL_GAP + TAP
     outer_y0 = well.bottom - WELL_GAP - TAP
     outer_y1 = well.top + WELL_GAP + TAP
-    tap_ring(canvas, "p", outer_x0, outer_y0, outer_x1, outer_y1, columns=[bar_x0])
+    ring(canvas, "p", outer_x0, outer_y0, outer_x1, outer_y1, TAP, bars=[bar_x0])
 
     # sources strapped down to their rings, NMOS to iovss and PMOS to iovdd
     for source in nmos.sources:
@@ -108,25 +108,3 @@ def gate_lead(canvas, strip, x_edge, side):
         canvas.box("Via1", x, centre - cut / 2, x + cut, centre + cut / 2)
     canvas.box("Metal2", lead.left, lead.bottom, lead.right, lead.top)
     return lead
-
-
-def tap_ring(canvas, diffusion, x0, y0, x1, y1, columns=()):
-    """A closed tap ring with full contact rows, and vertical bars of the same width at the x of columns."""
-    k = canvas.kit
-    pieces = [(x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1)]
-    pieces += [(x, y0 + TAP, x + TAP, y1 - TAP) for x in [x0, x1 - TAP] + list(columns)]
-    for piece in pieces:
-        canvas.box("Activ", *piece)
-        canvas.box("Metal1", *piece)
-
-    # the columns keep the contact space from the full rows above and below them
-    shrink = k.rule("Cnt_b") - 2 * k.rule("Cnt_c")
-    canvas.contacts(x0, y0, x1, y0 + TAP)
-    canvas.contacts(x0, y1 - TAP, x1, y1)
-    for x in [x0, x1 - TAP] + list(columns):
-        canvas.contacts(x, y0 + TAP + shrink, x + TAP, y1 - TAP - shrink)
-
-    if diffusion == "p":
-        grow = k.rule("pSD_c")
-        for piece in pieces:
-            canvas.box("pSD", piece[0] - grow, piece[1] - grow, piece[2] + grow, piece[3] + grow)
