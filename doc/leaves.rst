@@ -7,7 +7,7 @@ in lef/, and every port is labelled on metal in the top cell. The leaf configura
 is of kind analog, which has drc, lvs, pex, lef and rebuilt but no ``original`` check; the leaves meet
 that check inside the slices of the cells configuration once those are built. The figures of
 dr_diode_pn and dr_res_secondary come from ``signoff run signoff/leaf.toml`` on commit 2e46b47, and
-those of the other leaves from the same command on commit COMMIT, each in ``.ci/run`` on a clean clone,
+those of the other leaves from the same command on commit 5fff6e3, each in ``.ci/run`` on a clean clone,
 at the corner named.
 
 dr_diode_pn
