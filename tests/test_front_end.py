@@ -34,7 +34,7 @@ def test_unknown_diode_parameter_and_terminal_count_fail():
 
 
 def test_every_antenna_diode_of_the_chain_is_mapped():
-    text, mapped = front_end.netlist(FIXTURE)
+    text, mapped = front_end.netlist(front_end.read_chain(FIXTURE))
     assert mapped == 12 + 2
     assert "dantenna" not in text and "dpantenna" not in text
 
@@ -43,11 +43,11 @@ def test_missing_cell_and_wrong_ports_fail(tmp_path):
     cut = tmp_path / "cut.spice"
     cut.write_text(FIXTURE.read_text().replace(".ends dr_schmitt_hv", ""))
     with pytest.raises(BenchError, match="no complete .subckt dr_schmitt_hv"):
-        front_end.netlist(cut)
+        front_end.read_chain(cut)
     renamed = tmp_path / "renamed.spice"
     renamed.write_text(FIXTURE.read_text().replace(".subckt dr_schmitt_hv rxin p2c", ".subckt dr_schmitt_hv rxin out"))
     with pytest.raises(BenchError, match="ports"):
-        front_end.chain(renamed)
+        front_end.read_chain(renamed)
 
 
 def test_header_from_the_run_deck(tmp_path):
@@ -94,8 +94,9 @@ def test_delays_against_the_waveform_and_the_schematic(tmp_path):
 
     # the same deck, with the crossings read from its waveform
     models = kit.kit_root() / "libs.tech" / "ngspice" / "models"
-    text, _ = front_end.netlist(FIXTURE)
-    deck = front_end.deck(header(tmp_path, "typ"), models, text, front_end.chain(FIXTURE), vdd, vddio,
+    cells = front_end.read_chain(FIXTURE)
+    text, _ = front_end.netlist(cells)
+    deck = front_end.deck(header(tmp_path, "typ"), models, text, front_end.chain(cells), vdd, vddio,
                           front_end.SLEW, front_end.LOAD)
     rise, fall = waveform_delays(tmp_path / "waves", deck, vdd, vddio)
     assert result["rise_ps"] == pytest.approx(rise * 1e12, abs=2)
@@ -104,9 +105,10 @@ def test_delays_against_the_waveform_and_the_schematic(tmp_path):
     # a second simulation: the hand-written schematics, without wiring, with the same cards
     schematics = tmp_path / "schematics.spice"
     schematics.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in SCHEMATICS))
-    text, mapped = front_end.netlist(schematics)
+    cells = front_end.read_chain(schematics)
+    text, mapped = front_end.netlist(cells)
     assert mapped == 4
-    deck = front_end.deck(header(tmp_path, "typ"), models, text, front_end.chain(schematics), vdd, vddio,
+    deck = front_end.deck(header(tmp_path, "typ"), models, text, front_end.chain(cells), vdd, vddio,
                           front_end.SLEW, front_end.LOAD)
     rise, fall = waveform_delays(tmp_path / "schematic", deck, vdd, vddio)
     assert result["rise_ps"] == pytest.approx(rise * 1e12, rel=0.1)
@@ -124,10 +126,11 @@ def test_the_two_diode_cards_give_the_same_delay_at_typ(tmp_path):
     models = kit.kit_root() / "libs.tech" / "ngspice" / "models"
     schematics = tmp_path / "schematics.spice"
     schematics.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in SCHEMATICS))
-    chain = "\n".join(line for line in front_end.chain(schematics).splitlines() if "dr_diode_pn" not in line)
+    cells = front_end.read_chain(schematics)
+    chain = "\n".join(line for line in front_end.chain(cells).splitlines() if "dr_diode_pn" not in line)
     delays = {}
     for cards in ("antenna", "esd"):
-        text = f".include {schematics}" if cards == "antenna" else front_end.netlist(schematics)[0]
+        text = f".include {schematics}" if cards == "antenna" else front_end.netlist(cells)[0]
         deck = front_end.deck(header(tmp_path, "typ"), models, text, chain, vdd, vddio, front_end.SLEW, front_end.LOAD)
         fall_edge = 1e-9 + front_end.SLEW * 1e-9 / 0.8 + front_end.SETTLE
         deck = re.sub(r"^tran 2p \S+$", f"tran 2p {fall_edge + 0.7e-9:.4g}", deck, flags=re.M)

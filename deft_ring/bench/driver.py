@@ -30,7 +30,6 @@ Vpad_high pad_high 0 {vddio}
 {instance("Xoff_low", "pad_low", "0", "iovdd")}
 Vpad_low pad_low 0 0
 .control
-set num_threads=1
 op
 let ion_n = -i(Vpad_n)
 let ion_p = i(Vpad_p)

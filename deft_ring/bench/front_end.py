@@ -41,11 +41,22 @@ def esd_diode(element):
             f"area={length * width:.6g} pj={2 * (length + width):.6g} m={multiplier}")
 
 
-def netlist(cells_path):
-    """The chain's extracted cells, with the ESD cards on their diodes, and how many diodes were mapped."""
+def read_chain(cells_path):
+    """The chain's extracted cells, each checked for the ports the bench connects."""
+    cells = {}
+    for cell, nets in CHAIN:
+        subckt = read_subckt(cells_path, cell)
+        if sorted(subckt.ports) != sorted(nets):
+            raise BenchError(f"{cells_path}: {cell} has ports {subckt.ports}, the bench expects {sorted(nets)}")
+        cells[cell] = subckt
+    return cells
+
+
+def netlist(cells):
+    """The chain's cells with the ESD cards on their diodes, and how many diodes were mapped."""
     lines, mapped = [], 0
     for cell, _ in CHAIN:
-        subckt = read_subckt(cells_path, cell)
+        subckt = cells[cell]
         lines.append(f".subckt {cell} {' '.join(subckt.ports)}")
         for element in subckt.elements:
             if element.model in ESD_CARD:
@@ -57,15 +68,10 @@ def netlist(cells_path):
     return "\n".join(lines) + "\n", mapped
 
 
-def chain(cells_path):
-    """Instances of the chain in port order, each port checked against the cell's extracted ports."""
-    lines = []
-    for index, (cell, nets) in enumerate(CHAIN, 1):
-        subckt = read_subckt(cells_path, cell)
-        if sorted(subckt.ports) != sorted(nets):
-            raise BenchError(f"{cells_path}: {cell} has ports {subckt.ports}, the bench expects {sorted(nets)}")
-        lines.append(f"X{index} {' '.join(nets[p] for p in subckt.ports)} {cell}")
-    return "\n".join(lines)
+def chain(cells):
+    """Instances of the chain in each cell's port order."""
+    return "\n".join(f"X{index} {' '.join(nets[p] for p in cells[cell].ports)} {cell}"
+                     for index, (cell, nets) in enumerate(CHAIN, 1))
 
 
 def deck(header, models, cells_text, instances, vdd, vddio, slew, load):
@@ -82,7 +88,6 @@ Vpad pad 0 PULSE(0 {vddio} 1n {ramp:.6g} {ramp:.6g} {SETTLE:.6g} {period:.6g})
 Cload p2c 0 {load}p
 .options method=gear
 .control
-set num_threads=1
 tran 2p {1e-9 + period:.6g}
 meas tran rise trig v(pad) val={vddio / 2} rise=1 targ v(p2c) val={vdd / 2} rise=1
 meas tran fall trig v(pad) val={vddio / 2} fall=1 targ v(p2c) val={vdd / 2} fall=1
@@ -123,11 +128,12 @@ def kit_delays(kit_root, process, vdd, vddio, temp, slew, load):
 
 def measure(cells_path, header, folder, corner, kit_root, slew=SLEW, load=LOAD):
     process, vdd, vddio, temp = corner
-    cells_text, mapped = netlist(cells_path)
+    cells = read_chain(cells_path)
+    cells_text, mapped = netlist(cells)
     if mapped == 0:
         raise BenchError(f"{cells_path}: no antenna diode in the diode leaves")
     models = Path(kit_root) / "libs.tech" / "ngspice" / "models"
-    text = deck(corner_header(header, folder), models, cells_text, chain(cells_path), vdd, vddio, slew, load)
+    text = deck(corner_header(header, folder), models, cells_text, chain(cells), vdd, vddio, slew, load)
     rise, fall = need(run(text, Path(folder) / "delay", "delay", kit_root), "rise_s", "fall_s")
     for name, value in (("rise", rise), ("fall", fall)):
         if value <= 0:

@@ -22,7 +22,6 @@ Vvdd vdd 0 {vdd}
 Vin rxin 0 PULSE(0 {vddio} 10n {RAMP} {RAMP} 10n {4 * RAMP})
 Cload p2c 0 10f
 .control
-set num_threads=1
 tran 1n {2 * RAMP + 40e-9}
 meas tran vt_rise find v(rxin) when v(p2c)={vdd / 2} rise=1
 meas tran vt_fall find v(rxin) when v(p2c)={vdd / 2} fall=1

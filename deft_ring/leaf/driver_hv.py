@@ -31,7 +31,7 @@ DRIVER = Driver(mos.Fingers("nmosHV", 10.0, 0.45, 12), mos.Fingers("pmosHV", 10.
 
 def draw(kit, driver=DRIVER):
     canvas = Canvas(kit, CELL)
-    reach = gate_reach(canvas)
+    reach = mos.gate_reach(kit)
 
     # NMOS on the left, a p+ bar, then the NWell with its n+ ring around the PMOS; gate bars on top
     nmos = mos.place(canvas, driver.nmos, 0, 0)
@@ -82,12 +82,6 @@ def draw(kit, driver=DRIVER):
     canvas.port("iovdd", "Metal1", ring_x0, ring_y1 - TAP, ring_x1, ring_y1)
     canvas.normalise()
     return canvas
-
-
-def gate_reach(canvas):
-    """Distance from an Activ edge to the far edge of its gate bar, as mos.gate_bar draws it."""
-    k = canvas.kit
-    return max(k.rule("Gat_c"), k.rule("Cnt_f") - k.rule("Cnt_d")) + 2 * k.rule("Cnt_d") + k.rule("Cnt_a")
 
 
 def gate_lead(canvas, strip, x_edge, side):

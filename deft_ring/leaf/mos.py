@@ -74,13 +74,23 @@ def place(canvas, spec, x, y):
     return Block(spec, activ[0], stripes, gates)
 
 
+def bar_gap(kit, gap=None):
+    """Activ edge to a gate bar: the gap asked for, or more where Gat.c or Cnt.f needs it."""
+    return max(gap if gap is not None else 0.0, kit.rule("Gat_c"), kit.rule("Cnt_f") - kit.rule("Cnt_d"))
+
+
+def gate_reach(kit, gap=None):
+    """Activ edge to the far edge of the gate bar that gate_bar draws."""
+    return bar_gap(kit, gap) + kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d")
+
+
 def gate_bar(canvas, block, side="top", gap=None):
     """Join the poly fingers by a contacted bar beyond one end of the Activ; return its Metal1 strip."""
     k = canvas.kit
     enclosure = k.rule("Cnt_d")
     cut = k.rule("Cnt_a")
-    gap = max(gap if gap is not None else 0.0, k.rule("Gat_c"), k.rule("Cnt_f") - enclosure)
-    height = cut + 2 * enclosure
+    gap = bar_gap(k, gap)
+    height = gate_reach(k, gap) - gap
     left, right = block.gates[0].left, block.gates[-1].right
     if side == "top":
         y0 = block.activ.top + gap
