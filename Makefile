@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 PITCH ?=
 
-.PHONY: all build test signoff-leaf clean
+.PHONY: all build test signoff-leaf signoff-slices clean
 
 all: build
 
@@ -21,6 +21,9 @@ test: $(BIN)/deft-ring
 
 signoff-leaf: build
 	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/leaf.toml
+
+signoff-slices: build
+	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/deft_ring.toml
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kitreader
-from . import lef
+from . import assemble, lef, prove, slices
 from .kit import KitError
 from .leaf import LEAVES
 
@@ -31,6 +31,36 @@ def build_leaves(kit, build, only=None):
     return written
 
 
+def build_slices(kit, build, pitch, only=None):
+    written = []
+    for name, recipe in slices.RECIPES.items():
+        if only and name not in only:
+            continue
+        built = assemble.build(kit, recipe, pitch)
+        gds = build / "gds" / f"{name}.gds"
+        built.canvas.write(gds)
+        (build / "lef").mkdir(parents=True, exist_ok=True)
+        (build / "lef" / f"{name}.lef").write_text(
+            lef.pad_lef(built.canvas, recipe.pad_class, pitch, kit.slice_height))
+        timing = ", ".join(f"{step} {seconds:.1f} s" for step, seconds in built.seconds.items())
+        print(f"{name}: placed and wired at {pitch:g} um ({built.status.lower()}; {timing})")
+        written.append(gds)
+    return written
+
+
+def prove_slice(kit, name):
+    recipe = slices.recipe(name)
+    drawn = {}
+    for part in recipe.parts:
+        if part.cell not in drawn:
+            drawn[part.cell] = slices.footprint(kit, LEAVES[part.cell].draw(kit))
+    footprints = {part.name: drawn[part.cell] for part in recipe.parts}
+    proof = prove.least_pitch(kit, recipe, footprints)
+    below = proof.pitch - kit.site_width
+    return (f"{recipe.name}: least pitch {proof.pitch:g} um "
+            f"(sat at {proof.pitch:g}, unsat at {below:g}: {', '.join(proof.core)})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="deft-ring", description="pad banks for IHP SG13G2")
     parser.add_argument("--kit", default=kitreader.KIT_NAME, help="process kit under PDK_ROOT")
@@ -40,20 +70,32 @@ def main(argv=None):
     site.add_argument("--pitch", type=float, help="slice pitch in um (default: the kit's 16 mA pad width)")
     site.add_argument("--out", type=Path, default=Path("lef/dr_site.lef"))
 
-    build = commands.add_parser("build", help="write the site and every leaf into build/")
+    build = commands.add_parser("build", help="write the site, every leaf and every slice into build/")
     build.add_argument("--pitch", type=float)
     build.add_argument("--build", type=Path, default=Path("build"))
-    build.add_argument("--cell", action="append", help="only this leaf (repeatable)")
+    build.add_argument("--cell", action="append", help="only this leaf or slice (repeatable)")
+
+    proof = commands.add_parser("prove", help="prove the least pitch at which a slice's leaves fit")
+    proof.add_argument("--slice", required=True, help="slice recipe, such as dr_input_3v3")
 
     args = parser.parse_args(argv)
     try:
         kit = kitreader.load(args.kit)
+        if args.command == "prove":
+            print(prove_slice(kit, args.slice))
+            return 0
         pitch = args.pitch if args.pitch is not None else kit.default_pitch
         if args.command == "site":
             print(build_site(kit, pitch, args.out))
         elif args.command == "build":
+            kit.check_pitch(pitch)
+            for name, recipe in slices.RECIPES.items():
+                if not args.cell or name in args.cell:
+                    prove.check_pitch(kit, recipe, assemble.draw_leaves(kit, recipe)[1], pitch)
             print(build_site(kit, pitch, args.build / "lef" / "dr_site.lef"))
             for path in build_leaves(kit, args.build, args.cell):
+                print(path)
+            for path in build_slices(kit, args.build, pitch, args.cell):
                 print(path)
     except (KitError, OSError) as error:
         print(f"deft-ring: {error}", file=sys.stderr)

@@ -85,6 +85,26 @@ class Canvas:
         return self.cut_array("Via1", x0, y0, x1, y1, enclosure, k.rule("V1_a"), k.rule("V1_b"),
                               k.rule("V1_b1"), int(k.rule("V1_b1_nr")))
 
+    def via2(self, x0, y0, x1, y1):
+        """Via2 cuts in a box that Metal2 and Metal3 both cover, with end-of-line enclosure all round."""
+        k = self.kit
+        return self.cut_array("Via2", x0, y0, x1, y1, k.rule("Vn_c1"), k.rule("Vn_a"), k.rule("Vn_b"),
+                              k.rule("Vn_b1"), int(k.rule("Vn_b1_nr")))
+
+    def stitch(self, cut, x0, y0, x1, y1, size, pitch):
+        """Single cuts of one size on a square pitch, centred in a box that both metals enclose."""
+        columns = int(math.floor((x1 - x0 - size) / pitch + 1e-9)) + 1
+        rows = int(math.floor((y1 - y0 - size) / pitch + 1e-9)) + 1
+        if columns < 1 or rows < 1 or x1 - x0 < size or y1 - y0 < size:
+            raise KitError(f"{self.name}: no {cut} fits in {x1 - x0:.3f} by {y1 - y0:.3f} um")
+        left = x0 + self.snap_down((x1 - x0 - (columns - 1) * pitch - size) / 2)
+        bottom = y0 + self.snap_down((y1 - y0 - (rows - 1) * pitch - size) / 2)
+        for row in range(rows):
+            for column in range(columns):
+                cx, cy = left + column * pitch, bottom + row * pitch
+                self.box(cut, cx, cy, cx + size, cy + size)
+        return columns * rows
+
     def port(self, name, metal, x0, y0, x1, y1):
         """Label a port on metal in the top cell: a pin shape and a text at its centre."""
         self.box(f"{metal}.pin", x0, y0, x1, y1)
@@ -103,6 +123,13 @@ class Canvas:
     def bbox(self):
         return self.top.dbbox()
 
+    def extent(self, layer, leave_out=()):
+        """Bounding box of a drawn layer through the hierarchy, less some boxes; None where nothing is left."""
+        region = db.Region(self.top.begin_shapes_rec(self.layer(layer)))
+        for box in leave_out:
+            region -= db.Region(box.to_itype(DBU))
+        return None if region.is_empty() else region.bbox().to_dtype(DBU)
+
     def normalise(self):
         """Move the drawing so that its bounding box starts at the origin, as LEF expects."""
         box = self.bbox()
@@ -115,6 +142,7 @@ class Canvas:
         path.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
         options.write_context_info = False
+        options.gds2_write_timestamps = False
         self.layout.write(str(path), options)
 
 

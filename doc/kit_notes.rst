@@ -108,7 +108,14 @@ and 50 fF stopped at 25 and 50 C as the node decayed through 20 to 30 mV, and cr
 125 C. Of the options tried (method, maxord, reltol, abstol, vntol, chgtol, trtol, gmin, rshunt,
 cshunt, itl4, bypass), only a loose set (reltol = 1e-2 with abstol, vntol and chgtol raised) took the
 25 C run through, and none the 125 C run. A copy of the card without nbv, or without tt, ran in 0.1 s;
-this was a probe, and the project simulates the kit's files unchanged. In the front-end bench the
+this was a probe, and the project simulates the kit's files unchanged.
+
+The step is the card's breakdown current. darea has bv = 11.64 V, ibv = 3.458e-7 A and nbv = 48.9, so
+nbv times the thermal voltage is 1.26 V at 25 C and 1.68 V at 125 C, and the breakdown term is already
+hundreds of pA at 0.1 V of reverse bias. ngspice adds that term only in its reverse region, below
+-3 n Vt (-0.077 V at 25 C, -0.104 V at 125 C), where it switches on at once. A DC sweep of one stripe at
+125 C in 1 mV steps reads -1.52 pA at -0.102 V and -379.5 pA at -0.105 V with the kit's card, and
+-1.17 pA on both sides with a copy of darea without bv, ibv and nbv. In the front-end bench the
 antenna cards stopped at typ on the primary dantenna after the pad's falling edge and, with the primary
 pair left out, on the secondary one, and crawled at slow. The kit's cards for the
 same junctions in sg13g2_esd.lib (diodevss_mod, diodevdd_mod) have no transit time and nbv of 1 to 1.3,
@@ -146,3 +153,38 @@ SIGNOFF_NETLIST is the run folder's cells.spice, which holds every extracted cel
 instantiates. SIGNOFF_HEADER names a header.spice that is not in the folder: the corner's libraries and
 parameters stand instead at the head of run.sp, before ``.include cells.spice``, and the front-end bench
 reads them from there (deft_ring/bench/front_end.py).
+
+The logic check on an input slice
+---------------------------------
+
+signoff's ``logic`` check drives the pad of dr_input_3v3 through the extracted slice. With the pad's
+low level at 0 V the run at the slow corner crawled at steps of about 5e-14 s from the first rising
+edge (6.0 ns) until it was stopped after 13 minutes. Leaving the netlist's dantenna stripes out one kind
+at a time showed the cause: without the secondary's dantenna, on the rxin node behind the 2.1 kOhm
+resistor, the run ended in 3 s, while without the six primary stripes on the source-driven pad it still
+crawled. Raising or loosening ``[spice] options`` does not help, because signoff writes its own
+tolerance line after them, and trtol = 7, method = trap, gmin = 1e-10 and reltol = 1e-4 each still
+crawled in a hand run of the check's deck. With the pad's low level at 0.15 V, which keeps the secondary
+dantenna's reverse bias outside the step, the check passes at all three corners, and a probe cell of
+dr_diode_secondary and dr_schmitt_hv passed at the slow corner with 0 to 20 fF added on its output.
+signoff/deft_ring.toml therefore drives the pad between 0.15 V and vddio, and its input_toggle bench
+drives it from 0 V on the same extracted slice with the kit's ESD cards on the diodes.
+
+Substrate of the core-side logic
+--------------------------------
+
+vss and iovss both tap the one p-substrate. Magic keeps them apart where the core-side logic lies under
+the kit's DigiBnd layer (GDS 16/0, Magic's digisub): the taps and NMOS bulks inside it form their own
+net, which the vss ring of dr_schmitt_hv names, while the substrate elsewhere is iovss. Without the
+marker, signoff's lvs reports vss and iovss shorted through the substrate. The kit's DRC deck relaxes
+NW.f1 and Cnt.c inside DigiBnd and has no other rule on it. The marker changes the extraction only, so
+the two grounds still share the silicon.
+
+Core rails on Metal3 and Metal4
+-------------------------------
+
+The kit's bands give vdd Metal3 at y 160 to 178 and Metal4 at y 140 to 155.8, and vss the other way
+round, so no vdd shape on Metal3 overlaps one on Metal4. The kit's own pads join them with interleaved
+Metal4 shapes. The slices do the same with Metal4 fingers of 2 um that reach from each rail's Metal4
+band 1 um into its Metal3 band, 10 um apart and alternating between the rails, each with a Via3 array
+(deft_ring/assemble.py).

@@ -1,0 +1,268 @@
+"""Slice recipes and the footprints of the leaves they place."""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .kit import KitError
+from .layout import DBU
+
+# the largest spacing that applies to each drawn layer, by rule name, wells and implants to their
+# neighbours included; half of it is kept from a slice's side edges and from the next leaf
+SPACING_RULES = {
+    "Activ.drawing": ("Act_b", "NW_c1", "NW_d1"),
+    "GatPoly.drawing": ("Gat_b", "Gat_b1"),
+    "Cont.drawing": ("Cnt_b", "Cnt_b1"),
+    "NWell.drawing": ("NW_b", "NW_b1"),
+    "pSD.drawing": ("pSD_b",),
+    "ThickGateOx.drawing": ("TGO_b", "TGO_e"),
+    "EXTBlock.drawing": ("EXTB_b",),
+    "SalBlock.drawing": ("Sal_b",),
+    "PolyRes.drawing": ("Rppd_b",),
+    "Metal1.drawing": ("M1_b", "M1_e", "M1_f"),
+    "Metal2.drawing": ("Mn_b", "Mn_e", "Mn_f"),
+    "Metal3.drawing": ("Mn_b", "Mn_e", "Mn_f"),
+    "Metal4.drawing": ("Mn_b", "Mn_e", "Mn_f"),
+    "Metal5.drawing": ("Mn_b", "Mn_e", "Mn_f"),
+    "TopMetal1.drawing": ("TM1_b",),
+    "TopMetal2.drawing": ("TM2_b",),
+    "Via1.drawing": ("V1_b", "V1_b1"),
+    "Via2.drawing": ("Vn_b", "Vn_b1"),
+    "Via3.drawing": ("Vn_b", "Vn_b1"),
+    "Via4.drawing": ("Vn_b", "Vn_b1"),
+    "TopVia1.drawing": ("TV1_b",),
+    "TopVia2.drawing": ("TV2_b",),
+}
+
+# recognition, pin and text layers carry no spacing rule of their own
+MARKERS = {
+    "Recog.diode", "HeatTrans.drawing", "HeatRes.drawing", "Substrate.drawing", "TEXT.drawing",
+    "DigiBnd.drawing", "prBoundary.boundary", "GatPoly.pin",
+} | {f"{metal}.{purpose}" for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+     for purpose in ("pin", "text")}
+
+ROUTING_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+
+
+def layer_spacing(kit, layer):
+    """The largest spacing rule of a drawn layer; markers have none."""
+    if layer in MARKERS:
+        return 0.0
+    if layer not in SPACING_RULES:
+        raise KitError(f"layer {layer} has no spacing rule known to the slice placer")
+    return max(kit.rule(name) for name in SPACING_RULES[layer])
+
+
+@dataclass
+class Footprint:
+    """What the placer and router know of a leaf: its box, halo, ports and metal."""
+    cell: str
+    width: float
+    height: float
+    halo: float
+    ports: dict          # pin -> list of (metal, DBox), in the leaf's own coordinates
+    metal: dict          # metal -> list of (DBox, wide, pin or None) from the leaf's merged shapes
+    canvas: object = None
+
+
+def footprint(kit, canvas):
+    """The footprint of a drawn, normalised leaf."""
+    layout, top = canvas.layout, canvas.top
+    box = top.dbbox()
+    if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6:
+        raise KitError(f"{canvas.name}: the leaf must start at the origin")
+    names = {value: name for name, value in kit.layers.items()}
+
+    halo = 0.0
+    metal = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(top.begin_shapes_rec(index))
+        if region.is_empty():
+            continue
+        name = names.get((info.layer, info.datatype))
+        if name is None:
+            raise KitError(f"{canvas.name}: GDS layer {info.layer}/{info.datatype} is not in the kit's layer table")
+        space = layer_spacing(kit, name)
+        if space > 0:
+            extent = region.bbox().to_dtype(DBU)
+            inset = min(extent.left - box.left, extent.bottom - box.bottom,
+                        box.right - extent.right, box.top - extent.top)
+            halo = max(halo, space / 2 - inset)
+        metal_name = name.split(".")[0]
+        if name.endswith(".drawing") and metal_name in ROUTING_LAYERS:
+            metal[metal_name] = merged_rects(kit, region.merged(), metal_name, canvas.ports)
+
+    return Footprint(canvas.name, box.width(), box.height(), ceil_grid(kit, halo), canvas.ports, metal, canvas)
+
+
+def merged_rects(kit, region, metal, ports):
+    """Rectangles of each merged polygon, each marked wide or not and with the port it carries."""
+    if metal.startswith("Via"):
+        return [(polygon.bbox().to_dtype(DBU), False, None) for polygon in region.each()]
+    wide_limit = kit.rule("M1_f_w" if metal == "Metal1" else "Mn_f_w")
+    shrink = int(round(wide_limit / 2 / DBU)) - 1
+    rects = []
+    for polygon in region.each():
+        single = db.Region(polygon)
+        wide = not single.sized(-shrink).is_empty()
+        pin = None
+        for name, pieces in ports.items():
+            for layer, piece in pieces:
+                if layer == metal and not single.interacting(db.Region(piece.to_itype(DBU))).is_empty():
+                    pin = name
+        for part in polygon.decompose_trapezoids(db.Polygon.TD_simple):
+            rects.append((part.bbox().to_dtype(DBU), wide, pin))
+    return rects
+
+
+def edge_clearance(kit, canvas, pitch):
+    """Shapes of a built slice, rails aside, that come nearer a side edge than half their layer's spacing.
+
+    Returns (layer, box) for each offending piece; a layer without a known rule raises KitError.
+    """
+    layout, top = canvas.layout, canvas.top
+    names = {value: name for name, value in kit.layers.items()}
+    height = kit.slice_height
+    offending = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(top.begin_shapes_rec(index))
+        if region.is_empty():
+            continue
+        name = names.get((info.layer, info.datatype))
+        if name is None:
+            raise KitError(f"{canvas.name}: GDS layer {info.layer}/{info.datatype} is not in the kit's layer table")
+        keep = layer_spacing(kit, name) / 2
+        if keep == 0:
+            continue
+        metal = name.split(".")[0]
+        for rail in kit.bands.values():
+            for low, high in rail.get(metal, []):
+                region -= db.Region(db.DBox(0, low, pitch, high).to_itype(DBU))
+        strips = db.Region(db.DBox(0, 0, keep, height).to_itype(DBU))
+        strips += db.Region(db.DBox(pitch - keep, 0, pitch, height).to_itype(DBU))
+        for polygon in (region & strips).each():
+            offending.append((name, polygon.bbox().to_dtype(DBU)))
+    return offending
+
+
+def ceil_grid(kit, value):
+    grid = kit.rule("grid")
+    return round(math.ceil(value / grid - 1e-9) * grid, 6)
+
+
+# recipes
+
+@dataclass(frozen=True)
+class Part:
+    name: str
+    cell: str
+    mirror: bool = True   # the placer may mirror it about its vertical axis
+
+
+@dataclass(frozen=True)
+class NearPad:
+    """The part's bottom lies within `within` um of the pad edge (y = 0)."""
+    part: str
+    within: float
+
+    @property
+    def label(self):
+        return f"near_pad:{self.part}"
+
+
+@dataclass(frozen=True)
+class Above:
+    """upper lies wholly above lower, halos apart."""
+    lower: str
+    upper: str
+
+    @property
+    def label(self):
+        return f"above:{self.upper}>{self.lower}"
+
+
+@dataclass(frozen=True)
+class InBand:
+    """The part lies inside the y span of the given rails' bands (core-side logic under vdd and vss).
+
+    The bands are metal above the leaves, so no halo is kept from their edges.
+    """
+    part: str
+    rails: tuple
+
+    @property
+    def label(self):
+        return f"in_band:{self.part}"
+
+
+@dataclass(frozen=True)
+class Net:
+    name: str
+    pins: tuple           # "part.pin" or a slice pin: "PAD", "CORE"
+    weight: float = 1.0
+    width: float = None   # strap width; None takes the layer's minimum
+    supply: bool = False  # reaches its rail bands through via stacks
+
+
+@dataclass(frozen=True)
+class Recipe:
+    name: str
+    pad_class: str        # LEF CLASS PAD subclass
+    parts: tuple
+    nets: tuple
+    intent: tuple = ()
+    core_pins: tuple = ()  # nets that leave at the core edge on Metal2
+    pad_net: str = None    # net of the bond-pad pin on the bottom edge
+    substrate: dict = field(default_factory=dict)  # part -> ground it taps, where that is not iovss
+
+    def part(self, name):
+        for part in self.parts:
+            if part.name == name:
+                return part
+        raise KitError(f"recipe {self.name}: no part {name}")
+
+
+INPUT_3V3 = Recipe(
+    name="dr_input_3v3",
+    pad_class="INPUT",
+    parts=(
+        Part("primary", "dr_diode_pn"),
+        Part("driver", "dr_driver_hv"),
+        Part("resistor", "dr_res_secondary"),
+        Part("secondary", "dr_diode_secondary"),
+        Part("receiver", "dr_schmitt_hv"),
+    ),
+    nets=(
+        Net("pad", ("PAD", "primary.pad", "driver.pad", "resistor.pad"), weight=10.0, width=10.0),
+        Net("rxin", ("resistor.rxin", "secondary.rxin", "receiver.rxin"), weight=2.0),
+        Net("p2c", ("receiver.p2c", "CORE")),
+        Net("iovss", ("primary.iovss", "driver.iovss", "driver.ngate", "resistor.iovss", "secondary.iovss"),
+            supply=True),
+        Net("iovdd", ("primary.iovdd", "driver.iovdd", "driver.pgate", "secondary.iovdd", "receiver.iovdd"),
+            supply=True),
+        Net("vdd", ("receiver.vdd",), supply=True),
+        Net("vss", ("receiver.vss",), supply=True),
+    ),
+    intent=(
+        NearPad("primary", 20.0),
+        Above("primary", "driver"),
+        Above("primary", "resistor"),
+        Above("resistor", "secondary"),
+        InBand("receiver", ("vdd", "vss")),
+    ),
+    core_pins=("p2c",),
+    pad_net="pad",
+    substrate={"receiver": "vss"},
+)
+
+RECIPES = {recipe.name: recipe for recipe in (INPUT_3V3,)}
+
+
+def recipe(name):
+    try:
+        return RECIPES[name]
+    except KeyError:
+        raise KitError(f"no slice {name}; slices: {', '.join(sorted(RECIPES))}") from None
