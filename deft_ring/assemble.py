@@ -35,15 +35,19 @@ class Slice:
     seconds: dict
 
 
-def draw_leaves(kit, recipe):
-    canvases, footprints = {}, {}
+def draw_leaves(kit, recipe, drawn=None):
+    """The recipe's leaves, each drawn once into drawn (by cell), and each part's footprint."""
+    drawn = {} if drawn is None else drawn
+    canvases, prints = {}, {}
     for part in recipe.parts:
         if part.cell not in canvases:
             if part.cell not in LEAVES:
                 raise KitError(f"recipe {recipe.name}: no leaf generator for {part.cell}")
-            canvases[part.cell] = LEAVES[part.cell].draw(kit)
-        footprints[part.name] = footprint(kit, canvases[part.cell])
-    return canvases, footprints
+            if part.cell not in drawn:
+                drawn[part.cell] = LEAVES[part.cell].draw(kit)
+            canvases[part.cell] = drawn[part.cell]
+            prints[part.cell] = footprint(kit, canvases[part.cell])
+    return canvases, {part.name: prints[part.cell] for part in recipe.parts}
 
 
 def net_of(recipe):

@@ -17,12 +17,12 @@ def build_site(kit, pitch, out):
     return out
 
 
-def build_leaves(kit, build, only=None):
+def build_leaves(kit, build, only=None, drawn=None):
     written = []
     for name, leaf in LEAVES.items():
         if only and name not in only:
             continue
-        canvas = leaf.draw(kit)
+        canvas = drawn[name] if drawn and name in drawn else leaf.draw(kit)
         gds = build / "gds" / f"{name}.gds"
         canvas.write(gds)
         (build / "lef").mkdir(parents=True, exist_ok=True)
@@ -31,12 +31,12 @@ def build_leaves(kit, build, only=None):
     return written
 
 
-def build_slices(kit, build, pitch, only=None):
+def build_slices(kit, build, pitch, leaves):
+    """Place, wire and write each slice whose drawn leaves are given, by slice name."""
     written = []
-    for name, recipe in slices.RECIPES.items():
-        if only and name not in only:
-            continue
-        built = assemble.build(kit, recipe, pitch)
+    for name, drawn in leaves.items():
+        recipe = slices.recipe(name)
+        built = assemble.build(kit, recipe, pitch, drawn)
         gds = build / "gds" / f"{name}.gds"
         built.canvas.write(gds)
         (build / "lef").mkdir(parents=True, exist_ok=True)
@@ -50,11 +50,7 @@ def build_slices(kit, build, pitch, only=None):
 
 def prove_slice(kit, name):
     recipe = slices.recipe(name)
-    drawn = {}
-    for part in recipe.parts:
-        if part.cell not in drawn:
-            drawn[part.cell] = slices.footprint(kit, LEAVES[part.cell].draw(kit))
-    footprints = {part.name: drawn[part.cell] for part in recipe.parts}
+    _, footprints = assemble.draw_leaves(kit, recipe)
     proof = prove.least_pitch(kit, recipe, footprints)
     below = proof.pitch - kit.site_width
     return (f"{recipe.name}: least pitch {proof.pitch:g} um "
@@ -88,14 +84,17 @@ def main(argv=None):
         if args.command == "site":
             print(build_site(kit, pitch, args.out))
         elif args.command == "build":
+            # every slice is proved to fit before anything is written
             kit.check_pitch(pitch)
-            for name, recipe in slices.RECIPES.items():
-                if not args.cell or name in args.cell:
-                    prove.check_pitch(kit, recipe, assemble.draw_leaves(kit, recipe)[1], pitch)
+            drawn = {}
+            leaves = {name: assemble.draw_leaves(kit, recipe, drawn) for name, recipe in slices.RECIPES.items()
+                      if not args.cell or name in args.cell}
+            for name, (_, footprints) in leaves.items():
+                prove.check_pitch(kit, slices.recipe(name), footprints, pitch)
             print(build_site(kit, pitch, args.build / "lef" / "dr_site.lef"))
-            for path in build_leaves(kit, args.build, args.cell):
+            for path in build_leaves(kit, args.build, args.cell, drawn):
                 print(path)
-            for path in build_slices(kit, args.build, pitch, args.cell):
+            for path in build_slices(kit, args.build, pitch, leaves):
                 print(path)
     except (KitError, OSError) as error:
         print(f"deft-ring: {error}", file=sys.stderr)

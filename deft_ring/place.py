@@ -23,6 +23,15 @@ class Placed:
     mirror: bool
 
 
+def sat_solver(conflict_limit):
+    """A CP-SAT solver that repeats itself: one worker, a fixed seed, a limit counted in conflicts."""
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = SEED
+    solver.parameters.max_number_of_conflicts = conflict_limit
+    return solver
+
+
 def steps(value):
     return int(round(value / UNIT))
 
@@ -144,10 +153,7 @@ def place(kit, recipe, footprints, pitch, conflict_limit=CONFLICT_LIMIT):
     model.Minimize(sum(cost))
 
     model.AddAssumptions(list(literals.values()))
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = SEED
-    solver.parameters.max_number_of_conflicts = conflict_limit
+    solver = sat_solver(conflict_limit)
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
         core = solver.SufficientAssumptionsForInfeasibility()
@@ -171,10 +177,7 @@ def minimal_core(model, literals, core, conflict_limit):
         model.ClearAssumptions()
         model.AddAssumptions([literals[name] for name in trial] +
                              [literals[name].Not() for name in literals if name not in trial])
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = SEED
-        solver.parameters.max_number_of_conflicts = conflict_limit
+        solver = sat_solver(conflict_limit)
         status = solver.Solve(model)
         if status == cp_model.INFEASIBLE:
             kept = trial

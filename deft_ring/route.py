@@ -8,8 +8,8 @@ import numpy
 from ortools.sat.python import cp_model
 
 from .kit import KitError
+from .place import sat_solver
 
-SEED = 1
 CONFLICT_LIMIT = 100_000
 BUCKET = 5.0            # um, spatial hash cell
 CHUNK = 4.0             # um of rail band covered by one supply via stack
@@ -502,20 +502,14 @@ def route(world, pins, bands, pad_bar, core_y, nets, conflict_limit=CONFLICT_LIM
 
     model.Minimize(sum(c.cost * pick[c.index] for c in candidates))
     model.AddAssumptions(list(needs.values()))
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = SEED
-    solver.parameters.max_number_of_conflicts = conflict_limit
+    solver = sat_solver(conflict_limit)
     status = solver.Solve(model)
     if status == cp_model.INFEASIBLE:
         names = {literal.Index(): literal.Name() for literal in needs.values()}
         core = sorted(names[index] for index in solver.SufficientAssumptionsForInfeasibility())
         model.ClearAssumptions()
         model.Maximize(sum(needs.values()))
-        partial = cp_model.CpSolver()
-        partial.parameters.num_workers = 1
-        partial.parameters.random_seed = SEED
-        partial.parameters.max_number_of_conflicts = conflict_limit
+        partial = sat_solver(conflict_limit)
         partial.Solve(model)
         unmet = sorted(literal.Name() for literal in needs.values() if not partial.Value(literal))
         raise RoutingError("these connections cannot all be wired without a spacing conflict: "

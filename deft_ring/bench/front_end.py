@@ -52,19 +52,26 @@ def read_chain(cells_path):
     return cells
 
 
+def with_esd_cards(subckt):
+    """One extracted cell's lines with the ESD cards on its diodes, and how many diodes were mapped."""
+    lines, mapped = [f".subckt {subckt.name} {' '.join(subckt.ports)}"], 0
+    for element in subckt.elements:
+        if element.model in ESD_CARD:
+            lines.append(esd_diode(element))
+            mapped += 1
+        else:
+            lines.append(element_line(element))
+    lines.append(f".ends {subckt.name}")
+    return lines, mapped
+
+
 def netlist(cells):
     """The chain's cells with the ESD cards on their diodes, and how many diodes were mapped."""
     lines, mapped = [], 0
     for cell, _ in CHAIN:
-        subckt = cells[cell]
-        lines.append(f".subckt {cell} {' '.join(subckt.ports)}")
-        for element in subckt.elements:
-            if element.model in ESD_CARD:
-                lines.append(esd_diode(element))
-                mapped += 1
-            else:
-                lines.append(element_line(element))
-        lines.append(f".ends {cell}")
+        cell_lines, cell_mapped = with_esd_cards(cells[cell])
+        lines += cell_lines
+        mapped += cell_mapped
     return "\n".join(lines) + "\n", mapped
 
 

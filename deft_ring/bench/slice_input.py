@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from .. import kit as kitreader
-from .front_end import ESD_CARD, corner_header, esd_diode
-from .spice import BenchError, bench_main, element_line, need, read_subckt, run
+from .front_end import corner_header, with_esd_cards
+from .spice import BenchError, bench_main, need, read_subckt, run
 
 CELL = "dr_input_3v3"
 PORTS = ("pad", "p2c", "iovdd", "iovss", "vdd", "vss")
@@ -21,14 +21,7 @@ def netlist(cells_path):
     subckt = read_subckt(cells_path, CELL)
     if tuple(subckt.ports) != PORTS:
         raise BenchError(f"{cells_path}: {CELL} has ports {subckt.ports}, the bench expects {list(PORTS)}")
-    lines, mapped = [f".subckt {CELL} {' '.join(subckt.ports)}"], 0
-    for element in subckt.elements:
-        if element.model in ESD_CARD:
-            lines.append(esd_diode(element))
-            mapped += 1
-        else:
-            lines.append(element_line(element))
-    lines.append(f".ends {CELL}")
+    lines, mapped = with_esd_cards(subckt)
     return "\n".join(lines) + "\n", mapped
 
 
