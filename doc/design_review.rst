@@ -48,7 +48,7 @@ First review
      - serious
      - Control pins follow the slice's rails in the bench, dr_poc holds the 3.3 V driver off, and a
        gate-drive row below 0.3 V catches the fault on dr_bidir_1v2.
-     - pending ``deft_ring:spec:hbm_gate_drive``, ``deft_ring:faults:not_en_inverted``,
+     - pending ``deft_ring:spec:hbm_gate_drive``, ``plan:faults:not_en_inverted``,
        ``leaf:spec:poc_*``
    * - R5
      - Powering iovdd before vdd leaves the level shifter in a state set by mismatch, so an off pad
@@ -73,7 +73,7 @@ First review
      - The filter-bypass fault may leave the least critical charge unchanged.
      - serious
      - The fault is caught by the filter's pulse-rejection rows.
-     - pending ``deft_ring:faults:filter_bypassed``, ``leaf:spec:filter_*``
+     - pending ``plan:faults:filter_bypassed``, ``leaf:spec:filter_*``
    * - R9
      - The CI budget did not close: the SEU bisection alone needed about 100 CPU-minutes a corner.
      - serious
@@ -84,12 +84,14 @@ First review
      - Metal4 trunks and Metal3 branches short the rail bands, which cover Metal3 to TopMetal1.
      - minor
      - Bands are blockages; trunks on Metal2, branches on Metal1, Metal3 only in the band gaps.
-     - pending ``deft_ring:lvs:placer``
+     - deft_ring/route.py keeps every other net's Metal3 off the bands; dr_input_3v3 through ``lvs`` and
+       ``drc`` in signoff/deft_ring.toml; tests/test_route.py, tests/test_slice.py
    * - R11
      - A track grid at minimum spacing beside 10 um ESD straps breaks the wide-metal rules.
      - minor
      - Tracks beside wide wires are blocked from the rule table's wide-metal rules.
-     - pending ``deft_ring:lvs:placer``
+     - tests/test_route.py (``test_wide_strap_blocks_the_track_beside_it``,
+       ``test_trunk_keeps_off_a_wide_strap``); dr_input_3v3 through ``drc``
    * - R12
      - The rppd heads take most of the 10% hand-sum margin with a 2-square resistor.
      - minor
@@ -126,7 +128,7 @@ First review
      - dr_bank4 had no views, and the pitch-wide site cannot hold the kit's 1 um fillers.
      - minor
      - dr_bank4 gets a schematic and LEF; own filler slices on a second site come later.
-     - pending ``deft_ring:drc:dr_bank4``
+     - pending ``plan:bank:dr_bank4``
 
 Second review
 -------------
@@ -166,7 +168,9 @@ its pending row and, where it is a leaf row, into signoff/leaf.toml.
      - serious
      - Shapes other than the rails stay half the largest applicable spacing from the side edges, and
        DRC runs on an array that holds every ordered pair.
-     - pending ``deft_ring:abutment:ordered_pairs``
+     - The placer keeps each leaf's halo from the side edges and the router keeps half the wide-metal
+       spacing (tests/test_place.py, tests/test_slice.py ``test_shapes_keep_off_the_side_edges``);
+       the array is pending ``plan:abutment:ordered_pairs``
    * - S4
      - A filter of 0.85 ns at the fast corner rejects 0.8 ns and passes 2 ns, yet passes a 0.9 ns
        transient that the 1 ns rule forbids.
@@ -199,7 +203,7 @@ Third review
      - serious
      - not_en, le and rst_n tied to vdd in the bench; c2p tied so that an enabled driver conducts; a
        reset-held run reported beside it.
-     - pending ``deft_ring:spec:hbm_gate_drive``, ``deft_ring:faults:not_en_inverted``
+     - pending ``deft_ring:spec:hbm_gate_drive``, ``plan:faults:not_en_inverted``
    * - T2
      - Summing the clamp into the peak-current row counts the current twice where the clamp is in
        series with a primary diode (1.95 times V0 / 1.5 kOhm on a good design).

@@ -176,9 +176,10 @@ Substrate of the core-side logic
 vss and iovss both tap the one p-substrate. Magic keeps them apart where the core-side logic lies under
 the kit's DigiBnd layer (GDS 16/0, Magic's digisub): the taps and NMOS bulks inside it form their own
 net, which the vss ring of dr_schmitt_hv names, while the substrate elsewhere is iovss. Without the
-marker, signoff's lvs reports vss and iovss shorted through the substrate. The kit's DRC deck relaxes
-NW.f1 and Cnt.c inside DigiBnd and has no other rule on it. The marker changes the extraction only, so
-the two grounds still share the silicon.
+marker, signoff's lvs reports vss and iovss shorted through the substrate. Of the kit's DRC rules read
+for this, NW.f1 and Cnt.c have variants inside DigiBnd, and the antenna deck reads the layer; the slice
+passes the DRC run of signoff with it. The marker changes the extraction only, so the two grounds still
+share the silicon.
 
 Core rails on Metal3 and Metal4
 -------------------------------

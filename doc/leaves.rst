@@ -5,7 +5,7 @@ The leaves of the ESD front end and of the input path are drawn by the generator
 from SG13_dev PCells and the kit's drawing layers. Each has a hand-written schematic in cells/ and a LEF
 in lef/, and every port is labelled on metal in the top cell. The leaf configuration, signoff/leaf.toml,
 is of kind analog, which has drc, lvs, pex, lef and rebuilt but no ``original`` check; the leaves meet
-that check inside the slices of the cells configuration once those are built. The figures of
+that check inside dr_input_3v3, which holds all five, in signoff/deft_ring.toml (doc/slices.rst). The figures of
 dr_diode_pn and dr_res_secondary come from ``signoff run signoff/leaf.toml`` on commit 2e46b47, and
 those of the other leaves from the same command on commit 5fff6e3, each in ``.ci/run`` on a clean clone,
 at the corner named.

@@ -1,0 +1,239 @@
+Slices
+======
+
+A slice is one pad position of a bank, a pitch wide (80 um by default) and 180 um tall, with the bond
+pad edge at y = 0 and the core edge at y = 180. Each slice is described by a recipe in
+deft_ring/slices.py: its leaves, the nets between their pins, and the placement intent. ``deft-ring
+build`` places the leaves with a CP-SAT model (deft_ring/place.py), wires them with a second CP-SAT
+model (deft_ring/route.py), and draws the rails, the bond-pad pin and the core pins around them
+(deft_ring/assemble.py). The leaves enter the slice as subcells, mirrored about their vertical axis
+where the placer chose so. ``deft-ring prove --slice NAME`` proves with z3 the least pitch at which the
+leaves fit (deft_ring/prove.py), and ``deft-ring build --pitch P`` refuses a pitch under it.
+
+Placement
+---------
+
+Every leaf is a box grown on all four sides by its halo: for each drawn layer, half the largest spacing
+rule of that layer (wells and implants to their neighbours included, such as NW.b1 and TGO.e) less the
+distance by which the leaf keeps that layer inside its box. Two grown boxes may touch but not overlap,
+so any two leaves keep every layer's spacing, and a grown box inside the slice keeps every shape half
+its spacing from the side edges, which lets any two slices abut in either order. A layer that has no
+known rule stops the build.
+
+The placement problem is a list of named rows, which the z3 proof reads too:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Meaning
+   * - ``edge:left:P``, ``edge:right:P``
+     - P's grown box lies inside the pitch
+   * - ``floor:P``, ``core_edge:P``
+     - P's grown box lies above the bond-pad pin (y = 3 um) and below the core edge
+   * - ``near_pad:P``
+     - P's bottom lies within the given distance of the pad edge
+   * - ``above:U>L``
+     - U's grown box lies wholly above L's
+   * - ``in_band:P``
+     - P lies within the y span of the given rails' bands (the core-side logic under vdd and vss)
+   * - ``place:P``, ``apart:A|B``
+     - P takes part in the no-overlap rule (CP-SAT); A and B do not overlap (z3)
+
+The objective is the half-perimeter length of the signal nets, each weighted (the pad net 10, rxin 2,
+the others 1); supply nets go to their bands and do not count. The solver runs one worker with seed 1 and
+stops at 200,000 conflicts. When no placement exists, the message names a minimal set of rows that
+conflict: each row of CP-SAT's infeasible set is dropped in turn, and kept only where the rest becomes
+feasible.
+
+Wiring
+------
+
+Each connection gets a set of candidate wires, each a handful of rectangles, and a candidate that
+breaks a spacing rule against the placed leaves, the rails or the bond-pad pin, or comes nearer a side
+edge than half the wide-metal spacing, is dropped. The model then picks candidates so that every
+connection is made and no two picked candidates break a rule between themselves. The candidates are
+of four kinds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Candidates
+   * - pad
+     - A Metal2 strap of 10 um from each leaf's pad port down onto the highest pad-net Metal2 under it
+       (another leaf's pad strap or the bond-pad pin), at steps of four tracks
+   * - signal (rxin, p2c)
+     - One vertical Metal2 trunk for the net, on any track within 12 um of its pins, and from each pin a
+       horizontal branch on Metal1 or Metal2, or none where the trunk lies on the pin's Metal2; a core
+       pin's trunk runs to the core edge
+   * - supply
+     - Via stacks (Via1 where the pin is on Metal1, then Via2) in chunks of 4 um wherever the pin's metal
+       lies under its own Metal3 band, all that fit being picked; or a Metal2 drop from the pin into the
+       nearest band; or a horizontal escape out of the leaf and a drop from there
+   * - rail ties
+     - A Metal2 strap of 1 um with Via2 landings that joins two Metal3 bands of one rail, which nothing
+       else in the slice joins (iovss at 7, 34.5 and 126 um, iovdd at 66 and 93.5 um)
+
+The grid comes from the rule table. A wire and a via landing are 0.29 um wide (Via1 of 0.19 um with
+0.05 um of enclosure), a square landing is 0.38 um to meet the minimum areas M1.d and Mn.d, trunks lie
+on a pitch of 0.5 um (the wire and Mn.b), and shapes keep 0.3 um from the side edges (half of M1.f and
+Mn.f). Between nets the spacing is M1.b or Mn.b, Mn.e or M1.e where either wire is wider than M1.e_w or
+Mn.e_w, and M1.f or Mn.f (0.6 um) where either is 10 um wide or belongs to the pad net, whose straps
+are. Wires of one net may touch but not leave a notch under the minimum space, and cut arrays keep
+V1.b1 or Vn.b1 from every other cut of any net. Every net other than a rail keeps off Metal3 except the
+core pins' stubs above the bands, so the bands are blockages, and trunks run on Metal2 beneath them.
+Like the placer, the router runs one worker with seed 1 and stops at 100,000 conflicts, so two builds
+write the same GDS (tests/test_slice.py). When no wiring exists, the message names the connections in
+CP-SAT's infeasible set and those that the best partial wiring leaves out.
+
+Rails and pins
+--------------
+
+Every rail is drawn across the whole pitch on the kit's bands, as read from sg13g2_io.lef, from
+Metal3 to TopMetal2, and each pair of overlapping bands of one rail is joined by an array of single cuts
+(Via3, Via4 and TopVia1 on a 2 um pitch, TopVia2 on 3 um). The kit puts vdd on Metal3 above its Metal4
+band and vss the other way round, so Metal4 fingers of 2 um reach from each rail's Metal4 band 1 um
+into its Metal3 band, 10 um apart and alternating between the two rails. The bond-pad pin is a bar
+on every metal from Metal2 to TopMetal2, at the kit's x inset (5 um from each side) and 3 um tall on
+the bottom edge, with cut arrays between its layers. A core pin is the top of its Metal2 trunk with a
+Metal3 stub of 0.5 by 0.29 um over one Via2 at the core edge, as the kit's pads have.
+
+The LEF (deft_ring/lef.py) is CLASS PAD on dr_ioSite with the pins as labelled, each rail band as its
+own port, and obstructions over the whole slice on Metal1, Via1 and Metal2, and over each higher
+layer's drawn extent less the signal pins, so that the Metal3 stub stays reachable.
+
+dr_input_3v3
+------------
+
+The 3.3 V input-only slice. Its recipe places the primary diode pair within 20 um of the pad edge,
+the hv driver with its gates tied off and the secondary resistor above it, the secondary diodes above
+the resistor, and the Schmitt receiver under the vdd and vss bands. The receiver's box carries the
+kit's DigiBnd marker, so that Magic keeps its vss apart from the iovss substrate (doc/kit_notes.rst);
+the schematic therefore has vss and iovss as separate ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layers
+     - Function
+   * - pad
+     - input (INOUT in the LEF, as the kit's sg13g2_IOPadIn)
+     - Metal2 to TopMetal2, x 5 to 75 um, y 0 to 3 um
+     - bond pad
+   * - p2c
+     - output
+     - Metal2 with a Metal3 stub at y = 180 um
+     - follows pad, on vdd
+   * - iovdd, iovss
+     - supply
+     - Metal3 to TopMetal2 on the kit's bands
+     - 3.3 V domain
+   * - vdd, vss
+     - supply
+     - Metal3 to TopMetal1 on the kit's bands
+     - 1.2 V domain
+
+.. list-table:: Leaves as placed at 80 um (bottom-left corner of each box)
+   :header-rows: 1
+
+   * - Part
+     - Leaf
+     - x, y (um)
+     - Mirrored
+   * - primary
+     - dr_diode_pn
+     - 4.37, 3.155
+     - yes
+   * - driver
+     - dr_driver_hv (ngate on iovss, pgate on iovdd)
+     - 0.3, 37.39
+     - no
+   * - resistor
+     - dr_res_secondary
+     - 24.34, 56.95
+     - no
+   * - secondary
+     - dr_diode_secondary
+     - 22.65, 80.185
+     - no
+   * - receiver
+     - dr_schmitt_hv
+     - 27.11, 140.0
+     - no
+
+The pad current reaches the driver through the primary pair's Metal2 plate: a 10 um strap joins the
+bond-pad pin to the plate, a second joins the plate to the driver's drain strap, and a third the drain
+strap to the resistor. The receiver's input and output are one trunk each (rxin at x = 27.5 um from the
+resistor's head through the secondary plate, p2c at x = 42 um to the core edge). Of the 2,686 candidate
+wires, with 202,376 conflicting pairs, the router picks 77 that draw shapes, CP-SAT proving the choice
+optimal; 62 of them are supply via stacks, most on the guard rings of the primary pair and the driver under the iovss
+bands.
+
+The figures below come from ``.ci/run`` on a clean clone of commit dc84758, which runs ``deft-ring
+build`` and ``signoff run signoff/deft_ring.toml``, and from ``deft-ring prove --slice dr_input_3v3`` on
+the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 14,400 um2 (80 by 180 um, the kit's pad size)
+   * - Extracted wiring capacitance (signoff ``pex``)
+     - 774.7 fF
+   * - Least pitch
+     - 58 um, unsat at 57 um on ``edge:left:driver`` and ``edge:right:driver`` (the driver is
+       56.68 um wide with a halo of 0.3 um)
+   * - Placement and wiring time
+     - 0.5 s and 11.7 s
+   * - p2c after each 6 ns pad step, ESD cards on the diodes (input_toggle)
+     - under 1 uV low and at vdd high at every corner
+
+Sign-off
+~~~~~~~~
+
+.. list-table:: Time of each check on the slice in the same run
+   :header-rows: 1
+
+   * - Check
+     - Verdict
+     - Time
+   * - drc
+     - pass
+     - 13.7 s
+   * - lvs
+     - pass
+     - 5.1 s
+   * - pex
+     - pass
+     - 4.6 s
+   * - lef
+     - pass
+     - 0.9 s
+   * - original
+     - pass
+     - 0.3 s
+   * - logic
+     - pass
+     - 26.2 s
+   * - rebuilt
+     - pass
+     - 0.1 s
+   * - spec
+     - open (rows of benches not built yet)
+     - 30.4 s
+
+In signoff/deft_ring.toml the slice passes ``drc``, ``lvs``, ``pex``, ``lef``, ``original`` and
+``rebuilt``, and ``logic`` at the typical, slow and fast corners with the pad driven between 0.15 V and
+vddio and p2c judged against vdd. The low level is 0.15 V and not 0 V because at 125 C ngspice stops on
+the secondary dantenna's card as its reverse bias passes 0.105 V (doc/kit_notes.rst). The
+input_toggle bench drives the pad from 0 V on the same extracted slice with the kit's ESD cards on its
+diodes, and its rows ``input_follows`` and ``input_dc_low`` pass at every corner. tests/test_slice_input.py
+compares its levels at the typical corner with an operating point on the antenna cards.
+
+Not built yet, and standing in signoff/pending: the slice's Liberty, SDF and datasheet, its pad
+capacitance and resistance benches, the HBM benches, and the abutment array.

@@ -25,9 +25,14 @@ typed into the project.
 | ihp-sg13g2 under `PDK_ROOT` | LEF, rule table, PCells, ngspice models |
 | ngspice | benches and characterisation |
 | Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and DRC |
+| OR-Tools (CP-SAT), z3 | slice placement and wiring, least-pitch proof; installed by `make` from pyproject.toml |
 | `signoff` | the project's sign-off |
 
-Sign-off is `signoff run signoff/leaf.toml` for the leaf cells (`make signoff-leaf`). Only a last line
+`make` also places and wires every slice. `deft-ring prove --slice dr_input_3v3` prints the least pitch
+at which a slice's leaves fit, proved with z3, and `make PITCH=57` is refused below it.
+
+Sign-off is `signoff run signoff/leaf.toml` for the leaf cells (`make signoff-leaf`) and
+`signoff run signoff/deft_ring.toml` for the slices (`make signoff-slices`). Only a last line
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending with its reason, and that list is the one list of what is still open. `.ci/run` runs
 the whole flow as CI does.
@@ -39,9 +44,14 @@ the whole flow as CI does.
 | deft_ring/kit.py | kit reader |
 | deft_ring/liberty.py | reader of the timing tables in the kit's IO Liberty files |
 | deft_ring/leaf/ | leaf generators; mos.py places MOS finger blocks from the SG13_dev PCells |
+| deft_ring/slices.py | slice recipes, leaf footprints and halos |
+| deft_ring/place.py, route.py | CP-SAT placement and wiring of a slice |
+| deft_ring/prove.py | z3 proof of a slice's least pitch |
+| deft_ring/assemble.py | a slice drawn from its recipe, with rails, bond-pad pin and core pins |
 | deft_ring/bench/ | the project's own benches, run by `signoff` as commands or as decks with a script after them |
 | cells/ | hand-written schematics |
+| verilog/ | hand-written Verilog models of the slices |
 | lef/ | generated LEF views, committed |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, leaf reference, kit notes |
+| doc/ | design review table, leaf and slice references, kit notes |
 | tests/ | tests, their cases (tests/cases) and fixtures (tests/fixtures); planted faults in tests/faults |
