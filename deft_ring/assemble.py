@@ -59,13 +59,17 @@ def net_of(recipe):
     return table
 
 
+def placing(placed, width):
+    """The transformation of a placed leaf: mirrored about its vertical axis where the placer chose so."""
+    if placed.mirror:
+        return db.DTrans(db.DTrans.M90, db.DVector(placed.x + width, placed.y))
+    return db.DTrans(db.DVector(placed.x, placed.y))
+
+
 def moved(box, placed, width):
     """A leaf box in slice coordinates."""
-    if placed.mirror:
-        x0, x1 = placed.x + width - box.right, placed.x + width - box.left
-    else:
-        x0, x1 = placed.x + box.left, placed.x + box.right
-    return round(x0, 6), round(placed.y + box.bottom, 6), round(x1, 6), round(placed.y + box.top, 6)
+    box = box.transformed(placing(placed, width))
+    return round(box.left, 6), round(box.bottom, 6), round(box.right, 6), round(box.top, 6)
 
 
 def pad_bar(kit, pitch):
@@ -117,7 +121,7 @@ def build(kit, recipe, pitch, leaves=None):
             bands[net.name] = kit.bands[net.name]["Metal3"]
     start = time.perf_counter()
     ties = [(rail, low, high) for rail, spans in bands.items() for low, high in zip(spans, spans[1:])]
-    wires, status = router.route(world, pins, bands, bar, kit.slice_height, specs, ties=ties)
+    wires, status = router.route(world, pins, bands, kit.slice_height, specs, ties=ties)
     seconds["route"] = time.perf_counter() - start
 
     canvas = draw(kit, recipe, pitch, canvases, footprints, placement, wires, bar)
@@ -136,11 +140,7 @@ def draw(kit, recipe, pitch, canvases, footprints, placement, wires, bar):
             cell.copy_tree(canvases[part.cell].top)
             copies[part.cell] = cell
         fp, placed = footprints[part.name], placement[part.name]
-        if placed.mirror:
-            trans = db.DTrans(db.DTrans.M90, db.DVector(placed.x + fp.width, placed.y))
-        else:
-            trans = db.DTrans(db.DVector(placed.x, placed.y))
-        canvas.top.insert(db.DCellInstArray(copies[part.cell].cell_index(), trans))
+        canvas.top.insert(db.DCellInstArray(copies[part.cell].cell_index(), placing(placed, fp.width)))
         if part.name in recipe.substrate:
             x0, y0, x1, y1 = moved(db.DBox(0, 0, fp.width, fp.height), placed, fp.width)
             canvas.box(DIGITAL_MARKER, x0, y0, x1, y1)

@@ -227,9 +227,9 @@ def supply_candidates(world, pin, bands, width=None):
 
     # drops: a landing on the port and a Metal2 strap up or down into the nearest band
     port = pin.port
+    centre_y = snap(kit, (port.y0 + port.y1) / 2)
     strap = width or grid.wire
     if port.x1 - port.x0 >= strap and port.y1 - port.y0 >= grid.wire:
-        centre_y = snap(kit, (port.y0 + port.y1) / 2)
         for x in positions(port.x0 + strap / 2, port.x1 - strap / 2, grid.metal2):
             for low, high in bands:
                 if low - grid.edge <= centre_y <= high + grid.edge:
@@ -243,7 +243,6 @@ def supply_candidates(world, pin, bands, width=None):
                 found.append(Candidate(pin.net, pin.name, rects, cost=int(abs(end - centre_y) * 10) + 20))
 
     # escapes: a horizontal branch out of the leaf, then a Metal2 drop into the nearest band above or below
-    centre_y = snap(kit, (port.y0 + port.y1) / 2)
     below = [high for low, high in bands if high <= centre_y]
     above = [low for low, high in bands if low >= centre_y]
     ends = ([max(below) - grid.landing] if below else []) + ([min(above) + grid.landing] if above else [])
@@ -263,7 +262,7 @@ def supply_candidates(world, pin, bands, width=None):
     return found
 
 
-def pad_candidates(world, pin, bar, width):
+def pad_candidates(world, pin, width):
     """Vertical Metal2 straps of the ESD width from the pin's port down onto the pad net's metal below it.
 
     A strap lands on the highest pad-net Metal2 under it (another leaf's pad strap, or the bond-pad
@@ -392,10 +391,10 @@ def conflicts(world, candidates):
     return pairs
 
 
-def route(world, pins, bands, pad_bar, core_y, nets, conflict_limit=CONFLICT_LIMIT, trace=None, ties=()):
+def route(world, pins, bands, core_y, nets, conflict_limit=CONFLICT_LIMIT, trace=None, ties=()):
     """Pick one candidate for each connection; return the picked candidates.
 
-    pins: Pin list. bands: rail -> Metal3 (low, high) spans. pad_bar: Rect of the bond-pad pin on Metal2.
+    pins: Pin list. bands: rail -> Metal3 (low, high) spans. The bond-pad pin is among the world's fixed shapes.
     core_y: y of the core edge, where nets named in nets[...]["core"] leave on Metal2.
     nets: net -> {"supply": bool, "pad": bool, "width": float or None, "core": bool, "weight": float}.
     """
@@ -432,7 +431,7 @@ def route(world, pins, bands, pad_bar, core_y, nets, conflict_limit=CONFLICT_LIM
                     raise RoutingError(f"no via stack or drop reaches the {net} band from {pin.name}")
         elif spec["pad"]:
             for pin in members:
-                for candidate in pad_candidates(world, pin, pad_bar, spec["width"]):
+                for candidate in pad_candidates(world, pin, spec["width"]):
                     if keep(candidate):
                         required[(net, pin.name)].append(candidate)
                 if not required[(net, pin.name)]:

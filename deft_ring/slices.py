@@ -63,19 +63,12 @@ class Footprint:
     halo: float
     ports: dict          # pin -> list of (metal, DBox), in the leaf's own coordinates
     metal: dict          # metal -> list of (DBox, wide, pin or None) from the leaf's merged shapes
-    canvas: object = None
 
 
-def footprint(kit, canvas):
-    """The footprint of a drawn, normalised leaf."""
-    layout, top = canvas.layout, canvas.top
-    box = top.dbbox()
-    if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6:
-        raise KitError(f"{canvas.name}: the leaf must start at the origin")
+def drawn_layers(kit, canvas):
+    """(kit layer name, region) of each layer drawn in a canvas, through its hierarchy."""
     names = {value: name for name, value in kit.layers.items()}
-
-    halo = 0.0
-    metal = {}
+    layout, top = canvas.layout, canvas.top
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         region = db.Region(top.begin_shapes_rec(index))
@@ -84,6 +77,18 @@ def footprint(kit, canvas):
         name = names.get((info.layer, info.datatype))
         if name is None:
             raise KitError(f"{canvas.name}: GDS layer {info.layer}/{info.datatype} is not in the kit's layer table")
+        yield name, region
+
+
+def footprint(kit, canvas):
+    """The footprint of a drawn, normalised leaf."""
+    box = canvas.top.dbbox()
+    if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6:
+        raise KitError(f"{canvas.name}: the leaf must start at the origin")
+
+    halo = 0.0
+    metal = {}
+    for name, region in drawn_layers(kit, canvas):
         space = layer_spacing(kit, name)
         if space > 0:
             extent = region.bbox().to_dtype(DBU)
@@ -94,7 +99,7 @@ def footprint(kit, canvas):
         if name.endswith(".drawing") and metal_name in ROUTING_LAYERS:
             metal[metal_name] = merged_rects(kit, region.merged(), metal_name, canvas.ports)
 
-    return Footprint(canvas.name, box.width(), box.height(), ceil_grid(kit, halo), canvas.ports, metal, canvas)
+    return Footprint(canvas.name, box.width(), box.height(), ceil_grid(kit, halo), canvas.ports, metal)
 
 
 def merged_rects(kit, region, metal, ports):
@@ -122,18 +127,9 @@ def edge_clearance(kit, canvas, pitch):
 
     Returns (layer, box) for each offending piece; a layer without a known rule raises KitError.
     """
-    layout, top = canvas.layout, canvas.top
-    names = {value: name for name, value in kit.layers.items()}
     height = kit.slice_height
     offending = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        region = db.Region(top.begin_shapes_rec(index))
-        if region.is_empty():
-            continue
-        name = names.get((info.layer, info.datatype))
-        if name is None:
-            raise KitError(f"{canvas.name}: GDS layer {info.layer}/{info.datatype} is not in the kit's layer table")
+    for name, region in drawn_layers(kit, canvas):
         keep = layer_spacing(kit, name) / 2
         if keep == 0:
             continue
@@ -217,12 +213,6 @@ class Recipe:
     core_pins: tuple = ()  # nets that leave at the core edge on Metal2
     pad_net: str = None    # net of the bond-pad pin on the bottom edge
     substrate: dict = field(default_factory=dict)  # part -> ground it taps, where that is not iovss
-
-    def part(self, name):
-        for part in self.parts:
-            if part.name == name:
-                return part
-        raise KitError(f"recipe {self.name}: no part {name}")
 
 
 INPUT_3V3 = Recipe(

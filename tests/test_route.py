@@ -76,7 +76,7 @@ def trunk_lefts(world, edge):
             Pin("sig", "b.p", Rect("Metal2", edge + 0.4, 20.0, edge + 1.2, 20.3))]
     nets = {"sig": {"supply": False, "pad": False, "width": None, "core": False, "weight": 1.0}}
     trace = {}
-    picked, _ = route.route(world, pins, {}, Rect("Metal2", 5, 0, 15, 3), 180.0, nets, trace=trace)
+    picked, _ = route.route(world, pins, {}, 180.0, nets, trace=trace)
     live = [c.rects[0].x0 for c in trace["candidates"] if c.connection == "trunk:sig"]
     chosen = next(c for c in picked if c.connection == "trunk:sig").rects[0].x0
     return live, chosen
@@ -104,7 +104,7 @@ def test_pin_with_no_way_out_is_named(kit):
     pins = [Pin("iovss", "leaf.iovss", Rect("Metal1", 9.0, 40.0, 10.0, 41.0), [])]
     nets = {"iovss": {"supply": True, "pad": False, "width": None, "core": False, "weight": 1.0}}
     with pytest.raises(route.RoutingError, match="leaf.iovss"):
-        route.route(world, pins, {"iovss": [(7.0, 32.5)]}, Rect("Metal2", 5, 0, 15, 3), 180.0, nets)
+        route.route(world, pins, {"iovss": [(7.0, 32.5)]}, 180.0, nets)
 
 
 def brute_force(world, candidates):
