@@ -2,8 +2,9 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 PITCH ?=
+JOBS ?= 2
 
-.PHONY: all build test signoff-leaf signoff-slices clean
+.PHONY: all build extract characterise datasheet test signoff-leaf signoff-slices clean
 
 all: build
 
@@ -16,13 +17,23 @@ $(BIN)/deft-ring: pyproject.toml
 build: $(BIN)/deft-ring
 	$(BIN)/deft-ring build $(if $(PITCH),--pitch $(PITCH))
 
+# the characteriser simulates the very netlist that signoff's own checks extract
+extract: build
+	PATH=$(abspath $(BIN)):$$PATH signoff extract signoff/deft_ring.toml dr_input_3v3 --out build/extract-log
+
+characterise: extract
+	$(BIN)/deft-ring characterise --jobs $(JOBS)
+
+datasheet: characterise
+	$(BIN)/deft-ring datasheet
+
 test: $(BIN)/deft-ring
 	$(BIN)/python -m pytest -q
 
 signoff-leaf: build
 	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/leaf.toml
 
-signoff-slices: build
+signoff-slices: characterise
 	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/deft_ring.toml
 
 clean:

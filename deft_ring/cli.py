@@ -5,7 +5,11 @@ import sys
 from pathlib import Path
 
 from . import kit as kitreader
-from . import assemble, lef, prove, slices
+from . import assemble, datasheet, lef, prove, slices
+from .bench.spice import BenchError
+from .characterise import corners as cornerfile
+from .characterise import run as characteriser
+from .characterise.tables import TableError
 from .kit import KitError
 from .leaf import LEAVES
 
@@ -57,6 +61,23 @@ def prove_slice(kit, name):
             f"(sat at {proof.pitch:g}, unsat at {below:g}: {', '.join(proof.core)})")
 
 
+def characterise(args, argv):
+    try:
+        kit = kitreader.load(args.kit)
+        chosen = [c for c in cornerfile.read(args.corners) if not args.corner or c.name in args.corner]
+        unknown = set(args.corner or ()) - {c.name for c in chosen}
+        if unknown or not chosen:
+            raise cornerfile.CornerError(f"no locked corner {', '.join(sorted(unknown)) or 'selected'}")
+        command = "deft-ring " + " ".join(argv if argv is not None else sys.argv[1:])
+        characteriser.characterise(args.netlist, args.lef, chosen, kit.root, args.lib, args.work,
+                                   max(1, args.jobs), command)
+    except (KitError, OSError, BenchError, TableError, cornerfile.CornerError,
+            characteriser.CharacteriseError) as error:
+        print(f"deft-ring characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="deft-ring", description="pad banks for IHP SG13G2")
     parser.add_argument("--kit", default=kitreader.KIT_NAME, help="process kit under PDK_ROOT")
@@ -74,7 +95,32 @@ def main(argv=None):
     proof = commands.add_parser("prove", help="prove the least pitch at which a slice's leaves fit")
     proof.add_argument("--slice", required=True, help="slice recipe, such as dr_input_3v3")
 
+    character = commands.add_parser("characterise", help="Liberty and datasheet figures of dr_input_3v3 at every "
+                                                         "locked corner, on the netlist of signoff extract")
+    character.add_argument("--netlist", type=Path, default=Path("build/extracted/dr_input_3v3.spice"))
+    character.add_argument("--lef", type=Path, default=Path("build/lef/dr_input_3v3.lef"))
+    character.add_argument("--corners", type=Path, default=cornerfile.LIMITS, help="locked limits file")
+    character.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    character.add_argument("--lib", type=Path, default=Path("build/lib"), help="folder for the Liberty files")
+    character.add_argument("--work", type=Path, default=Path("build/characterise"), help="folder for the runs")
+    character.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+
+    sheet = commands.add_parser("datasheet", help="datasheet of dr_input_3v3 from its characterisation figures, "
+                                                  "beside the kit's sg13g2_IOPadIn")
+    sheet.add_argument("--figures", type=Path, default=datasheet.FIGURES, help="JSON of deft-ring characterise")
+    sheet.add_argument("--out", type=Path, default=datasheet.OUT, help="folder for the rst and its figure")
+
     args = parser.parse_args(argv)
+    if args.command == "characterise":
+        return characterise(args, argv)
+    if args.command == "datasheet":
+        try:
+            for path in datasheet.write(args.figures, args.out, kitreader.kit_root(args.kit)):
+                print(path)
+        except (KitError, OSError, datasheet.DatasheetError) as error:
+            print(f"deft-ring datasheet: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         kit = kitreader.load(args.kit)
         if args.command == "prove":

@@ -57,7 +57,7 @@ def block_lef(canvas, metals=("Metal1", "Metal2")):
 SUPPLY = {"iovdd": "POWER", "vdd": "POWER", "iovss": "GROUND", "vss": "GROUND"}
 
 
-PAD_DIRECTIONS = {"pad": "INOUT", "p2c": "OUTPUT", "c2p": "INPUT", "not_en": "INPUT", "le": "INPUT",
+PAD_DIRECTIONS = {"p2c": "OUTPUT", "c2p": "INPUT", "not_en": "INPUT", "le": "INPUT",
                   "rst_n": "INPUT"}
 CLOSED = ("Metal1", "Via1", "Metal2")
 LAYER_ORDER = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
@@ -84,7 +84,12 @@ def pad_lef(canvas, pad_class, pitch, height):
     ]
     for name in sorted(canvas.ports):
         use = SUPPLY.get(name, "SIGNAL")
-        direction = "INOUT" if name in SUPPLY else PAD_DIRECTIONS.get(name)
+        if name in SUPPLY:
+            direction = "INOUT"
+        elif name == "pad":
+            direction = pad_class if pad_class in ("INPUT", "OUTPUT", "INOUT") else None
+        else:
+            direction = PAD_DIRECTIONS.get(name)
         if direction is None:
             raise ValueError(f"{canvas.name}: pin {name} has no known direction")
         lines += [f"    PIN {name}", f"        DIRECTION {direction} ;", f"        USE {use} ;"]

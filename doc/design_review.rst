@@ -122,8 +122,9 @@ First review
      - minor
      - Primary diodes are sized by the 0.5 pF pad budget, about 200 um2 each; the input-only slice
        gets gate-off driver fingers.
-     - ``dr_diode_pn`` is drawn at 200.3 um2 a diode; the pad capacitance row is pending
-       ``deft_ring:spec:pad_capacitance``
+     - ``dr_diode_pn`` is drawn at 200.3 um2 a diode. The row ``pad_capacitance`` of
+       signoff/deft_ring.toml measures dr_input_3v3 at 0.760 to 0.801 pF and stands pending
+       (``deft_ring:spec:pad_capacitance``); the shares are in the datasheet of dr_input_3v3
    * - R17
      - dr_bank4 had no views, and the pitch-wide site cannot hold the kit's 1 um fillers.
      - minor

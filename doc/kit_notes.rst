@@ -189,3 +189,30 @@ round, so no vdd shape on Metal3 overlaps one on Metal4. The kit's own pads join
 Metal4 shapes. The slices do the same with Metal4 fingers of 2 um that reach from each rail's Metal4
 band 1 um into its Metal3 band, 10 um apart and alternating between the rails, each with a Via3 array
 (deft_ring/assemble.py).
+
+Step limit of the edge runs
+---------------------------
+
+The 10 to 90% time of p2c into 5 fF depends on ngspice's step limit far more than its delay does. In
+runs of the characteriser's edge deck at the typical corner (slews of 0.02 to 1.2 ns, on the netlist of
+``signoff extract`` at a8efec8), p2c's fall read 55 to 61 ps at a 20 ps limit, 50 to 51 ps at 10 ps
+(with trtol = 1) and 48.4 to 48.7 ps at 5 ps, while the delay moved by under 2 ps. With the 20 ps
+limit the bend search added three points, each where a transition table jittered by 2 to 5 ps. The characteriser therefore limits the step to 5 ps in every
+run that times an edge (deft_ring/characterise/sim.py).
+
+Leakage and gmin
+----------------
+
+signoff's arcs check gives each leakage state of dr_input_3v3 at its configured gmin and at 1e-15.
+With the pad at 0.15 V they differ by more than the check's factor of 1.35 at the typical corner
+(566.4 pW against 357.8 pW), and less with the pad at iovdd (10.79 nW against 10.56 nW). The Liberty
+files take the value at gmin = 1e-15, which is the slice's own leakage.
+
+The kit's IO Liberty
+--------------------
+
+The kit's sg13g2_IOPadIn in sg13g2_io_typ_1p2V_3p3V_25C.lib has a pad pin capacitance of 0.220657 pF,
+pad-to-p2c tables on input slews of 0.12 to 3.5 ns and p2c loads of 0.024 to 0.24 pF, thresholds of
+50% and slews of 10 to 90%, and leakage only from vdd (209 to 306 pW by state). Its LEF gives the pad
+pin DIRECTION INOUT although the Liberty gives it as an input. signoff's liberty check compares the two,
+so lef/dr_input_3v3.lef gives the pad of the input slice DIRECTION INPUT.

@@ -235,5 +235,19 @@ input_toggle bench drives the pad from 0 V on the same extracted slice with the 
 diodes, and its rows ``input_follows`` and ``input_dc_low`` pass at every corner. tests/test_slice_input.py
 compares its levels at the typical corner with an operating point on the antenna cards.
 
-Not built yet, and standing in signoff/pending: the slice's Liberty, SDF and datasheet, its pad
-capacitance and resistance benches, the HBM benches, and the abutment array.
+The slice's Liberty files, its datasheet and the pad capacitance bench are described in
+doc/characterisation.rst. Not built yet, and standing in signoff/pending: the pad resistance bench,
+the HBM benches and the abutment array.
+
+Verilog model
+~~~~~~~~~~~~~
+
+verilog/dr_input_3v3.v models p2c as a buffer of pad with one specify path (pad => p2c), whose delays
+come from the Liberty through SDF. Its specparams, the cell_rise and cell_fall of lib/deft_ring_typ.lib
+at 0.2 ns and 0.03 pF, only stand in until annotation. OpenSTA writes the SDF of a design
+(``read_liberty``, ``read_verilog``, ``link_design``, ``set_input_transition`` and ``set_load`` on the
+ports, then ``write_sdf``), and the testbench annotates it with ``$sdf_annotate``. Icarus Verilog compiles
+with ``-gspecify``, ``-ginterconnect`` and ``-Tmax``, the last because OpenSTA writes each delay as a
+minimum and a maximum with no typical value, and Icarus drops an IOPATH that lacks the chosen value. vvp
+reports a bad SDF in ``SDF ERROR`` lines but still exits with 0. tests/test_sdf.py covers the flow at 0.03
+and 0.25 pF, the specparams without SDF, and a truncated SDF.

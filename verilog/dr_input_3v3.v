@@ -9,5 +9,11 @@ module dr_input_3v3 (pad, p2c, iovdd, iovss, vdd, vss);
     inout vdd;
     inout vss;
 
-    assign p2c = pad;
+    buf (p2c, pad);
+
+    specify
+        // typical Liberty at 0.2 ns slew and 0.03 pF, replaced by SDF annotation
+        specparam rise_delay = 0.453, fall_delay = 0.550;
+        (pad => p2c) = (rise_delay, fall_delay);
+    endspecify
 endmodule

@@ -1,0 +1,1 @@
+"""Characterisation of the slices on the netlists that signoff extract writes."""

@@ -25,11 +25,17 @@ typed into the project.
 | ihp-sg13g2 under `PDK_ROOT` | LEF, rule table, PCells, ngspice models |
 | ngspice | benches and characterisation |
 | Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and DRC |
+| OpenSTA, Icarus Verilog | SDF of the slices' Verilog models from their Liberty, in the tests |
 | OR-Tools (CP-SAT), z3 | slice placement and wiring, least-pitch proof; installed by `make` from pyproject.toml |
 | `signoff` | the project's sign-off |
 
 `make` also places and wires every slice. `deft-ring prove --slice dr_input_3v3` prints the least pitch
 at which a slice's leaves fit, proved with z3, and `make PITCH=57` is refused below it.
+
+`make characterise` extracts dr_input_3v3 with `signoff extract` and runs `deft-ring characterise`,
+which writes build/lib/deft_ring_{typ,slow,fast}.lib from ngspice runs at the three locked corners
+(`make characterise JOBS=4` runs four at once). The committed lib/ must equal them, and
+`deft-ring datasheet` writes doc/datasheet/ from the same runs (doc/characterisation.rst).
 
 Sign-off is `signoff run signoff/leaf.toml` for the leaf cells (`make signoff-leaf`) and
 `signoff run signoff/deft_ring.toml` for the slices (`make signoff-slices`). Only a last line
@@ -49,9 +55,12 @@ the whole flow as CI does.
 | deft_ring/prove.py | z3 proof of a slice's least pitch |
 | deft_ring/assemble.py | a slice drawn from its recipe, with rails, bond-pad pin and core pins |
 | deft_ring/bench/ | the project's own benches, run by `signoff` as commands or as decks with a script after them |
+| deft_ring/characterise/ | characteriser: ngspice decks, table grids and Liberty writer |
+| deft_ring/datasheet.py | datasheet generator |
 | cells/ | hand-written schematics |
 | verilog/ | hand-written Verilog models of the slices |
 | lef/ | generated LEF views, committed |
+| lib/ | generated Liberty files of the slices, one a corner, committed |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, leaf and slice references, kit notes |
+| doc/ | design review table, leaf and slice references, characterisation, kit notes; doc/datasheet/ is generated |
 | tests/ | tests, their cases (tests/cases) and fixtures (tests/fixtures); planted faults in tests/faults |
