@@ -1,0 +1,129 @@
+Characterisation
+================
+
+``deft-ring characterise`` (deft_ring/characterise/) gives each slice its Liberty files and the figures
+of its datasheet. It simulates the netlist that ``signoff extract`` writes into build/extracted, which
+is the netlist that signoff's own logic and arcs checks simulate again, at the corners of the locked
+limits file signoff/deft_ring.limits.toml. Each corner's deck is headed by the kit's corner libraries
+(cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT, cornerDIO and the bond-pad model), its
+temperature and its supplies. dr_input_3v3 is the only slice characterised so far.
+
+Every ngspice run has its own folder under build/characterise/CORNER and runs on one thread. Runs go to
+a pool of ``--jobs`` workers shared by the three corners, and the command prints the seconds of each
+corner's runs and their sum against the plan's line of 16 CPU minutes. The Liberty files go to
+build/lib, the figures to build/characterise/dr_input_3v3.json, and ``deft-ring datasheet`` turns the
+latter into doc/datasheet/dr_input_3v3.rst. ``make characterise`` runs the extraction and the
+characteriser, and .ci/run does both before the tests.
+
+Drive and measurement
+---------------------
+
+The pad is driven between 0.15 V and iovdd with straight ramps, whose 10 to 90% time is the input slew,
+and the input thresholds of the Liberty files are shares of that swing. The low level is 0.15 V and not
+0 V because at 125 C ngspice stalls on the secondary dantenna's card below it (doc/kit_notes.rst). The
+same level drives the pad in signoff's logic check, and a test holds the two equal.
+
+.. list-table:: Figures of the pad-to-p2c arc
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - cell_rise, cell_fall
+     - pad crossing 50% of its driven swing to p2c crossing vdd/2
+   * - rise_transition, fall_transition
+     - p2c between 10% and 90% of vdd
+   * - pad capacitance (Liberty)
+     - charge that the pad source gives over a full pad edge, leakage taken off, over the swing;
+       rise and fall apart, the mean as ``capacitance``
+   * - leakage_power
+     - power from every source, the pad's included, at an operating point with the pad at iovdd
+       (``pad``) and at 0.15 V (``!pad``), gmin = 1e-15
+   * - internal_power
+     - energy from iovdd and from vdd over one edge, each supply its own group, less the leakage of the
+       state before and after the output's crossing, and on a rise less the load's C vdd\ :sup:`2`
+
+A falling and a rising pad edge share one transient run per load. The pad is held for 4 ns after each
+ramp, and a run in which p2c has not settled within 2% of vdd of its rail by then is an error. The step
+is limited to 5 ps, without which the output transitions carry a step-size error (doc/kit_notes.rst).
+
+The energy from iovdd is negative on a rising pad edge, because the pad source then drives charge
+through the pad's capacitance to iovdd back into that supply, and it is returned on the falling edge.
+Only the sum of a rise and a fall is the energy of a cycle: 683 fJ at the typical corner, at 0.2 ns
+and 0.03 pF (the datasheet, run of .ci/run on ebd9a17).
+
+Tables and bends
+----------------
+
+The tables hold five input slews (0.02, 0.2, 0.6, 1.2 and 2.5 ns) by four p2c loads (0.005, 0.03, 0.1
+and 0.25 pF). After the grid, the midpoint of every slew interval is simulated at the smallest and the
+largest load, and the midpoint of every load interval at the smallest and the largest slew. Where linear
+interpolation between the grid points misses a midpoint by more than 2% and 2 ps in any of the four
+timing tables, that midpoint joins the grid, at most two on each axis, the worst first, and its row or
+column is simulated. Both bounds are tighter than the 5% and 2 ps to which signoff's arcs check holds a
+table. In the run of .ci/run on ebd9a17 no point was added at any corner.
+
+Datasheet figures
+-----------------
+
+Beside the tables, each corner has these runs:
+
+- pad capacitance at 10 MHz with the supplies up and the pad at iovdd/2 (the budget's condition);
+- input thresholds on a DC sweep of the pad up and one down, the transfer curves kept for the
+  datasheet's figure;
+- the maximum toggle rate: the highest pad frequency at which p2c still swings to within 10% of each
+  rail over the last two of four periods, at 0.2 ns edges and 0.03 pF, bisected in eight runs between
+  50 MHz and 5 GHz. A bracket whose ends do not pass and fail as they must is an error, never a
+  figure.
+
+At the typical corner each kind of figure that signoff does not simulate again is also measured a
+second way, and the characteriser stops when the two disagree:
+
+.. list-table:: Second methods
+   :header-rows: 1
+
+   * - Figure
+     - First method
+     - Second method
+     - Ratio allowed
+   * - input thresholds, each edge
+     - DC sweep
+     - a triangle of 1 us a side
+     - 0.95 to 1.05
+   * - pad capacitance
+     - small signal at 10 MHz
+     - charge of a 0.1 V step at iovdd/2
+     - 0.9 to 1.1
+   * - maximum toggle rate
+     - toggle bisection
+     - 1 / (2 x the least single pulse that p2c follows to within 10% of vdd and back)
+     - 0.75 to 1.33
+
+Each bound would catch a factor of 2, and a swapped threshold would miss by the hysteresis, which is
+over a quarter of either threshold. The characteriser also stops when the rising threshold is not above the falling
+one. At the typical corner it leaves each part of the pad net out of the netlist in turn and measures
+the small-signal pad capacitance again, for the datasheet's table of shares.
+
+Liberty files
+-------------
+
+lib/deft_ring_{typ,slow,fast}.lib are generated, and their first lines name the generator. Each holds
+the voltage map of vdd, iovdd, vss and iovss, the pg_pins of the slice, the area from its LEF, the pad
+pin as an input related to iovdd and iovss with its capacitance and a maximum transition of 2.5 ns, and
+p2c as ``function : "pad"`` related to vdd and vss with a maximum capacitance of 0.25 pF. signoff's
+liberty and arcs checks run on the committed files, and its rebuilt check compares them with the ones
+that CI has just written.
+
+The Verilog model takes its delays from these files through SDF (doc/slices.rst).
+
+Pad capacitance
+---------------
+
+The ``pad_capacitance`` bench of signoff/deft_ring.toml runs the same small-signal and charge decks on
+the extracted slice at every corner. Its row holds the figure to the plan's budget of 0.5 pF, and a
+second row holds the two methods within 10% of each other. dr_input_3v3 reaches 0.760 pF (fast) to
+0.801 pF (slow), so the budget row stands in signoff/pending. At the typical corner the pad wiring
+takes 306 fF of the 781 fF, the primary diodes 257 fF, the gate-off driver fingers 114 fF and the
+secondary resistor with all behind it 107 fF (the datasheet). The kit's sg13g2_IOPadIn gives 0.221 pF
+in its Liberty. The primary stripes are still to grow for the HBM rows, so the budget will not be met
+by the diodes alone. The pad wiring is the largest share, and the extracted netlist gives it 211 fF to
+iovss and 94 fF to iovdd.
