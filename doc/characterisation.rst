@@ -73,7 +73,8 @@ Beside the tables, each corner has these runs:
 - the maximum toggle rate: the highest pad frequency at which p2c still swings to within 10% of each
   rail over the last two of four periods, at 0.2 ns edges and 0.03 pF, bisected in eight runs between
   50 MHz and 5 GHz. A bracket whose ends do not pass and fail as they must is an error, never a
-  figure.
+  figure, and so is one whose failing end lies where the 0.25 ns pad ramps no longer fit in half a
+  period (2 GHz).
 
 At the typical corner each kind of figure that signoff does not simulate again is also measured a
 second way, and the characteriser stops when the two disagree:

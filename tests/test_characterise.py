@@ -256,6 +256,15 @@ def test_a_method_that_gave_nothing_fails():
         run.agree("toggle", 0.0, 1.0)
 
 
+def test_a_bracket_that_the_pad_edges_decide_is_refused():
+    slew = 0.2e-9                      # ramps of 0.25 ns: a 2 GHz wave, a 0.25 ns pulse
+    run.within_input("typ", slew, toggle=(1.3e9, 1.99e9), pulse=(0.33e-9, 0.251e-9))
+    with pytest.raises(run.CharacteriseError, match="toggle rate"):
+        run.within_input("typ", slew, toggle=(1.9e9, 2.0e9))
+    with pytest.raises(run.CharacteriseError, match="least pulse"):
+        run.within_input("typ", slew, pulse=(0.26e-9, 0.25e-9))
+
+
 def test_thinning_keeps_the_last_point():
     points = [(x / 10, x / 100) for x in range(25)]
     kept = run.thin(points, count=10)

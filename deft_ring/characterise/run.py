@@ -67,6 +67,19 @@ def agree(name, first, second):
     return ratio
 
 
+def within_input(corner, slew, toggle=None, pulse=None):
+    """Refuse a bracket whose failing end lies where the pad's own edges, of this slew, decide it.
+
+    A pad wave whose edges no longer fit in half a period, or a pulse no wider than its edges, counts as a
+    failure without a run, so a failing end there is a limit of the input and not of the slice."""
+    if toggle is not None and toggle[1] >= 1 / (2 * sim.ramp(slew)):
+        raise CharacteriseError(f"{corner}: the toggle rate is bracketed only by the pad edges of "
+                                f"{slew * 1e9:g} ns, at {toggle[1] / 1e6:.0f} MHz")
+    if pulse is not None and pulse[1] <= sim.ramp(slew):
+        raise CharacteriseError(f"{corner}: the least pulse is bracketed only by the pad edges of "
+                                f"{slew * 1e9:g} ns, at {pulse[1] * 1e12:.0f} ps")
+
+
 def grid_runs(runs, slice_, folder, slews, loads):
     """Edges of every (slew, load) pair, one deck a slew."""
     futures = {slew: runs.submit(slice_.corner.name, sim.edges, slice_, slew, list(loads),
@@ -151,11 +164,13 @@ def characterise_corner(runs, slice_, folder):
                    "passes_mhz": toggle[0] / 1e6, "fails_mhz": toggle[1] / 1e6},
         "transfer": {"up": thin(thresholds["transfer_up"]), "down": thin(thresholds["transfer_down"])},
     }
+    within_input(corner.name, slew, toggle=toggle)
     if thresholds["rising"] <= thresholds["falling"]:
         raise CharacteriseError(f"{corner.name}: the rising threshold {thresholds['rising']:.3f} V is not above "
                                 f"the falling one {thresholds['falling']:.3f} V")
     if corner.name == CHECK_CORNER:
         ramp, pulse = results["thresholds_ramp"], results["pulse"]
+        within_input(corner.name, slew, pulse=pulse)
         whole, shares = results["shares"]
         figures["pad_capacitance_shares_ff"] = {"whole": whole * 1e15,
                                                 **{part: share * 1e15 for part, share in shares.items()}}
