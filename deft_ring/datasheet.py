@@ -198,37 +198,6 @@ def attribute(group, name, where):
         raise liberty.LibertyError(f"{where}: {name} is {group.attributes[name]!r}, not a number") from None
 
 
-def energy_tables(library, pin, where):
-    """rise_power and fall_power of every internal_power group of the pin related to pad, by pg pin."""
-    templates = {g.args[0]: g for g in library.find("power_lut_template")}
-    groups = [g for g in pin.find("internal_power") if g.attributes.get("related_pin") == "pad"]
-    if not groups:
-        raise liberty.LibertyError(f"{where}: no internal_power related to pad")
-    tables = {}
-    for group in groups:
-        supply = group.attributes.get("related_pg_pin", "?")
-        for sense in ("rise", "fall"):
-            table = group.one(f"{sense}_power")
-            template = templates.get(table.args[0]) if table.args else None
-            if template is None:
-                raise liberty.LibertyError(f"{where} {sense}_power of {supply}: template {table.args} is not in "
-                                           f"the library")
-            if (template.attributes.get("variable_1"), template.attributes.get("variable_2")) != \
-                    ("input_transition_time", "total_output_net_capacitance"):
-                raise liberty.LibertyError(f"{where} {sense}_power: template {table.args[0]} is not slew by load")
-            label = f"{where} {sense}_power of {supply}"
-            slews = liberty.numbers(" ".join(table.complex.get("index_1") or template.complex.get("index_1", [])),
-                                    f"{label} index_1")
-            loads = liberty.numbers(" ".join(table.complex.get("index_2") or template.complex.get("index_2", [])),
-                                    f"{label} index_2")
-            rows = [liberty.numbers(row, f"{label} values") for row in table.complex.get("values", [])]
-            if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-                raise liberty.LibertyError(f"{label}: {len(rows)} rows of values for {len(slews)} slews and "
-                                           f"{len(loads)} loads")
-            tables[(supply, sense)] = liberty.Table(label, slews, loads, rows)
-    return tables
-
-
 def leakage_states(cell, where):
     """Leakage in pW with the pad high and low, summed over the pg pins of the leakage_power groups."""
     states = {"high": 0.0, "low": 0.0}
@@ -257,7 +226,7 @@ def kit_corner(kit_root, corner):
     cell = library.one("cell", KIT_CELL)
     pad = cell.one("pin", "pad")
     timing = liberty.timing_tables(library, KIT_CELL, "p2c", "pad")
-    energy = energy_tables(library, cell.one("pin", "p2c"), where)
+    energy = liberty.energy_tables(library, cell.one("pin", "p2c"), "pad", where)
     point = (DATASHEET_SLEW_NS, DATASHEET_LOAD_PF)
     leakage = leakage_states(cell, where)
     levels = library.find("input_voltage", "pad")

@@ -138,6 +138,27 @@ def bracket(axis, value):
     return index, (value - axis[index]) / (axis[index + 1] - axis[index])
 
 
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+ENERGY_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+
+
+def read_table(group, templates, variables, label):
+    """The slew-by-load Table of one table group, its indices from the group or else its template."""
+    template = templates.get(group.args[0]) if group.args else None
+    if template is None:
+        raise LibertyError(f"{label}: template {group.args} is not in the library")
+    if (template.attributes.get("variable_1"), template.attributes.get("variable_2")) != variables:
+        raise LibertyError(f"{label}: template {group.args[0]} is not slew by load")
+    slews = numbers(" ".join(group.complex.get("index_1") or template.complex.get("index_1", [])), f"{label} index_1")
+    loads = numbers(" ".join(group.complex.get("index_2") or template.complex.get("index_2", [])), f"{label} index_2")
+    rows = [numbers(row, f"{label} values") for row in group.complex.get("values", [])]
+    if len(slews) < 2 or len(loads) < 2 or len(rows) != len(slews) or any(len(r) != len(loads) for r in rows):
+        raise LibertyError(f"{label}: {len(rows)} rows of values for {len(slews)} slews and {len(loads)} loads")
+    if slews != sorted(slews) or loads != sorted(loads):
+        raise LibertyError(f"{label}: an index is not ascending")
+    return Table(group.kind, slews, loads, rows)
+
+
 def timing_tables(library, cell, pin, related):
     """cell_rise, cell_fall, rise_transition and fall_transition of one arc, checked for the slew-by-load order."""
     templates = {g.args[0]: g for g in library.find("lu_table_template")}
@@ -145,23 +166,22 @@ def timing_tables(library, cell, pin, related):
               if t.attributes.get("related_pin") == related]
     if len(timing) != 1:
         raise LibertyError(f"{cell}: expected one timing arc from {related} to {pin}, found {len(timing)}")
+    return {name: read_table(timing[0].one(name), templates, DELAY_VARIABLES, f"{cell} {name}")
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+def energy_tables(library, pin, related, where):
+    """rise_power and fall_power of every internal_power group of the pin related to one input, by pg pin."""
+    templates = {g.args[0]: g for g in library.find("power_lut_template")}
+    groups = [g for g in pin.find("internal_power") if g.attributes.get("related_pin") == related]
+    if not groups:
+        raise LibertyError(f"{where}: no internal_power related to {related}")
     tables = {}
-    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        group = timing[0].one(name)
-        template = templates.get(group.args[0]) if group.args else None
-        if template is None:
-            raise LibertyError(f"{cell} {name}: template {group.args} is not in the library")
-        if (template.attributes.get("variable_1"), template.attributes.get("variable_2")) != \
-                ("input_net_transition", "total_output_net_capacitance"):
-            raise LibertyError(f"{cell} {name}: template {group.args[0]} is not slew by load")
-        slews = numbers(" ".join(group.complex.get("index_1") or template.complex.get("index_1", [])), f"{name} index_1")
-        loads = numbers(" ".join(group.complex.get("index_2") or template.complex.get("index_2", [])), f"{name} index_2")
-        rows = [numbers(row, f"{name} values") for row in group.complex.get("values", [])]
-        if len(slews) < 2 or len(loads) < 2 or len(rows) != len(slews) or any(len(r) != len(loads) for r in rows):
-            raise LibertyError(f"{cell} {name}: {len(rows)} rows of values for {len(slews)} slews and {len(loads)} loads")
-        if slews != sorted(slews) or loads != sorted(loads):
-            raise LibertyError(f"{cell} {name}: an index is not ascending")
-        tables[name] = Table(name, slews, loads, rows)
+    for group in groups:
+        supply = group.attributes.get("related_pg_pin", "?")
+        for sense in ("rise", "fall"):
+            tables[(supply, sense)] = read_table(group.one(f"{sense}_power"), templates, ENERGY_VARIABLES,
+                                                 f"{where} {sense}_power of {supply}")
     return tables
 
 

@@ -80,24 +80,13 @@ def within_input(corner, slew, toggle=None, pulse=None):
                                 f"{slew * 1e9:g} ns, at {pulse[1] * 1e12:.0f} ps")
 
 
-def grid_runs(runs, slice_, folder, slews, loads):
-    """Edges of every (slew, load) pair, one deck a slew."""
-    futures = {slew: runs.submit(slice_.corner.name, sim.edges, slice_, slew, list(loads),
-                                 folder / f"slew_{slew * 1e12:.0f}ps")
-               for slew in slews}
-    grid = {}
-    for slew, future in futures.items():
-        for edge in future.result():
-            grid[(slew, edge.load)] = edge
-    return grid
-
-
-def probe_runs(runs, slice_, folder, points):
+def edge_runs(runs, slice_, folder, points):
+    """Edges at every (slew, load) point, one deck a slew with its loads in order."""
     by_slew = {}
     for slew, load in points:
         by_slew.setdefault(slew, []).append(load)
     futures = {slew: runs.submit(slice_.corner.name, sim.edges, slice_, slew, loads,
-                                 folder / f"probe_{slew * 1e12:.0f}ps")
+                                 folder / f"slew_{slew * 1e12:.0f}ps")
                for slew, loads in by_slew.items()}
     return {(slew, edge.load): edge for slew, future in futures.items() for edge in future.result()}
 
@@ -125,15 +114,15 @@ def characterise_corner(runs, slice_, folder):
                                     lambda w: sim.passes_pulse(slice_, folder / "pulse", w, slew, load),
                                     *PULSE_RANGE_S, BISECTIONS)
 
-    grid = grid_runs(runs, slice_, folder, slews, loads)
-    probes = probe_runs(runs, slice_, folder, tables.probe_points(slews, loads))
+    grid = edge_runs(runs, slice_, folder, itertools.product(slews, loads))
+    probes = edge_runs(runs, slice_, folder / "probe", tables.probe_points(slews, loads))
     added = tables.bends(grid, probes, slews, loads)
     new_slews = sorted({b.point for b in added if b.axis == "slew"})
     new_loads = sorted({b.point for b in added if b.axis == "load"})
     if new_slews:
-        grid.update(grid_runs(runs, slice_, folder / "added", new_slews, loads + new_loads))
+        grid.update(edge_runs(runs, slice_, folder / "added", itertools.product(new_slews, loads + new_loads)))
     if new_loads:
-        grid.update(grid_runs(runs, slice_, folder / "added_loads", slews, new_loads))
+        grid.update(edge_runs(runs, slice_, folder / "added_loads", itertools.product(slews, new_loads)))
     slews, loads = sorted(slews + new_slews), sorted(loads + new_loads)
 
     results = {name: future.result() for name, future in side.items()}

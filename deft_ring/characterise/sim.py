@@ -77,42 +77,40 @@ def edge_deck(sim, slew, loads):
     source = (f"Vpad pad 0 PWL(0 {high:g} {fall:.6g} {high:g} {fall + edge:.6g} {low:g} "
               f"{rise:.6g} {low:g} {rise + edge:.6g} {high:g})")
     mid = (high + low) / 2
+    # each figure with its measure, echoed under its name and the load's index
+    measures = [
+        ("in_f", f"when v(pad)={mid:.6g} fall=1"),
+        ("in_r", f"when v(pad)={mid:.6g} rise=1"),
+        ("out_f", f"when v(p2c)={vdd / 2:.6g} fall=1"),
+        ("out_r", f"when v(p2c)={vdd / 2:.6g} rise=1"),
+        ("hi_f", f"when v(p2c)={0.9 * vdd:.6g} fall=1"),
+        ("lo_f", f"when v(p2c)={0.1 * vdd:.6g} fall=1"),
+        ("lo_r", f"when v(p2c)={0.1 * vdd:.6g} rise=1"),
+        ("hi_r", f"when v(p2c)={0.9 * vdd:.6g} rise=1"),
+        ("start", f"find v(p2c) at={fall:.6g}"),
+        ("low", f"find v(p2c) at={rise:.6g}"),
+        ("high", f"find v(p2c) at={end - 1e-12:.6g}"),
+        ("eiov_f", f"integ piov from={fall:.6g} to={rise:.6g}"),
+        ("evdd_f", f"integ pvdd from={fall:.6g} to={rise:.6g}"),
+        ("eiov_r", f"integ piov from={rise:.6g} to={end:.6g}"),
+        ("evdd_r", f"integ pvdd from={rise:.6g} to={end:.6g}"),
+        ("q_f", f"integ i(vpad) from={fall:.6g} to={rise:.6g}"),
+        ("q_r", f"integ i(vpad) from={rise:.6g} to={end:.6g}"),
+        ("piov_hi", f"find piov at={fall:.6g}"),
+        ("pvdd_hi", f"find pvdd at={fall:.6g}"),
+        ("ipad_hi", f"find i(vpad) at={fall:.6g}"),
+        ("piov_lo", f"find piov at={rise:.6g}"),
+        ("pvdd_lo", f"find pvdd at={rise:.6g}"),
+        ("ipad_lo", f"find i(vpad) at={rise:.6g}"),
+    ]
     lines = []
     for index, load in enumerate(loads):
-        k = f"_{index}"
-        lines += [
-            f"alter cload = {load * 1e-12:.6g}",
-            f"tran 10p {end:.6g} 0 {MAX_STEP:.6g}",
-            f"let piov = -{vddio:g}*i(viovdd)",
-            f"let pvdd = -{vdd:g}*i(vvdd)",
-            f"meas tran in_f{k} when v(pad)={mid:.6g} fall=1",
-            f"meas tran in_r{k} when v(pad)={mid:.6g} rise=1",
-            f"meas tran out_f{k} when v(p2c)={vdd / 2:.6g} fall=1",
-            f"meas tran out_r{k} when v(p2c)={vdd / 2:.6g} rise=1",
-            f"meas tran hi_f{k} when v(p2c)={0.9 * vdd:.6g} fall=1",
-            f"meas tran lo_f{k} when v(p2c)={0.1 * vdd:.6g} fall=1",
-            f"meas tran lo_r{k} when v(p2c)={0.1 * vdd:.6g} rise=1",
-            f"meas tran hi_r{k} when v(p2c)={0.9 * vdd:.6g} rise=1",
-            f"meas tran start{k} find v(p2c) at={fall:.6g}",
-            f"meas tran low{k} find v(p2c) at={rise:.6g}",
-            f"meas tran high{k} find v(p2c) at={end - 1e-12:.6g}",
-            f"meas tran eiov_f{k} integ piov from={fall:.6g} to={rise:.6g}",
-            f"meas tran evdd_f{k} integ pvdd from={fall:.6g} to={rise:.6g}",
-            f"meas tran eiov_r{k} integ piov from={rise:.6g} to={end:.6g}",
-            f"meas tran evdd_r{k} integ pvdd from={rise:.6g} to={end:.6g}",
-            f"meas tran q_f{k} integ i(vpad) from={fall:.6g} to={rise:.6g}",
-            f"meas tran q_r{k} integ i(vpad) from={rise:.6g} to={end:.6g}",
-            f"meas tran piov_hi{k} find piov at={fall:.6g}",
-            f"meas tran pvdd_hi{k} find pvdd at={fall:.6g}",
-            f"meas tran ipad_hi{k} find i(vpad) at={fall:.6g}",
-            f"meas tran piov_lo{k} find piov at={rise:.6g}",
-            f"meas tran pvdd_lo{k} find pvdd at={rise:.6g}",
-            f"meas tran ipad_lo{k} find i(vpad) at={rise:.6g}",
-        ]
-        names = ["in_f", "in_r", "out_f", "out_r", "hi_f", "lo_f", "lo_r", "hi_r", "start", "low", "high",
-                 "eiov_f", "evdd_f", "eiov_r", "evdd_r", "q_f", "q_r", "piov_hi", "pvdd_hi", "ipad_hi",
-                 "piov_lo", "pvdd_lo", "ipad_lo"]
-        lines += [f"echo {name}{k} = $&{name}{k}" for name in names]
+        lines += [f"alter cload = {load * 1e-12:.6g}",
+                  f"tran 10p {end:.6g} 0 {MAX_STEP:.6g}",
+                  f"let piov = -{vddio:g}*i(viovdd)",
+                  f"let pvdd = -{vdd:g}*i(vvdd)"]
+        lines += [f"meas tran {name}_{index} {measure}" for name, measure in measures]
+        lines += [f"echo {name}_{index} = $&{name}_{index}" for name, _ in measures]
         lines.append("destroy all")
     return sim.deck(f"pad edges at slew {slew * 1e9:g} ns", source, "\n".join(lines),
                     options=f"reltol=1e-3 abstol={vdd * 1e-9:.3g}")
