@@ -10,7 +10,7 @@ from . import route as router
 from .kit import KitError
 from .layout import Canvas
 from .leaf import LEAVES
-from .slices import ceil_grid, footprint
+from .slices import Strap, ceil_grid, footprint
 
 # the metal stack of the rails and the pad pin, each with the cut below it:
 # (metal, cut from the metal below, cut size rule, pitch of single cuts, enclosure rules below and above)
@@ -115,8 +115,10 @@ def build(kit, recipe, pitch, leaves=None):
     specs = {}
     bands = {}
     for net in recipe.nets:
+        straps = {f"{rule.part}.{rule.pin}": rule.width for rule in recipe.intent
+                  if isinstance(rule, Strap) and f"{rule.part}.{rule.pin}" in net.pins}
         specs[net.name] = {"supply": net.supply, "pad": net.name == recipe.pad_net, "width": net.width,
-                           "core": net.name in recipe.core_pins, "weight": net.weight}
+                           "core": net.name in recipe.core_pins, "weight": net.weight, "straps": straps}
         if net.supply:
             bands[net.name] = kit.bands[net.name]["Metal3"]
     start = time.perf_counter()

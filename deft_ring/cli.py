@@ -10,6 +10,7 @@ from .bench.spice import BenchError
 from .characterise import corners as cornerfile
 from .characterise import run as characteriser
 from .characterise.tables import TableError
+from .drc import esd
 from .kit import KitError
 from .leaf import LEAVES
 
@@ -78,6 +79,36 @@ def characterise(args, argv):
     return 0
 
 
+def esd_cells(chosen):
+    """(cell, routed) for every leaf that carries the zap current and every slice, or for those chosen."""
+    cells = [(name, False) for name, leaf in LEAVES.items() if leaf.esd]
+    cells += [(name, True) for name in slices.RECIPES]
+    if chosen:
+        unknown = set(chosen) - {name for name, _ in cells}
+        if unknown:
+            raise esd.DeckError(f"{', '.join(sorted(unknown))}: not a leaf that carries the zap current or a "
+                                f"slice; those are {', '.join(name for name, _ in cells)}")
+        cells = [(name, routed) for name, routed in cells if name in chosen]
+    return cells
+
+
+def esd_drc(args):
+    try:
+        kit = kitreader.load(args.kit)
+        results, report = esd.run(kit, esd_cells(args.cell), args.gds, args.out)
+    except (KitError, esd.DeckError) as error:
+        print(f"deft-ring esd-drc: {error}", file=sys.stderr)
+        return 2
+    table = esd.summary(results)
+    (args.out / "summary.txt").write_text(table + "\n")
+    print(table)
+    for result in results:
+        for violation in result.violations:
+            print(f"{result.cell}: {violation.rule}: {violation.text}")
+    print(f"report: {report}")
+    return 1 if any(result.violations for result in results) else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="deft-ring", description="pad banks for IHP SG13G2")
     parser.add_argument("--kit", default=kitreader.KIT_NAME, help="process kit under PDK_ROOT")
@@ -110,7 +141,15 @@ def main(argv=None):
     sheet.add_argument("--figures", type=Path, default=datasheet.FIGURES, help="JSON of deft-ring characterise")
     sheet.add_argument("--out", type=Path, default=datasheet.OUT, help="folder for the rst and its figure")
 
+    rules = commands.add_parser("esd-drc", help="the ESD layout rules on every leaf that carries the zap current "
+                                                "and every slice, from build/gds")
+    rules.add_argument("--cell", action="append", help="only this leaf or slice (repeatable)")
+    rules.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the built GDS files")
+    rules.add_argument("--out", type=Path, default=Path("build/esd-drc"), help="folder for the report")
+
     args = parser.parse_args(argv)
+    if args.command == "esd-drc":
+        return esd_drc(args)
     if args.command == "characterise":
         return characterise(args, argv)
     if args.command == "datasheet":

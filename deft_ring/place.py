@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from .kit import KitError
-from .slices import Above, InBand, NearPad
+from .slices import Above, InBand, NearPad, Strap, strap_corridor
 
 UNIT = 0.005          # um a model step: the manufacturing grid
 SEED = 1
@@ -53,7 +53,8 @@ def constraints(kit, recipe, footprints, pitch):
     """The placement problem as named linear rows over part boxes, shared with the pitch proof.
 
     Each row is (label, kind, data). Kinds: "left" (x >= a), "right" (x <= a), "bottom" (y >= a),
-    "top" (y <= a), "above" (y_upper - y_lower >= a). Boxes grown by their halos must not overlap.
+    "top" (y <= a), "above" (y_upper - y_lower >= a), "strap" (a Corridor that no other part's box may
+    overlap). Boxes grown by their halos must not overlap.
     """
     height = kit.slice_height
     floor = kit.pad_pin.y1
@@ -70,6 +71,8 @@ def constraints(kit, recipe, footprints, pitch):
         elif isinstance(rule, Above):
             lower, upper = footprints[rule.lower], footprints[rule.upper]
             rows.append((rule.label, "above", (rule.lower, rule.upper, lower.height + lower.halo + upper.halo)))
+        elif isinstance(rule, Strap):
+            rows.append((rule.label, "strap", strap_corridor(kit, recipe, footprints, rule)))
         elif isinstance(rule, InBand):
             low, high = band_span(kit, rule.rails)
             fp = footprints[rule.part]
@@ -105,9 +108,17 @@ def place(kit, recipe, footprints, pitch, conflict_limit=CONFLICT_LIMIT):
                                                              f"ix_{part.name}"))
         y_boxes.append(model.NewOptionalFixedSizeIntervalVar(y[part.name] - halo, height + 2 * halo, present,
                                                              f"iy_{part.name}"))
+    rows = constraints(kit, recipe, footprints, pitch)
+    for label, kind, data in rows:
+        if kind == "strap":
+            x_box, y_box = corridor_boxes(model, data, x, y, mirror, footprints, span_x, literal(label), label)
+            x_boxes.append(x_box)
+            y_boxes.append(y_box)
     model.AddNoOverlap2D(x_boxes, y_boxes)
 
-    for label, kind, data in constraints(kit, recipe, footprints, pitch):
+    for label, kind, data in rows:
+        if kind == "strap":
+            continue
         if kind == "above":
             lower, upper, gap = data
             model.Add(y[upper] - y[lower] >= steps(gap)).OnlyEnforceIf(literal(label))
@@ -167,6 +178,23 @@ def place(kit, recipe, footprints, pitch, conflict_limit=CONFLICT_LIMIT):
     return {part.name: Placed(round(solver.Value(x[part.name]) * UNIT, 6), round(solver.Value(y[part.name]) * UNIT, 6),
                               bool(solver.Value(mirror[part.name])))
             for part in recipe.parts}
+
+
+def corridor_boxes(model, corridor, x, y, mirror, footprints, span, present, label):
+    """A strap's way as optional intervals: across its part's port, mirrored with it, up to its band."""
+    part = corridor.part
+    shift = steps(footprints[part].width) - steps(corridor.low) - steps(corridor.high)
+    across = model.NewIntVar(-span, 2 * span, f"x_{label}")
+    model.Add(across >= x[part] + steps(corridor.low) + shift * mirror[part]).OnlyEnforceIf(present)
+    model.Add(across + steps(corridor.width) <= x[part] + steps(corridor.high) + shift * mirror[part]
+              ).OnlyEnforceIf(present)
+    clear = steps(corridor.clear)
+    x_box = model.NewOptionalFixedSizeIntervalVar(across - clear, steps(corridor.width) + 2 * clear, present,
+                                                  f"ix_{label}")
+    length = model.NewIntVar(0, steps(corridor.end), f"length_{label}")
+    y_box = model.NewOptionalIntervalVar(y[part] + steps(corridor.start), length, steps(corridor.end), present,
+                                         f"iy_{label}")
+    return x_box, y_box
 
 
 def minimal_core(model, literals, core, conflict_limit):

@@ -80,8 +80,22 @@ def problem(kit, recipe, footprints, pitch):
     """The placer's rows and the pairwise halo rule as labelled z3 terms over steps of UNIT."""
     x = {part.name: z3.Int(f"x_{part.name}") for part in recipe.parts}
     y = {part.name: z3.Int(f"y_{part.name}") for part in recipe.parts}
+    mirror = {part.name: z3.Int(f"mirror_{part.name}") for part in recipe.parts}
     rows = []
+    ways = []
     for label, kind, data in constraints(kit, recipe, footprints, um(pitch)):
+        if kind == "strap":
+            way, across = data, z3.Int(f"x_{label}")
+            part = way.part
+            shift = steps(footprints[part].width) - steps(way.low) - steps(way.high)
+            rows.append((label, z3.And(
+                z3.Or(mirror[part] == 0, mirror[part] == 1),
+                across >= x[part] + steps(way.low) + shift * mirror[part],
+                across + steps(way.width) <= x[part] + steps(way.high) + shift * mirror[part],
+                y[part] + steps(way.start) <= steps(way.end),
+            )))
+            ways.append((label, way, across))
+            continue
         if kind == "above":
             lower, upper, gap = data
             rows.append((label, y[upper] - y[lower] >= steps(gap)))
@@ -108,6 +122,21 @@ def problem(kit, recipe, footprints, pitch):
             y[first] + steps(a.height) + reach_a <= y[second] - reach_b,
             y[second] + steps(b.height) + reach_b <= y[first] - reach_a,
         )))
+
+    # a strap's way is kept clear of every part but its own, which it leaves at the top
+    for label, way, across in ways:
+        clear = steps(way.clear)
+        for other in sorted(x):
+            if other == way.part:
+                continue
+            fp = footprints[other]
+            reach = steps(fp.halo)
+            rows.append((f"apart:{label}|{other}", z3.Or(
+                across + steps(way.width) + clear <= x[other] - reach,
+                x[other] + steps(fp.width) + reach <= across - clear,
+                steps(way.end) <= y[other] - reach,
+                y[other] + steps(fp.height) + reach <= y[way.part] + steps(way.start),
+            )))
     return rows, x, y
 
 

@@ -9,6 +9,7 @@ from ortools.sat.python import cp_model
 
 from .kit import KitError
 from .place import sat_solver
+from .slices import STRAP_RUN, STRAP_STEP
 
 CONFLICT_LIMIT = 100_000
 BUCKET = 5.0            # um, spatial hash cell
@@ -262,6 +263,29 @@ def supply_candidates(world, pin, bands, width=None):
     return found
 
 
+def strap_candidates(world, pin, bands, width):
+    """A Metal2 strap of the given width from the pin's port up into the nearest band above it.
+
+    Cut arrays span the strap's width at both ends: Via1 over the port where it is on Metal1, and Via2
+    over the last STRAP_RUN um, which runs on under the band.
+    """
+    port = pin.port
+    above = [low for low, _ in bands if low >= port.y1]
+    if not above:
+        raise RoutingError(f"no {pin.net} band lies above {pin.name} for its strap")
+    low = min(above)
+    top = low + STRAP_RUN
+    found = []
+    for x in positions(port.x0 + width / 2, port.x1 - width / 2, STRAP_STEP):
+        x0, x1 = round(x - width / 2, 6), round(x + width / 2, 6)
+        rects = []
+        if port.layer == "Metal1":
+            rects += [Rect("Metal1", x0, port.y0, x1, port.y1), Rect("Via1", x0, port.y0, x1, port.y1)]
+        rects += [Rect("Metal2", x0, port.y0, x1, top), Rect("Via2", x0, low, x1, top), Rect("Metal3", x0, low, x1, top)]
+        found.append(Candidate(pin.net, pin.name, rects, cost=int((top - port.y0) * 10)))
+    return found
+
+
 def pad_candidates(world, pin, width):
     """Vertical Metal2 straps of the ESD width from the pin's port down onto the pad net's metal below it.
 
@@ -396,7 +420,8 @@ def route(world, pins, bands, core_y, nets, conflict_limit=CONFLICT_LIMIT, trace
 
     pins: Pin list. bands: rail -> Metal3 (low, high) spans. The bond-pad pin is among the world's fixed shapes.
     core_y: y of the core edge, where nets named in nets[...]["core"] leave on Metal2.
-    nets: net -> {"supply": bool, "pad": bool, "width": float or None, "core": bool, "weight": float}.
+    nets: net -> {"supply": bool, "pad": bool, "width": float or None, "core": bool, "weight": float,
+    "straps": {pin: width} of the supply pins that reach their band as one wide strap}.
     """
     kit, grid = world.kit, world.grid
     candidates = []
@@ -424,11 +449,17 @@ def route(world, pins, bands, core_y, nets, conflict_limit=CONFLICT_LIMIT, trace
         members = by_pin.get(net, [])
         if spec["supply"]:
             for pin in members:
-                for candidate in supply_candidates(world, pin, bands[net], spec.get("width")):
+                strap = spec.get("straps", {}).get(pin.name)
+                if strap:
+                    options = strap_candidates(world, pin, bands[net], strap)
+                else:
+                    options = supply_candidates(world, pin, bands[net], spec.get("width"))
+                for candidate in options:
                     if keep(candidate):
                         required[(net, pin.name)].append(candidate)
                 if not required[(net, pin.name)]:
-                    raise RoutingError(f"no via stack or drop reaches the {net} band from {pin.name}")
+                    kind = f"strap of {strap:g} um" if strap else "via stack or drop"
+                    raise RoutingError(f"no {kind} reaches the {net} band from {pin.name}")
         elif spec["pad"]:
             for pin in members:
                 for candidate in pad_candidates(world, pin, spec["width"]):

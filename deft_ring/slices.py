@@ -195,6 +195,61 @@ class InBand:
 
 
 @dataclass(frozen=True)
+class Strap:
+    """The part's pin reaches the nearest band of its rail above it as one Metal2 strap of the given width.
+
+    No other leaf may stand between the part's top and the band, over the strap's width and the spacing
+    on either side; the strap may lie anywhere along the pin's port.
+    """
+    part: str
+    pin: str
+    width: float
+
+    @property
+    def label(self):
+        return f"strap:{self.part}.{self.pin}"
+
+
+STRAP_RUN = 4.0     # um of a strap that runs on into its band, over its Via2 array
+STRAP_STEP = 1.0    # um between the positions the router tries for a strap along its port
+
+
+@dataclass(frozen=True)
+class Corridor:
+    """The way of a strap, in the part's own frame across and in slice coordinates along.
+
+    The strap lies in [low, high] across the unmirrored part, takes width of it (the strap and one
+    router step), keeps clear on either side, and runs from start above the part's y to end.
+    """
+    part: str
+    low: float
+    high: float
+    width: float
+    clear: float
+    start: float
+    end: float
+
+
+def strap_corridor(kit, recipe, footprints, strap):
+    fp = footprints[strap.part]
+    if strap.pin not in fp.ports:
+        raise KitError(f"recipe {recipe.name}: {fp.cell} has no port {strap.pin} for {strap.label}")
+    rail = next((net.name for net in recipe.nets if f"{strap.part}.{strap.pin}" in net.pins), None)
+    if rail not in kit.bands:
+        raise KitError(f"recipe {recipe.name}: {strap.label} is on {rail}, which has no band of the kit")
+    _, port = fp.ports[strap.pin][0]
+    width = strap.width + STRAP_STEP
+    if port.width() < width - 1e-6:
+        raise KitError(f"recipe {recipe.name}: the port {strap.part}.{strap.pin} is {port.width():g} um wide, "
+                       f"under the {width:g} um that a strap of {strap.width:g} um needs")
+    above = [low for low, _ in kit.bands[rail]["Metal3"] if low >= port.top]
+    if not above:
+        raise KitError(f"recipe {recipe.name}: no {rail} band lies above {strap.part}.{strap.pin}")
+    clear = max(kit.rule("M1_f"), kit.rule("Mn_f")) / 2
+    return Corridor(strap.part, port.left, port.right, width, clear, fp.height + fp.halo, min(above) + STRAP_RUN)
+
+
+@dataclass(frozen=True)
 class Net:
     name: str
     pins: tuple           # "part.pin" or a slice pin: "PAD", "CORE"
@@ -215,6 +270,8 @@ class Recipe:
     substrate: dict = field(default_factory=dict)  # part -> ground it taps, where that is not iovss
 
 
+ESD_STRAP = 10.0   # um, the width of every routed strap that carries the zap current
+
 INPUT_3V3 = Recipe(
     name="dr_input_3v3",
     pad_class="INPUT",
@@ -226,7 +283,7 @@ INPUT_3V3 = Recipe(
         Part("receiver", "dr_schmitt_hv"),
     ),
     nets=(
-        Net("pad", ("PAD", "primary.pad", "driver.pad", "resistor.pad"), weight=10.0, width=10.0),
+        Net("pad", ("PAD", "primary.pad", "driver.pad", "resistor.pad"), weight=10.0, width=ESD_STRAP),
         Net("rxin", ("resistor.rxin", "secondary.rxin", "receiver.rxin"), weight=2.0),
         Net("p2c", ("receiver.p2c", "CORE")),
         Net("iovss", ("primary.iovss", "driver.iovss", "driver.ngate", "resistor.iovss", "secondary.iovss"),
@@ -238,6 +295,7 @@ INPUT_3V3 = Recipe(
     ),
     intent=(
         NearPad("primary", 20.0),
+        Strap("primary", "iovdd", ESD_STRAP),
         Above("primary", "driver"),
         Above("primary", "resistor"),
         Above("resistor", "secondary"),

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed three times. The first review (findings R1 to R17) worked cases through the
 plan with small ngspice probes on the kit's models. The second (cases S1 to S5) read the plan and the
 specification without simulating. The third (T1 to T9) read the plan as changed after the second and
-an HBM probe; T9 came from a front-end delay sketch made beside it. The table gives each failing case, its
-severity, the fix taken and what now covers it. Where the part is not built yet, the pending row
-in signoff/pending stands until it is, and holds the rule that the part must meet.
+an HBM probe; T9 came from a front-end delay sketch made beside it. The project's ESD rule deck added
+one more case (E1) when it first ran on a slice. The table gives each failing case, its severity, the
+fix taken and what now covers it. Where the part is not built yet, the pending row in signoff/pending
+stands until it is, and holds the rule that the part must meet.
 
 First review
 ------------
@@ -255,6 +256,38 @@ Third review
      - ``dr_diode_secondary`` at one stripe; ``dr_schmitt_hv``; rows ``front_end_rise`` and
        ``front_end_fall`` (401 and 443 ps at typ against 83 and 450 ps) beside ``front_end_kit_rise``
        and ``front_end_kit_fall``; tests/test_front_end.py
+
+Found by the ESD rule deck
+--------------------------
+
+The project's ESD rule deck (doc/esd_rules.rst) found one more case when it first ran on the built
+dr_input_3v3. It is kept here as E1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The primary p+/NWell diode's well tie reached the iovdd band through one Metal2 wire of
+       0.29 um, about 26 um along the pad edge and 60 um up past the driver, some 300 squares or
+       26 Ohm at the 0.088 Ohm/sq of the RF device reference. 1.33 A through it drops about 35 V, so
+       the pad to supply positive direction could never meet the 5.3 V BVDSS row once the HBM bench
+       runs on a netlist with wire resistance. The router gave supply pins its narrowest drop, and no
+       check looked at a rail's width.
+     - serious
+     - dr_diode_pn offers its well tie on the top bar of the n+ comb. The recipe's ``Strap`` intent
+       makes it one Metal2 strap of 10 um, with Via1 over the whole bar width and Via2 over its last
+       4 um under the band, and the placer and the least-pitch proof keep every other leaf out of its
+       way. As built at 80 um the strap is 36.1 um long, about 0.32 Ohm by the same hand sum.
+     - the deck's ``straps`` rule in ``make esd-drc`` and .ci/run; tests/test_place.py
+       (``test_cap_stands_beside_the_strap``, ``test_strap_way_left_no_room``), tests/test_prove.py
+       (``test_least_pitch_keeps_a_strap_way``), tests/test_route.py (``test_strap_*``),
+       tests/test_esd_drc.py (``test_strap_width``)
 
 Where a diode area loses its scale
 ----------------------------------

@@ -31,13 +31,18 @@ the 30 um that the kit's slit rule (Slt.c.M2) allows without slits.
      - Metal2
      - dpantenna anode, dantenna cathode
    * - iovdd
-     - Metal1 (n+ ring)
+     - Metal1 (top bar of the n+ ring)
      - dpantenna cathode (NWell)
    * - iovss
      - Metal1 (outer p+ ring)
      - dantenna anode (substrate)
 
 The cell is 44.18 um by 33.78 um (1,492 um2) with 83.4 fF of extracted wiring capacitance.
+
+The iovdd port is the n+ ring's bar on the core side, 0.6 um above the pad plate (Mn.f), so that a slice
+can take the well tie up to its iovdd band in one strap of 10 um that crosses the outer p+ ring on
+Metal2 (doc/slices.rst). The iovss port is the outer ring's bar on the pad side; a slice ties that ring
+to the iovss bands overhead through via stacks.
 
 dr_diode_secondary
 ------------------

@@ -37,6 +37,11 @@ The placement problem is a list of named rows, which the z3 proof reads too:
      - U's grown box lies wholly above L's
    * - ``in_band:P``
      - P lies within the y span of the given rails' bands (the core-side logic under vdd and vss)
+   * - ``strap:P.pin``
+     - the way of a strap from P's pin up to the nearest band of its rail lies across the pin's port
+       (mirrored with P), 11 um wide (the strap and one router step) and 0.3 um clear on each side
+       (half of Mn.f), and reaches from P's grown box to 4 um into the band; no other part's grown
+       box overlaps it (CP-SAT), and ``apart:strap:P.pin|Q`` keeps it from Q (z3)
    * - ``place:P``, ``apart:A|B``
      - P takes part in the no-overlap rule (CP-SAT); A and B do not overlap (z3)
 
@@ -71,6 +76,10 @@ of four kinds:
      - Via stacks (Via1 where the pin is on Metal1, then Via2) in chunks of 4 um wherever the pin's metal
        lies under its own Metal3 band, all that fit being picked; or a Metal2 drop from the pin into the
        nearest band; or a horizontal escape out of the leaf and a drop from there
+   * - supply pin with a strap
+     - Only a Metal2 strap of the intent's width from the port up to 4 um into the nearest band above,
+       at steps of 1 um along the port, with a Via1 array over the port and a Via2 array over the last
+       4 um, both as wide as the strap
    * - rail ties
      - A Metal2 strap of 1 um with Via2 landings that joins two Metal3 bands of one rail, which nothing
        else in the slice joins (iovss at 7, 34.5 and 126 um, iovdd at 66 and 93.5 um)
@@ -108,7 +117,11 @@ dr_input_3v3
 
 The 3.3 V input-only slice. Its recipe places the primary diode pair within 20 um of the pad edge,
 the hv driver with its gates tied off and the secondary resistor above it, the secondary diodes above
-the resistor, and the Schmitt receiver under the vdd and vss bands. The receiver's box carries the
+the resistor, and the Schmitt receiver under the vdd and vss bands. The primary pair's well tie, the
+cathode of its p+/NWell diode, goes up to the iovdd band at 66 um as one strap of 10 um
+(``strap:primary.iovdd``), so that the zap current from the pad to iovdd does not pass a thin wire
+(design review, finding E1); the pad straps are 10 um as well, and the ESD rule deck checks both
+(doc/esd_rules.rst). The receiver's box carries the
 kit's DigiBnd marker, so that Magic keeps its vss apart from the iovss substrate (doc/kit_notes.rst);
 the schematic therefore has vss and iovss as separate ports.
 

@@ -5,7 +5,7 @@ from deft_ring import kit as kitreader
 from deft_ring import place
 from deft_ring.kit import KitError
 from deft_ring.layout import Canvas
-from deft_ring.slices import Above, Footprint, NearPad, Net, Part, Recipe, footprint
+from deft_ring.slices import Above, Footprint, NearPad, Net, Part, Recipe, Strap, footprint
 
 
 @pytest.fixture(scope="module")
@@ -98,3 +98,47 @@ def test_layer_without_rule_fails(kit):
     canvas = drawn(kit, [("Metal1", (0, 0, 5, 5)), ("nBuLay", (1, 1, 2, 2))])
     with pytest.raises(KitError, match="nBuLay.drawing has no spacing rule"):
         footprint(kit, canvas)
+
+
+# a base by the pad with a strap from its top port to the iovdd band at 66 um, and a cap that must stay
+# under the band; the strap's way is 11 um (10 um and one router step) with 0.3 um clear on each side
+STRAP_BASE = Footprint("base", 20.0, 6.0, 0.5, ports={"t": [("Metal1", db.DBox(0.0, 5.0, 20.0, 6.0))]}, metal={})
+
+
+def strapped(cap_width):
+    cap = Footprint("cap", cap_width, 4.0, 0.3, ports={}, metal={})
+    recipe = Recipe(name="strapped", pad_class="INPUT",
+                    parts=(Part("base", "base"), Part("cap", "cap")),
+                    nets=(Net("iovdd", ("base.t",), supply=True),),
+                    intent=(NearPad("base", 3.5), NearPad("cap", 40.0), Above("base", "cap"),
+                            Strap("base", "t", 10.0)))
+    return recipe, {"base": STRAP_BASE, "cap": cap}
+
+
+def test_cap_stands_beside_the_strap(kit):
+    # by hand: the way is 11.6 um with its clearance and the cap 8.6 um with its halo, 20.2 um in 21 um
+    recipe, footprints = strapped(8.0)
+    placed = place.place(kit, recipe, footprints, 21.0)
+
+    # the port spans the whole base, so the way lies anywhere over it, mirrored or not
+    base, cap = placed["base"], placed["cap"]
+    room_left = (cap.x - 0.3) - (base.x - 0.3)
+    room_right = (base.x + 20.0 + 0.3) - (cap.x + 8.0 + 0.3)
+    assert max(room_left, room_right) >= 11.6 - 1e-9
+    assert cap.y + 4.0 <= 66.0
+
+
+def test_strap_way_left_no_room(kit):
+    # a cap of 10 um needs 10.6 um beside the 11.6 um way, 22.2 um, over the 21 um pitch
+    recipe, footprints = strapped(10.0)
+    with pytest.raises(place.PlacementError, match="strap:base.t") as error:
+        place.place(kit, recipe, footprints, 21.0)
+    assert "near_pad:cap" in str(error.value)
+
+
+def test_strap_port_narrower_than_the_strap(kit):
+    recipe, footprints = strapped(8.0)
+    footprints["base"] = Footprint("base", 20.0, 6.0, 0.5, ports={"t": [("Metal1", db.DBox(0.0, 5.0, 10.5, 6.0))]},
+                                   metal={})
+    with pytest.raises(KitError, match="10.5 um wide, under the 11 um"):
+        place.place(kit, recipe, footprints, 21.0)

@@ -1,11 +1,12 @@
 import math
 
+import klayout.db as db
 import pytest
 
 from deft_ring import kit as kitreader
 from deft_ring import prove
 from deft_ring.kit import KitError
-from deft_ring.slices import Footprint, NearPad, Part, Recipe
+from deft_ring.slices import Above, Footprint, NearPad, Net, Part, Recipe, Strap
 
 # both parts must sit low, by the pad, and are too tall to stack there, so they lie side by side
 WITHIN = 5.0
@@ -88,3 +89,19 @@ def test_part_wider_than_max_pitch(kit):
 def test_no_fit_below_max_pitch(kit):
     with pytest.raises(KitError, match="pair does not fit at any pitch up to 30 um"):
         prove.least_pitch(kit, pair(), {"a": WIDE, "b": NARROW}, max_pitch=30.0)
+
+
+def test_least_pitch_keeps_a_strap_way(kit):
+    # by hand: base halo 0.5, the way 11 um and 0.3 um clear, the cap's halo 0.3, 10 um and 0.3: 22.4 um
+    base = Footprint("base", 20.0, 6.0, 0.5, ports={"t": [("Metal1", db.DBox(0.0, 5.0, 20.0, 6.0))]}, metal={})
+    cap = Footprint("cap", 10.0, 4.0, 0.3, ports={}, metal={})
+    recipe = Recipe(name="strapped", pad_class="INPUT",
+                    parts=(Part("base", "base"), Part("cap", "cap")),
+                    nets=(Net("iovdd", ("base.t",), supply=True),),
+                    intent=(NearPad("base", 3.5), NearPad("cap", 40.0), Above("base", "cap"),
+                            Strap("base", "t", 10.0)))
+
+    proof = prove.least_pitch(kit, recipe, {"base": base, "cap": cap})
+
+    assert proof.pitch == math.ceil(0.5 + 11.0 + 0.3 + 0.3 + 10.0 + 0.3) == 23.0
+    assert {"strap:base.t", "apart:strap:base.t|cap", "near_pad:cap"} <= set(proof.core)

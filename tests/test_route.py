@@ -132,3 +132,24 @@ def test_conflicts_match_a_pairwise_check(kit):
         rect = Rect(layer, round(x, 3), round(y, 3), round(x + width, 3), round(y + draw.uniform(0.3, 4), 3))
         candidates.append(Candidate(draw.choice(["pad", "a", "b"]), f"c{index}", [rect], 0, index=index))
     assert route.conflicts(world, candidates) == brute_force(world, candidates)
+
+
+def test_strap_runs_into_the_band_above(kit):
+    world = World(kit, 40.0)
+    port = Pin("iovdd", "primary.iovdd", Rect("Metal1", 5.0, 30.0, 26.0, 30.78))
+    found = route.strap_candidates(world, port, [(7.0, 20.0), (66.0, 91.5)], 10.0)
+
+    # by hand: positions every 1 um from x 5 to 16 for the strap's left edge, so twelve
+    assert len(found) == 12
+    rects = {rect.layer: rect for rect in found[0].rects}
+    assert (rects["Metal2"].x0, rects["Metal2"].x1) == (5.0, 15.0)
+    assert (rects["Metal2"].y0, rects["Metal2"].y1) == (30.0, 66.0 + 4.0)
+    assert (rects["Via1"].y0, rects["Via1"].y1) == (30.0, 30.78)
+    assert (rects["Via2"].y0, rects["Via2"].y1) == (66.0, 70.0)
+
+
+def test_strap_without_a_band_above_fails(kit):
+    world = World(kit, 40.0)
+    port = Pin("iovdd", "primary.iovdd", Rect("Metal1", 5.0, 100.0, 26.0, 100.78))
+    with pytest.raises(route.RoutingError, match="no iovdd band lies above primary.iovdd"):
+        route.strap_candidates(world, port, [(66.0, 91.5)], 10.0)

@@ -1,13 +1,14 @@
-"""Leaf cell generators, by cell name."""
+"""Leaf cell generators, by cell name; esd marks the leaves whose devices carry the zap current."""
 
 from types import SimpleNamespace
 
 from . import diode_pair, driver_hv, res_secondary, schmitt_hv
 
 LEAVES = {
-    diode_pair.PRIMARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.PRIMARY)),
-    diode_pair.SECONDARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.SECONDARY)),
-    res_secondary.CELL: SimpleNamespace(draw=res_secondary.draw),
-    driver_hv.CELL: SimpleNamespace(draw=driver_hv.draw),
-    schmitt_hv.CELL: SimpleNamespace(draw=schmitt_hv.draw),
+    diode_pair.PRIMARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.PRIMARY), esd=True),
+    diode_pair.SECONDARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.SECONDARY),
+                                                  esd=False),
+    res_secondary.CELL: SimpleNamespace(draw=res_secondary.draw, esd=False),
+    driver_hv.CELL: SimpleNamespace(draw=driver_hv.draw, esd=True),
+    schmitt_hv.CELL: SimpleNamespace(draw=schmitt_hv.draw, esd=False),
 }

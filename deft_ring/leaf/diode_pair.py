@@ -79,7 +79,9 @@ def draw(kit, pair):
     canvas.box("Metal2", *plate)
     canvas.port(pair.signal, "Metal2", *plate)
     canvas.port("iovss", "Metal1", 0, 0, width, TAP)
-    canvas.port("iovdd", "Metal1", comb_x0, comb_y0, comb_x0 + comb_width, comb_y0 + TAP)
+    # the well tie's port is the comb's top bar, so that a wide strap can leave it towards the core
+    comb_y1 = comb_y0 + comb_height
+    canvas.port("iovdd", "Metal1", comb_x0, comb_y1 - TAP, comb_x0 + comb_width, comb_y1)
     canvas.normalise()
     return canvas
 

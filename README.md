@@ -32,6 +32,11 @@ typed into the project.
 `make` also places and wires every slice. `deft-ring prove --slice dr_input_3v3` prints the least pitch
 at which a slice's leaves fit, proved with z3, and `make PITCH=57` is refused below it.
 
+`make esd-drc` runs the project's ESD layout rules (deft_ring/drc/esd.py) on every leaf that carries
+the zap current and every slice: complete contact rows on the primary diodes and driver fingers, straps
+of 10 um on the ESD path, and closed guard rings (doc/esd_rules.rst). Its report goes to build/esd-drc/,
+and any violation fails it.
+
 `make characterise` extracts dr_input_3v3 with `signoff extract` and runs `deft-ring characterise`,
 which writes build/lib/deft_ring_{typ,slow,fast}.lib from ngspice runs at the three locked corners
 (`make characterise JOBS=4` runs four at once). The committed lib/ must equal them, and
@@ -53,6 +58,7 @@ the whole flow as CI does.
 | deft_ring/slices.py | slice recipes, leaf footprints and halos |
 | deft_ring/place.py, route.py | CP-SAT placement and wiring of a slice |
 | deft_ring/prove.py | z3 proof of a slice's least pitch |
+| deft_ring/drc/ | the ESD layout rule deck |
 | deft_ring/assemble.py | a slice drawn from its recipe, with rails, bond-pad pin and core pins |
 | deft_ring/bench/ | the project's own benches, run by `signoff` as commands or as decks with a script after them |
 | deft_ring/characterise/ | characteriser: ngspice decks, table grids and Liberty writer |
@@ -62,5 +68,5 @@ the whole flow as CI does.
 | lef/ | generated LEF views, committed |
 | lib/ | generated Liberty files of the slices, one a corner, committed |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, leaf and slice references, characterisation, kit notes; doc/datasheet/ is generated |
+| doc/ | design review table, leaf and slice references, ESD rules, characterisation, kit notes; doc/datasheet/ is generated |
 | tests/ | tests, their cases (tests/cases) and fixtures (tests/fixtures); planted faults in tests/faults |
