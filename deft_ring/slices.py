@@ -298,6 +298,7 @@ INPUT_3V3 = Recipe(
         Strap("primary", "iovdd", ESD_STRAP),
         Above("primary", "driver"),
         Above("primary", "resistor"),
+        Above("driver", "resistor"),
         Above("resistor", "secondary"),
         InBand("receiver", ("vdd", "vss")),
     ),

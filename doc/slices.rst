@@ -121,9 +121,13 @@ the resistor, and the Schmitt receiver under the vdd and vss bands. The primary 
 cathode of its p+/NWell diode, goes up to the iovdd band at 66 um as one strap of 10 um
 (``strap:primary.iovdd``), so that the zap current from the pad to iovdd does not pass a thin wire
 (design review, finding E1); the pad straps are 10 um as well, and the ESD rule deck checks both
-(doc/esd_rules.rst). The receiver's box carries the
-kit's DigiBnd marker, so that Magic keeps its vss apart from the iovss substrate (doc/kit_notes.rst);
-the schematic therefore has vss and iovss as separate ports.
+(doc/esd_rules.rst). Under a pitch of about 69 um the driver no longer fits beside that strap's way and
+goes above the band's end, and there it stood between the resistor and the secondary diodes, whose
+rxin trunk could not cross its Metal2: builds at 60 to 70 um failed in the router. The row
+``above:resistor>driver`` keeps the resistor above the driver at every pitch, as the slice's order from
+the pad edge has it, and tests/test_slice.py builds the slice at its least pitch. The receiver's box
+carries the kit's DigiBnd marker, so that Magic keeps its vss apart from the iovss substrate
+(doc/kit_notes.rst); the schematic therefore has vss and iovss as separate ports.
 
 .. list-table::
    :header-rows: 1
@@ -158,32 +162,34 @@ the schematic therefore has vss and iovss as separate ports.
      - Mirrored
    * - primary
      - dr_diode_pn
-     - 4.37, 3.155
-     - yes
+     - 26.66, 3.155
+     - no
    * - driver
      - dr_driver_hv (ngate on iovss, pgate on iovdd)
      - 0.3, 37.39
-     - no
+     - yes
    * - resistor
      - dr_res_secondary
-     - 24.34, 56.95
+     - 44.55, 56.95
      - no
    * - secondary
      - dr_diode_secondary
-     - 22.65, 80.185
+     - 42.86, 80.185
      - no
    * - receiver
      - dr_schmitt_hv
-     - 27.11, 140.0
-     - no
+     - 33.76, 140.0
+     - yes
 
 The pad current reaches the driver through the primary pair's Metal2 plate: a 10 um strap joins the
 bond-pad pin to the plate, a second joins the plate to the driver's drain strap, and a third the drain
-strap to the resistor. The receiver's input and output are one trunk each (rxin at x = 27.5 um from the
-resistor's head through the secondary plate, p2c at x = 42 um to the core edge). Of the 2,686 candidate
-wires, with 202,376 conflicting pairs, the router picks 77 that draw shapes, CP-SAT proving the choice
-optimal; 62 of them are supply via stacks, most on the guard rings of the primary pair and the driver under the iovss
-bands.
+strap to the resistor. The primary pair's well tie leaves the n+ comb's top bar at x 58.36 to 68.36 um
+and runs on Metal2 up to 4 um into the iovdd band at 66 um, beside the driver, which the placer keeps
+out of its way. The receiver's input and output are one trunk each (rxin at x = 48.5 um from the
+resistor's head through the secondary plate, p2c at x = 34 um to the core edge). Of the 2,663 candidate
+wires, with 182,809 conflicting pairs, the router picks 76 that draw shapes, CP-SAT proving the choice
+optimal; 61 of them are supply via stacks, most on the guard rings of the primary pair and the driver
+under the iovss bands.
 
 The figures below come from ``.ci/run`` on a clean clone of commit dc84758, which runs ``deft-ring
 build`` and ``signoff run signoff/deft_ring.toml``, and from ``deft-ring prove --slice dr_input_3v3`` on

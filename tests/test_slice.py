@@ -3,6 +3,7 @@ import re
 import pytest
 
 from deft_ring import assemble, cli, lef, prove, slices
+from deft_ring.drc import esd
 from deft_ring import kit as kitreader
 
 PITCH = 80.0
@@ -85,3 +86,14 @@ def test_core_stub_is_left_out_of_the_obstruction(kit, built):
                           obstruction).group(1))
     assert stub and all(top <= box[1] for box in stub)
     assert re.search(r"LAYER Metal2 ;\s+RECT 0.000 0.000 80.000 180.000 ;", obstruction)
+
+
+def test_least_pitch_builds_and_keeps_the_esd_rules(kit, tmp_path):
+    # the proof places the leaves only; wiring at the least pitch is the case it does not decide
+    _, footprints = assemble.draw_leaves(kit, slices.INPUT_3V3)
+    least = prove.least_pitch(kit, slices.INPUT_3V3, footprints).pitch
+    narrow = assemble.build(kit, slices.INPUT_3V3, least)
+    narrow.canvas.write(tmp_path / "dr_input_3v3.gds")
+
+    result = esd.check(kit, tmp_path / "dr_input_3v3.gds", "dr_input_3v3", straps=True)
+    assert result.violations == []
