@@ -49,7 +49,7 @@ is limited to 5 ps, without which the output transitions carry a step-size error
 The energy from iovdd is negative on a rising pad edge, because the pad source then drives charge
 through the pad's capacitance to iovdd back into that supply, and it is returned on the falling edge.
 Only the sum of a rise and a fall is the energy of a cycle: 683 fJ at the typical corner, at 0.2 ns
-and 0.03 pF (the datasheet, run of .ci/run on ebd9a17).
+and 0.03 pF (the datasheet, run of .ci/run on d1e0689).
 
 Tables and bends
 ----------------
@@ -60,7 +60,7 @@ largest load, and the midpoint of every load interval at the smallest and the la
 interpolation between the grid points misses a midpoint by more than 2% and 2 ps in any of the four
 timing tables, that midpoint joins the grid, at most two on each axis, the worst first, and its row or
 column is simulated. Both bounds are tighter than the 5% and 2 ps to which signoff's arcs check holds a
-table. In the run of .ci/run on ebd9a17 no point was added at any corner.
+table. In the run of .ci/run on d1e0689 no point was added at any corner.
 
 Datasheet figures
 -----------------
@@ -121,10 +121,10 @@ Pad capacitance
 
 The ``pad_capacitance`` bench of signoff/deft_ring.toml runs the same small-signal and charge decks on
 the extracted slice at every corner. Its row holds the figure to the plan's budget of 0.5 pF, and a
-second row holds the two methods within 10% of each other. dr_input_3v3 reaches 0.760 pF (fast) to
-0.801 pF (slow), so the budget row stands in signoff/pending. At the typical corner the pad wiring
-takes 306 fF of the 781 fF, the primary diodes 257 fF, the gate-off driver fingers 114 fF and the
-secondary resistor with all behind it 107 fF (the datasheet). The kit's sg13g2_IOPadIn gives 0.221 pF
+second row holds the two methods within 10% of each other. dr_input_3v3 reaches 0.759 pF (fast) to
+0.799 pF (slow) in the run of .ci/run on d1e0689, so the budget row stands in signoff/pending. At the
+typical corner the pad wiring takes 304 fF of the 780 fF, the primary diodes 257 fF, the gate-off driver
+fingers 114 fF and the secondary resistor with all behind it 107 fF (the datasheet). The kit's sg13g2_IOPadIn gives 0.221 pF
 in its Liberty. The primary stripes are still to grow for the HBM rows, so the budget will not be met
-by the diodes alone. The pad wiring is the largest share, and the extracted netlist gives it 211 fF to
-iovss and 94 fF to iovdd.
+by the diodes alone. The pad wiring is the largest share, and the extracted netlist of the same run
+gives it 216 fF to iovss and 88 fF to iovdd.

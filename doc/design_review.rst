@@ -124,7 +124,7 @@ First review
      - Primary diodes are sized by the 0.5 pF pad budget, about 200 um2 each; the input-only slice
        gets gate-off driver fingers.
      - ``dr_diode_pn`` is drawn at 200.3 um2 a diode. The row ``pad_capacitance`` of
-       signoff/deft_ring.toml measures dr_input_3v3 at 0.760 to 0.801 pF and stands pending
+       signoff/deft_ring.toml measures dr_input_3v3 at 0.759 to 0.799 pF (.ci/run on d1e0689) and stands pending
        (``deft_ring:spec:pad_capacitance``); the shares are in the datasheet of dr_input_3v3
    * - R17
      - dr_bank4 had no views, and the pitch-wide site cannot hold the kit's 1 um fillers.

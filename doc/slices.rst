@@ -174,26 +174,26 @@ carries the kit's DigiBnd marker, so that Magic keeps its vss apart from the iov
      - no
    * - secondary
      - dr_diode_secondary
-     - 42.86, 80.185
-     - no
+     - 40.78, 80.19
+     - yes
    * - receiver
      - dr_schmitt_hv
-     - 33.76, 140.0
-     - yes
+     - 47.32, 140.0
+     - no
 
 The pad current reaches the driver through the primary pair's Metal2 plate: a 10 um strap joins the
 bond-pad pin to the plate, a second joins the plate to the driver's drain strap, and a third the drain
 strap to the resistor. The primary pair's well tie leaves the n+ comb's top bar at x 58.36 to 68.36 um
 and runs on Metal2 up to 4 um into the iovdd band at 66 um, beside the driver, which the placer keeps
-out of its way. The receiver's input and output are one trunk each (rxin at x = 48.5 um from the
-resistor's head through the secondary plate, p2c at x = 34 um to the core edge). Of the 2,663 candidate
-wires, with 182,809 conflicting pairs, the router picks 76 that draw shapes, CP-SAT proving the choice
-optimal; 61 of them are supply via stacks, most on the guard rings of the primary pair and the driver
-under the iovss bands.
+out of its way. The receiver's input and output are one trunk each (rxin at x = 47.5 um from the
+resistor's head through the secondary plate, p2c at x = 61.5 um to the core edge). Of the 2,660 candidate
+wires, with 182,722 conflicting pairs, the router picks 72 that draw shapes, CP-SAT proving the choice
+optimal; 58 of them are supply via stacks, most on the guard rings of the primary pair and the driver
+under the iovss bands. The placement and these counts are those of ``deft-ring build`` on commit
+d1e0689.
 
-The figures below come from ``.ci/run`` on a clean clone of commit dc84758, which runs ``deft-ring
-build`` and ``signoff run signoff/deft_ring.toml``, and from ``deft-ring prove --slice dr_input_3v3`` on
-the same commit.
+The figures below come from ``.ci/run`` on a clean clone of commit d1e0689, which runs ``deft-ring
+build``, ``signoff run signoff/deft_ring.toml`` and ``deft-ring prove --slice dr_input_3v3``.
 
 .. list-table::
    :header-rows: 1
@@ -203,12 +203,12 @@ the same commit.
    * - Area
      - 14,400 um2 (80 by 180 um, the kit's pad size)
    * - Extracted wiring capacitance (signoff ``pex``)
-     - 774.7 fF
+     - 794.8 fF
    * - Least pitch
      - 58 um, unsat at 57 um on ``edge:left:driver`` and ``edge:right:driver`` (the driver is
        56.68 um wide with a halo of 0.3 um)
    * - Placement and wiring time
-     - 0.5 s and 11.7 s
+     - 1.3 s and 9.8 s
    * - p2c after each 6 ns pad step, ESD cards on the diodes (input_toggle)
      - under 1 uV low and at vdd high at every corner
 
@@ -223,28 +223,29 @@ Sign-off
      - Time
    * - drc
      - pass
-     - 13.7 s
+     - 18.0 s
    * - lvs
      - pass
-     - 5.1 s
+     - 5.3 s
    * - pex
      - pass
-     - 4.6 s
+     - 4.8 s
    * - lef
      - pass
-     - 0.9 s
+     - 1.0 s
    * - original
      - pass
      - 0.3 s
    * - logic
      - pass
-     - 26.2 s
+     - 10.7 s
    * - rebuilt
-     - pass
-     - 0.1 s
+     - fail in that run, because lib/ still held the Liberty files of the layout before it; its own
+       files are committed since
+     - 0.3 s
    * - spec
      - open (rows of benches not built yet)
-     - 30.4 s
+     - 33.6 s
 
 In signoff/deft_ring.toml the slice passes ``drc``, ``lvs``, ``pex``, ``lef``, ``original`` and
 ``rebuilt``, and ``logic`` at the typical, slow and fast corners with the pad driven between 0.15 V and

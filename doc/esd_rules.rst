@@ -1,0 +1,113 @@
+ESD layout rules
+================
+
+The kit's DRC deck checks widths, spaces and enclosures, but it does not know which shapes carry the
+current of an ESD zap. The project's own deck, deft_ring/drc/esd.py, checks three rules on those shapes.
+It runs with klayout.db on the built GDS of every leaf that carries the zap current (``esd`` in
+deft_ring/leaf/__init__.py: dr_diode_pn and dr_driver_hv) and of every slice. The limits and the reason
+for each are set once, in ``limits()`` of the deck, and are the ones of the deft-ring architecture
+(section ESD); the report database repeats them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Applies to
+     - Checked
+   * - rows
+     - every primary-diode stripe and driver finger
+     - No gap between neighbouring contacts of a row, between the outer contacts and the Activ ends,
+       or across the stripe between rows and to its sides, is wider than the contact pitch (Cnt.a plus
+       Cnt.b of the rule table). A gap equal to the pitch passes.
+   * - rings
+     - every primary-diode stripe and driver finger block
+     - The device lies in a window of a closed p+ ring, and a device in NWell also in a window of a
+       closed n+ ring. The closure is judged on the tap Activ.
+   * - straps
+     - slices only
+     - The Metal1 and Metal2 that the slice routes on the pad net, and on the rails of the rings that
+       enclose the primary diodes, are 10 um wide or more, both layers taken together.
+
+Running it
+----------
+
+``make esd-drc`` builds the cells and runs ``deft-ring esd-drc``, which reads build/gds/ and writes a
+KLayout report database (build/esd-drc/esd.lyrdb, one category a rule and one item a violation) and a
+summary of the items checked and the violations of each rule and cell (build/esd-drc/summary.txt). The
+command exits with 1 on any violation and with 2 when the deck cannot run: a missing or unreadable
+GDS, a cell that is not in it, no ``pad`` label in the top cell, a layer that a rule reads missing from
+the layout (named with its kit layer and GDS number), or no primary-diode stripe and no driver finger on
+the pad net. ``--cell`` limits the run to some cells. .ci/run runs it after the build, prints the
+summary, and fails on a violation.
+
+How the devices are found
+-------------------------
+
+Nets are extracted from Activ less GatPoly, Cont, Metal1, Via1, Metal2, Via2 and Metal3, named by the
+text labels on Metal1, Metal2 and Metal3. The pad net is the one under the top cell's own ``pad`` label,
+which is the leaf's port in a leaf and the bond-pad pin in a slice. A primary-diode stripe is a
+diffusion under Recog.diode on the pad net. A driver finger is every source and drain diffusion beside a
+gate that has a drain on the pad net, so the sources are checked as well as the drains. The secondary
+diodes sit on rxin behind 2.1 kOhm and are not primary diodes.
+
+Rows run along the longer side of a stripe, and contacts whose spans across it overlap form one row. A
+stripe that is not a rectangle, or that has no contact, is a violation, because its rows cannot be read.
+
+A strap is a piece of the slice's own Metal1 and Metal2 on an ESD net, merged over both layers, after
+the net's own Metal3 is taken out. On the rails only the pieces that touch the Metal1 of a ring around a
+primary-diode stripe are straps. The width is a projection width check. An edge pair is not counted
+where one of its edges lies wholly on the net's own Metal3 (a rail band or the bond-pad bar) or on a
+leaf's own metal of the net (a port), because there the current leaves the strap. So a 10 um strap that
+reaches only 3 um out of its band passes, and metal that lies wholly under its own band is a landing of
+that band and not a strap.
+
+What is not checked
+-------------------
+
+* The number of cuts on the ESD path. The strap rule measures metal width only.
+* The rail straps of the driver's sources. The rule covers the pad net, which holds the drains, and the
+  rails of the primary diodes.
+* The Metal1 of a guard ring. Closure is judged on the tap Activ, and the rows rule does not reach the
+  ring's contacts.
+* The secondary resistor and diodes, which carry the few milliamperes that 2.1 kOhm lets through.
+
+Cells
+-----
+
+The counts below come from the ESD rule step of ``.ci/run`` on a clean clone of commit d1e0689.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rows (stripes and fingers)
+     - Rings (devices)
+     - Straps (pieces)
+     - Violations
+   * - dr_diode_pn
+     - 12
+     - 12
+     - not checked
+     - 0
+   * - dr_driver_hv
+     - 56
+     - 2
+     - not checked
+     - 0
+   * - dr_input_3v3
+     - 68
+     - 14
+     - 3
+     - 0
+
+The fault ``contact_removed`` of signoff/leaf.toml (tests/faults/contact_removed.patch) draws the first
+n+ stripe of dr_diode_pn flat and leaves out its middle contact. Its build rebuilds dr_diode_pn alone,
+and ``deft-ring esd-drc --cell dr_diode_pn`` then exits with 1 and reports a contact gap of 0.52 um along
+the stripe (two spaces and the missing cut). The faults check of ``signoff run signoff/leaf.toml`` passes
+on it in the same run of .ci/run.
+
+tests/test_esd_drc.py draws small cases with tests/cases/esd_layouts.py: gaps at the pitch and 5 nm
+over it along a row and at a stripe's end, a missing row across a stripe, two gaps in both orders, a
+finger with a source contact left out, straps of 10 um and of 9.995 um on the pad net and on a rail,
+narrow wires on and off their band, open p+ and n+ rings, missing layers, files and labels, and the
+real dr_diode_pn and dr_driver_hv with and without one contact.
