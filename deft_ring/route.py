@@ -281,7 +281,8 @@ def strap_candidates(world, pin, bands, width):
         rects = []
         if port.layer == "Metal1":
             rects += [Rect("Metal1", x0, port.y0, x1, port.y1), Rect("Via1", x0, port.y0, x1, port.y1)]
-        rects += [Rect("Metal2", x0, port.y0, x1, top), Rect("Via2", x0, low, x1, top), Rect("Metal3", x0, low, x1, top)]
+        rects += [Rect("Metal2", x0, port.y0, x1, top), Rect("Via2", x0, low, x1, top),
+                  Rect("Metal3", x0, low, x1, top)]
         found.append(Candidate(pin.net, pin.name, rects, cost=int((top - port.y0) * 10)))
     return found
 

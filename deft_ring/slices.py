@@ -216,10 +216,11 @@ STRAP_STEP = 1.0    # um between the positions the router tries for a strap alon
 
 @dataclass(frozen=True)
 class Corridor:
-    """The way of a strap, in the part's own frame across and in slice coordinates along.
+    """The way of a strap that the placer keeps free of other parts.
 
-    The strap lies in [low, high] across the unmirrored part, takes width of it (the strap and one
-    router step), keeps clear on either side, and runs from start above the part's y to end.
+    Across, it lies within the port's span [low, high] in the unmirrored part, is width wide (the strap
+    and one router step) and keeps clear on either side. Along, it runs from start above the part's y
+    up to end, in slice coordinates.
     """
     part: str
     low: float
