@@ -111,7 +111,7 @@ def place(kit, recipe, footprints, pitch, conflict_limit=CONFLICT_LIMIT):
     rows = constraints(kit, recipe, footprints, pitch)
     for label, kind, data in rows:
         if kind == "strap":
-            x_box, y_box = corridor_boxes(model, data, x, y, mirror, footprints, span_x, literal(label), label)
+            x_box, y_box = corridor_boxes(model, data, x, y, mirror, span_x, literal(label), label)
             x_boxes.append(x_box)
             y_boxes.append(y_box)
     model.AddNoOverlap2D(x_boxes, y_boxes)
@@ -180,10 +180,10 @@ def place(kit, recipe, footprints, pitch, conflict_limit=CONFLICT_LIMIT):
             for part in recipe.parts}
 
 
-def corridor_boxes(model, corridor, x, y, mirror, footprints, span, present, label):
+def corridor_boxes(model, corridor, x, y, mirror, span, present, label):
     """A strap's way as optional intervals: across its part's port, mirrored with it, up to its band."""
     part = corridor.part
-    shift = steps(footprints[part].width) - steps(corridor.low) - steps(corridor.high)
+    shift = steps(corridor.shift)
     across = model.NewIntVar(-span, 2 * span, f"x_{label}")
     model.Add(across >= x[part] + steps(corridor.low) + shift * mirror[part]).OnlyEnforceIf(present)
     model.Add(across + steps(corridor.width) <= x[part] + steps(corridor.high) + shift * mirror[part]

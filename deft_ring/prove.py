@@ -87,7 +87,7 @@ def problem(kit, recipe, footprints, pitch):
         if kind == "strap":
             way, across = data, z3.Int(f"x_{label}")
             part = way.part
-            shift = steps(footprints[part].width) - steps(way.low) - steps(way.high)
+            shift = steps(way.shift)
             rows.append((label, z3.And(
                 z3.Or(mirror[part] == 0, mirror[part] == 1),
                 across >= x[part] + steps(way.low) + shift * mirror[part],

@@ -220,7 +220,7 @@ class Corridor:
 
     Across, it lies within the port's span [low, high] in the unmirrored part, is width wide (the strap
     and one router step) and keeps clear on either side. Along, it runs from start above the part's y
-    up to end, in slice coordinates.
+    up to end, in slice coordinates. A mirrored part moves the span by shift.
     """
     part: str
     low: float
@@ -229,6 +229,7 @@ class Corridor:
     clear: float
     start: float
     end: float
+    shift: float
 
 
 def strap_corridor(kit, recipe, footprints, strap):
@@ -247,7 +248,8 @@ def strap_corridor(kit, recipe, footprints, strap):
     if not above:
         raise KitError(f"recipe {recipe.name}: no {rail} band lies above {strap.part}.{strap.pin}")
     clear = max(kit.rule("M1_f"), kit.rule("Mn_f")) / 2
-    return Corridor(strap.part, port.left, port.right, width, clear, fp.height + fp.halo, min(above) + STRAP_RUN)
+    return Corridor(strap.part, port.left, port.right, width, clear, fp.height + fp.halo, min(above) + STRAP_RUN,
+                    fp.width - port.left - port.right)
 
 
 @dataclass(frozen=True)
