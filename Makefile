@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 PITCH ?=
 JOBS ?= 2
 
-.PHONY: all build esd-drc extract characterise datasheet test signoff-leaf signoff-slices clean
+.PHONY: all build esd-drc edge-check extract characterise datasheet test signoff-leaf signoff-slices clean
 
 all: build
 
@@ -16,10 +16,15 @@ $(BIN)/deft-ring: pyproject.toml
 
 build: $(BIN)/deft-ring
 	$(BIN)/deft-ring build $(if $(PITCH),--pitch $(PITCH))
+	$(BIN)/deft-ring abut $(if $(PITCH),--pitch $(PITCH))
 
 # the ESD rule deck on every leaf that carries the zap current and every slice; report in build/esd-drc
 esd-drc: build
 	$(BIN)/deft-ring esd-drc
+
+# the edge rule on every slice, each measured at the width of its prBoundary; reports in build/edge-check
+edge-check: build
+	$(BIN)/deft-ring edge-check
 
 # the characteriser simulates the very netlist that signoff's own checks extract
 extract: build

@@ -24,6 +24,9 @@ STACK = (
 FINGER = 2.0          # um, width of a Metal4 finger that joins a rail's Metal3 band to its Metal4 band
 FINGER_STEP = 10.0    # um between fingers of the two core rails
 DIGITAL_MARKER = "DigiBnd.drawing"
+# um between the strips of a supply pad's TopMetal2 plate: over TM2.b, the recommended space beside lines
+# over 5 um wide that run side by side for more than 50 um (TM2.bR), which the PCell rule table lacks
+PLATE_GAP = 5.0
 
 
 @dataclass
@@ -92,8 +95,9 @@ def build(kit, recipe, pitch, leaves=None):
         for low, high in layers.get("Metal3", []):
             world.add(router.Fixed(router.Rect("Metal3", 0, low, pitch, high), rail, wide=True))
     bar = pad_bar(kit, pitch)
-    world.add(router.Fixed(bar, recipe.pad_net, wide=True))
-    world.add(router.Fixed(router.Rect("Metal3", bar.x0, bar.y0, bar.x1, bar.y1), recipe.pad_net, wide=True))
+    pad = recipe.pad_rail or recipe.pad_net
+    world.add(router.Fixed(bar, pad, wide=True))
+    world.add(router.Fixed(router.Rect("Metal3", bar.x0, bar.y0, bar.x1, bar.y1), pad, wide=True))
 
     pins = []
     for part in recipe.parts:
@@ -122,7 +126,10 @@ def build(kit, recipe, pitch, leaves=None):
         if net.supply:
             bands[net.name] = kit.bands[net.name]["Metal3"]
     start = time.perf_counter()
-    ties = [(rail, low, high) for rail, spans in bands.items() for low, high in zip(spans, spans[1:])]
+    # every rail's Metal3 bands are joined inside each slice, those of rails that no leaf uses included,
+    # because a supply pad's plate cuts the other rails' TopMetal2 bands
+    ties = [(rail, low, high) for rail, layers in kit.bands.items()
+            for low, high in zip(layers["Metal3"], layers["Metal3"][1:])]
     wires, status = router.route(world, pins, bands, kit.slice_height, specs, ties=ties)
     seconds["route"] = time.perf_counter() - start
 
@@ -156,8 +163,10 @@ def draw(kit, recipe, pitch, canvases, footprints, placement, wires, bar):
             else:
                 canvas.box(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1)
 
-    rails(canvas, pitch)
-    pad_stack(canvas, bar)
+    rails(canvas, pitch, (bar, recipe.pad_rail) if recipe.pad_rail else None)
+    pad_stack(canvas, bar, recipe.pad_rail or "pad")
+    if recipe.pad_rail:
+        pad_plate(canvas, bar, recipe.pad_rail)
     for wire in wires:
         if wire.connection.startswith("trunk:") and wire.net in recipe.core_pins:
             core_pin(canvas, wire)
@@ -167,12 +176,28 @@ def draw(kit, recipe, pitch, canvases, footprints, placement, wires, bar):
     return canvas
 
 
-def rails(canvas, pitch):
-    """Every rail on the kit's bands across the whole pitch, its layers joined by cut arrays."""
+def rails(canvas, pitch, plate=None):
+    """Every rail on the kit's bands across the whole pitch, its layers joined by cut arrays.
+
+    plate: (bond-pad bar, rail) of a supply pad, whose TopMetal2 plate runs up from the bond pad; below
+    the plate's top the other rails keep only stubs at the side edges on that layer, as in the kit's
+    supply pads.
+    """
     kit = canvas.kit
     metals = [layer for layer, *_ in STACK]
     for rail, layers in kit.bands.items():
         boxes = {metal: [(0.0, low, pitch, high) for low, high in layers.get(metal, [])] for metal in metals}
+        if plate:
+            bar, pad_rail = plate
+            stub = bar.x0 - kit.rule("TM2_b")
+            top = plate_top(kit, pad_rail)
+            pieces = []
+            for low, high in layers.get("TopMetal2", []):
+                if low < top and rail != pad_rail:
+                    pieces += [(0.0, low, stub, high), (pitch - stub, low, pitch, high)]
+                else:
+                    pieces.append((0.0, low, pitch, high))
+            boxes["TopMetal2"] = pieces
         for metal, pieces in boxes.items():
             for piece in pieces:
                 canvas.box(metal, *piece)
@@ -180,11 +205,12 @@ def rails(canvas, pitch):
         for (lower, *_), (upper, cut, size, step, (below, above)) in zip(STACK, STACK[1:]):
             for a in boxes[lower]:
                 for b in boxes[upper]:
+                    x0, x1 = max(a[0], b[0]), min(a[2], b[2])
                     y0, y1 = max(a[1], b[1]), min(a[3], b[3])
-                    if y1 <= y0:
+                    if y1 <= y0 or x1 <= x0:
                         continue
                     enclose = max(kit.rule(below), kit.rule(above))
-                    canvas.stitch(cut, enclose, y0 + enclose, pitch - enclose, y1 - enclose, kit.rule(size), step)
+                    canvas.stitch(cut, x0 + enclose, y0 + enclose, x1 - enclose, y1 - enclose, kit.rule(size), step)
     core_fingers(canvas, pitch)
 
 
@@ -221,17 +247,53 @@ def core_fingers(canvas, pitch):
             x += FINGER_STEP
 
 
-def pad_stack(canvas, bar):
-    """The bond-pad pin on every metal from Metal2 up, joined by cut arrays."""
+def pad_stack(canvas, bar, name="pad"):
+    """The bond-pad pin on every metal from Metal2 up, joined by cut arrays; a supply pad's pin is its rail."""
     kit = canvas.kit
     canvas.box("Metal2", bar.x0, bar.y0, bar.x1, bar.y1)
-    canvas.port("pad", "Metal2", bar.x0, bar.y0, bar.x1, bar.y1)
+    canvas.port(name, "Metal2", bar.x0, bar.y0, bar.x1, bar.y1)
     for metal, cut, size, step, (below, above) in STACK:
         canvas.box(metal, bar.x0, bar.y0, bar.x1, bar.y1)
-        canvas.port("pad", metal, bar.x0, bar.y0, bar.x1, bar.y1)
+        canvas.port(name, metal, bar.x0, bar.y0, bar.x1, bar.y1)
         enclose = max(kit.rule(below), kit.rule(above))
         canvas.stitch(cut, bar.x0 + enclose, bar.y0 + enclose, bar.x1 - enclose, bar.y1 - enclose,
                       kit.rule(size), step)
+
+
+def plate_top(kit, rail):
+    """Where a supply pad's TopMetal2 plate ends: the top of its rail's highest band on TopMetal1."""
+    bands = kit.bands[rail].get("TopMetal1", [])
+    if not bands:
+        raise KitError(f"the {rail} rail has no TopMetal1 band for its pad's plate")
+    return max(high for _, high in bands)
+
+
+def plate_strips(kit, x0, x1):
+    """x spans of the plate's strips: the fewest that keep each under the width that needs a slit (Slt.c)."""
+    limit = kit.rule("Slt_c")
+    count = 1
+    while (x1 - x0 - (count - 1) * PLATE_GAP) / count >= limit:
+        count += 1
+    width = (x1 - x0 - (count - 1) * PLATE_GAP) / count
+    if width < kit.rule("TM2_a"):
+        raise KitError(f"no TopMetal2 strips fit a bond pad {x1 - x0:g} um wide")
+    return [(round(x0 + i * (width + PLATE_GAP), 3), round(x0 + i * (width + PLATE_GAP) + width, 3))
+            for i in range(count)]
+
+
+def pad_plate(canvas, bar, rail):
+    """TopMetal2 strips from the bond pad up over the rail's TopMetal1 bands, joined to them by TopVia2 arrays."""
+    kit = canvas.kit
+    top = plate_top(kit, rail)
+    enclose = max(kit.rule("TV2_c"), kit.rule("TV2_d"))
+    size = kit.rule("TV2_a")
+    step = dict((layer, pitch) for layer, _, _, pitch, _ in STACK)["TopMetal2"]
+    for x0, x1 in plate_strips(kit, bar.x0, bar.x1):
+        canvas.box("TopMetal2", x0, bar.y0, x1, top)
+        for low, high in kit.bands[rail]["TopMetal1"]:
+            if any(low < b_high and b_low < high for b_low, b_high in kit.bands[rail].get("TopMetal2", [])):
+                continue
+            canvas.stitch("TopVia2", x0 + enclose, low + enclose, x1 - enclose, high - enclose, size, step)
 
 
 def core_pin(canvas, trunk):

@@ -5,12 +5,12 @@ import sys
 from pathlib import Path
 
 from . import kit as kitreader
-from . import assemble, datasheet, lef, prove, slices
+from . import abut, assemble, datasheet, lef, prove, slices
 from .bench.spice import BenchError
 from .characterise import corners as cornerfile
 from .characterise import run as characteriser
 from .characterise.tables import TableError
-from .drc import esd
+from .drc import edge, esd
 from .kit import KitError
 from .leaf import LEAVES
 
@@ -80,14 +80,18 @@ def characterise(args, argv):
 
 
 def esd_cells(chosen):
-    """(cell, routed) for every leaf that carries the zap current and every slice, or for those chosen."""
+    """(cell, routed) for every leaf that carries the zap current and every signal pad slice, or for those chosen.
+
+    A supply pad has no primary diode or driver finger on its pad, which is its rail, so the rules do not
+    apply to it; its clamp rows judge its path.
+    """
     cells = [(name, False) for name, leaf in LEAVES.items() if leaf.esd]
-    cells += [(name, True) for name in slices.RECIPES]
+    cells += [(name, True) for name, recipe in slices.RECIPES.items() if recipe.pad_net]
     if chosen:
         unknown = set(chosen) - {name for name, _ in cells}
         if unknown:
             raise esd.DeckError(f"{', '.join(sorted(unknown))}: not a leaf that carries the zap current or a "
-                                f"slice; those are {', '.join(name for name, _ in cells)}")
+                                f"signal pad slice; those are {', '.join(name for name, _ in cells)}")
         cells = [(name, routed) for name, routed in cells if name in chosen]
     return cells
 
@@ -107,6 +111,43 @@ def esd_drc(args):
             print(f"{result.cell}: {violation.rule}: {violation.text}")
     print(f"report: {report}")
     return 1 if any(result.violations for result in results) else 0
+
+
+def edge_check(args):
+    try:
+        kit = kitreader.load(args.kit)
+    except KitError as error:
+        print(f"deft-ring edge-check: {error}", file=sys.stderr)
+        return 2
+    results, failed = [], []
+    for cell in args.cell or slices.RECIPES:
+        try:
+            result = edge.measure(kit, args.gds / f"{cell}.gds", cell, args.pitch)
+        except edge.EdgeError as error:
+            print(f"deft-ring edge-check: {error}", file=sys.stderr)
+            failed.append(cell)
+            continue
+        print(f"{edge.summary(result)} (report: {edge.write_report(result, args.out)})")
+        for offence in result.offences:
+            print(f"  {edge.line(offence)}")
+        results.append(result)
+    if failed:
+        return 2
+    return 1 if any(result.offences for result in results) else 0
+
+
+def abut_array(args):
+    try:
+        kit = kitreader.load(args.kit)
+        pitch = kit.check_pitch(args.pitch if args.pitch is not None else kit.default_pitch)
+        row, paths = abut.write(kit, list(slices.RECIPES), args.gds, args.out, pitch)
+    except (KitError, OSError, abut.AbutError) as error:
+        print(f"deft-ring abut: {error}", file=sys.stderr)
+        return 2
+    print(f"{abut.NAME}: {len(row)} slices at {pitch:g} um ({' '.join(row)})")
+    for path in paths:
+        print(path)
+    return 0
 
 
 def main(argv=None):
@@ -147,9 +188,26 @@ def main(argv=None):
     rules.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the built GDS files")
     rules.add_argument("--out", type=Path, default=Path("build/esd-drc"), help="folder for the report")
 
+    edges = commands.add_parser("edge-check", help="the edge rule on built slices: every shape but the rails "
+                                                   "half its layer's spacing from the side edges")
+    edges.add_argument("--cell", action="append", help="only this slice (repeatable; default every slice)")
+    edges.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the built GDS files")
+    edges.add_argument("--pitch", type=float, help="pitch in um (default: the width of each slice's prBoundary)")
+    edges.add_argument("--out", type=Path, default=Path("build/edge-check"), help="folder for the reports")
+
+    array = commands.add_parser("abut", help="the abutment array dr_abut from the built slices: every ordered pair "
+                                             "of slice types side by side once")
+    array.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the built slice GDS files")
+    array.add_argument("--out", type=Path, default=Path("build"), help="folder for gds/, cells/ and lef/")
+    array.add_argument("--pitch", type=float, help="slice pitch in um (default: the kit's 16 mA pad width)")
+
     args = parser.parse_args(argv)
     if args.command == "esd-drc":
         return esd_drc(args)
+    if args.command == "abut":
+        return abut_array(args)
+    if args.command == "edge-check":
+        return edge_check(args)
     if args.command == "characterise":
         return characterise(args, argv)
     if args.command == "datasheet":

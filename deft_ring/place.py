@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from .kit import KitError
-from .slices import Above, InBand, NearPad, Strap, strap_corridor
+from .slices import Above, InBand, NearCore, NearPad, Strap, strap_corridor
 
 UNIT = 0.005          # um a model step: the manufacturing grid
 SEED = 1
@@ -68,6 +68,8 @@ def constraints(kit, recipe, footprints, pitch):
     for rule in recipe.intent:
         if isinstance(rule, NearPad):
             rows.append((rule.label, "top", (rule.part, rule.within)))
+        elif isinstance(rule, NearCore):
+            rows.append((rule.label, "bottom", (rule.part, height - rule.within - footprints[rule.part].height)))
         elif isinstance(rule, Above):
             lower, upper = footprints[rule.lower], footprints[rule.upper]
             rows.append((rule.label, "above", (rule.lower, rule.upper, lower.height + lower.halo + upper.halo)))

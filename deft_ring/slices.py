@@ -16,6 +16,8 @@ SPACING_RULES = {
     "Cont.drawing": ("Cnt_b", "Cnt_b1"),
     "NWell.drawing": ("NW_b", "NW_b1"),
     "pSD.drawing": ("pSD_b",),
+    # nSD is drawn only over an rhigh body, identical to its pSD (Rhi.b), so it keeps pSD's space
+    "nSD.drawing": ("pSD_b",),
     "ThickGateOx.drawing": ("TGO_b", "TGO_e"),
     "EXTBlock.drawing": ("EXTB_b",),
     "SalBlock.drawing": ("Sal_b",),
@@ -170,6 +172,17 @@ class NearPad:
 
 
 @dataclass(frozen=True)
+class NearCore:
+    """The part's top lies within `within` um of the core edge (y = slice height)."""
+    part: str
+    within: float
+
+    @property
+    def label(self):
+        return f"near_core:{self.part}"
+
+
+@dataclass(frozen=True)
 class Above:
     """upper lies wholly above lower, halos apart."""
     lower: str
@@ -270,6 +283,7 @@ class Recipe:
     intent: tuple = ()
     core_pins: tuple = ()  # nets that leave at the core edge on Metal2
     pad_net: str = None    # net of the bond-pad pin on the bottom edge
+    pad_rail: str = None   # a supply pad's rail, which its bond pad carries up to the rail's band
     substrate: dict = field(default_factory=dict)  # part -> ground it taps, where that is not iovss
 
 
@@ -310,7 +324,50 @@ INPUT_3V3 = Recipe(
     substrate={"receiver": "vss"},
 )
 
-RECIPES = {recipe.name: recipe for recipe in (INPUT_3V3,)}
+# supply pads: the bond pad joins its rail on the top metals, the clamp of the rail's domain stands across
+# the bands, and the anti-parallel pair near the pad edge reaches the vss band by a wide strap
+RAIL_IOVDD = Recipe(
+    name="dr_rail_iovdd",
+    pad_class="POWER",
+    parts=(
+        Part("ap", "dr_diode_ap"),
+        Part("clamp", "dr_clamp_hv"),
+    ),
+    nets=(
+        Net("iovdd", ("clamp.iovdd",), supply=True),
+        Net("iovss", ("clamp.iovss", "ap.iovss"), supply=True),
+        Net("vss", ("ap.vss",), supply=True),
+    ),
+    intent=(
+        NearPad("ap", 20.0),
+        Strap("ap", "vss", ESD_STRAP),
+        Above("ap", "clamp"),
+    ),
+    pad_rail="iovdd",
+)
+
+RAIL_VDD = Recipe(
+    name="dr_rail_vdd",
+    pad_class="POWER",
+    parts=(
+        Part("ap", "dr_diode_ap"),
+        Part("clamp", "dr_clamp_lv"),
+    ),
+    nets=(
+        Net("vdd", ("clamp.vdd",), supply=True),
+        Net("vss", ("clamp.vss", "ap.vss"), supply=True),
+        Net("iovss", ("ap.iovss",), supply=True),
+    ),
+    intent=(
+        NearPad("ap", 20.0),
+        Strap("ap", "vss", ESD_STRAP),
+        NearCore("clamp", 2.0),
+    ),
+    pad_rail="vdd",
+    substrate={"clamp": "vss"},
+)
+
+RECIPES = {recipe.name: recipe for recipe in (INPUT_3V3, RAIL_IOVDD, RAIL_VDD)}
 
 
 def recipe(name):

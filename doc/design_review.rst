@@ -108,14 +108,17 @@ First review
      - Two 3,000 um clamps with triggers do not fit one 80 um slice.
      - minor
      - One clamp of about 2,000 um a rail slice; dr_rail_iovdd is built with the first slices.
-     - pending ``leaf:spec:clamp_*``, ``deft_ring:goals:dr_rail_iovdd.area_um2``
+     - ``dr_clamp_hv`` (3,520 um) and ``dr_clamp_lv`` (7,000 um), each drawn with its trigger in
+       about 6,000 um2, one in each of ``dr_rail_iovdd`` and ``dr_rail_vdd``; rows ``clamp_*_hold`` of
+       signoff/leaf.toml and ``rail_*_hold`` of signoff/deft_ring.toml
    * - R15
      - The level shifter's worst case is in no corner, a fast supply ramp fires the clamp, and HBM runs
        can stop on a small time step.
      - minor
      - A level-shifter bench at vdd 1.08 V, iovdd 3.6 V, sf, -40 C; a 10 us ramp the clamp must
        ignore; solver options in the HBM deck.
-     - pending ``leaf:spec:levelup_switches``, ``leaf:spec:clamp_ramp``,
+     - ramp: rows ``clamp_hv_ramp``, ``clamp_lv_ramp``, ``rail_iovdd_ramp`` and ``rail_vdd_ramp``;
+       level shifter: pending ``leaf:spec:levelup_switches``; HBM deck: pending
        ``deft_ring:spec:hbm_peak_current``
    * - R16
      - Primary diodes sized for 79 Ohm give 2.7 pF of pad capacitance and still carry under 20% of the
@@ -137,8 +140,8 @@ Second review
 
 Each case below holds for the plan. The arithmetic of S1, S3 and S5 was repeated and agrees (the
 switch of S5 takes 2 kV x 1.333 A x 10 ns / 6 = 4.4 uJ over a linear 10 ns close), and the reasoning
-of S2 and S4 follows from the plan's bench set-ups. None of the parts they concern is built yet, so
-none was simulated. The rule each part must meet is written into
+of S2 and S4 follows from the plan's bench set-ups. None of the parts they concern was built when
+they were raised, so none was simulated. The rule each part must meet is written into
 its pending row and, where it is a leaf row, into signoff/leaf.toml.
 
 .. list-table::
@@ -156,7 +159,10 @@ its pending row and, where it is a leaf row, into signoff/leaf.toml.
      - serious
      - Peak drain and receiver-gate voltages become pass limits at the BVDSS minimums; each domain
        gets a clamp sized to meet them, with an lv clamp for vdd.
-     - pending ``deft_ring:spec:hbm_bvdss``, ``leaf:spec:clamp_on``
+     - rows ``clamp_hv_hold`` and ``clamp_lv_hold`` of the clamp bench in signoff/leaf.toml (the rail
+       held at 3.5 V hv and 1.0 V lv at 1.33 A, each leaving the rest of the BVDSS row to the primary
+       diode) and ``rail_iovdd_hold`` and ``rail_vdd_hold`` on the rail slices; pending
+       ``deft_ring:spec:hbm_bvdss`` and ``deft_ring:spec:hbm_margin``
    * - S2
      - With not_en and c2p left open the SEU bench misses a strike on the latch's le buffer that
        stores en = 1 for good, and a c2p of 1 hides the NOR's enable input.
@@ -170,9 +176,11 @@ its pending row and, where it is a leaf row, into signoff/leaf.toml.
      - serious
      - Shapes other than the rails stay half the largest applicable spacing from the side edges, and
        DRC runs on an array that holds every ordered pair.
-     - The placer keeps each leaf's halo from the side edges and the router keeps half the wide-metal
-       spacing (tests/test_place.py, tests/test_slice.py ``test_shapes_keep_off_the_side_edges``);
-       the array is pending ``plan:abutment:ordered_pairs``
+     - The edge rule in the placer (leaf halos) and the router (half the wide-metal spacing),
+       tests/test_place.py and tests/test_slice.py ``test_shapes_keep_off_the_side_edges``; the edge
+       check ``deft-ring edge-check`` on every built slice (``make edge-check``, .ci/run,
+       tests/test_edge.py); the abutment array dr_abut (``deft-ring abut``, tests/test_abut.py)
+       through ``drc`` and ``lvs`` in signoff/deft_ring.toml
    * - S4
      - A filter of 0.85 ns at the fast corner rejects 0.8 ns and passes 2 ns, yet passes a 0.9 ns
        transient that the 1 ns rule forbids.
@@ -224,7 +232,9 @@ Third review
      - serious
      - Close the hv BVDSS row mainly by growing the primary stripes, with a denser clamp near 3000 um,
        checked at slow on the extracted netlist; report the pad capacitance it costs.
-     - pending ``deft_ring:spec:hbm_bvdss``, ``leaf:spec:clamp_on``, ``deft_ring:spec:pad_capacitance``
+     - the hv clamp drawn at 3,520 um in about 1.8 um2 a um of width with its trigger, held to
+       3.5 V at 1.33 A at slow by row ``clamp_hv_hold``; pending ``deft_ring:spec:hbm_bvdss``,
+       ``deft_ring:spec:pad_capacitance``
    * - T5
      - Four SEU states cost about 28 runs a node, over the 15 CPU minutes of the SEU line; the budget
        counted serial steps on two cores.

@@ -216,3 +216,40 @@ pad-to-p2c tables on input slews of 0.12 to 3.5 ns and p2c loads of 0.024 to 0.2
 50% and slews of 10 to 90%, and leakage only from vdd (209 to 306 pW by state). Its LEF gives the pad
 pin DIRECTION INOUT although the Liberty gives it as an input. signoff's liberty check compares the two,
 so lef/dr_input_3v3.lef gives the pad of the input slice DIRECTION INPUT.
+
+Clamp sizing probe
+------------------
+
+DC operating points of a clamp NMOS alone, gate tied to its drain (the most an RC trigger can give),
+1.333 A forced from drain to source, fingers of 40 um written with m, on the kit's corner libraries:
+
+.. list-table:: Drain voltage in V
+   :header-rows: 1
+
+   * - Device, width
+     - typ (tt, 25 C)
+     - slow (ss, 125 C)
+   * - sg13_hv_nmos, L = 0.45 um, 3,000 um
+     - 2.90
+     - 3.41
+   * - sg13_hv_nmos, L = 0.45 um, 3,500 um
+     - 2.66
+     - 3.11
+   * - sg13_lv_nmos, L = 0.13 um, 6,000 um
+     - 0.84
+     - 0.93
+   * - sg13_lv_nmos, L = 0.13 um, 7,000 um
+     - 0.80
+     - 0.88
+
+A single sg13_hv_nmos line of w = 3,500 um (one finger) behaves differently in a transient: under the
+same current pulse its drain stood at 6.2 V after 10 ns and fell only slowly towards the DC value, while
+the same width written as m fingers of 40 um follows the DC value within the pulse's rise. Magic
+extracts the drawn fingers one by one, so the clamp schematics write the NMOS as m fingers.
+
+With no other capacitance on an unpowered rail, the current ramp of a zap lifts the rail by several
+volts within 0.4 ns, before a three-inverter trigger has lifted the clamp's gate. The drawn
+dr_clamp_hv without its decoupling capacitor, extracted, peaked at 3.72 V at the slow corner in that
+first nanosecond and settled at 3.08 V. Two, three and four sg13_hv_nmos fingers of 20 by 13.5 um
+across the rail (about 2.4, 3.6 and 4.8 pF) gave 3.28, 3.19 and 3.13 V, the last being the settled
+value at the end of the ramp.

@@ -220,6 +220,171 @@ region covers every hv device. A p+ ring on vss surrounds the cell, which is 14.
      - 1.381
      - 14.9
 
+dr_clamp
+--------
+
+The rail clamp of a domain, in two flavours of one generator (deft_ring/leaf/clamp.py): dr_clamp_hv
+between iovdd and iovss with hv devices, and dr_clamp_lv between vdd and vss with lv devices. A chain
+of seven rhigh segments from the supply charges a MOS capacitor at node ``rc``. While rc lags a fast
+edge of the supply, three inverters (rc to n1, n1 to n2, n2 to gate) drive the gate of the clamp NMOS
+high, and the NMOS carries the current from the supply to ground. On a supply that rises slowly, rc
+follows it and the gate stays low. No gate has an antenna diode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port role
+     - dr_clamp_hv
+     - dr_clamp_lv
+   * - supply, clamp drain, PMOS sources and wells
+     - iovdd
+     - vdd
+   * - ground, clamp source, NMOS sources and substrate
+     - iovss
+     - vss
+
+.. list-table:: Devices, W / L in um
+   :header-rows: 1
+
+   * - Device
+     - dr_clamp_hv
+     - dr_clamp_lv
+     - Role
+   * - XR1 to XR7
+     - rhigh, 0.5 / 32 each
+     - rhigh, 0.5 / 32 each
+     - trigger resistor
+   * - XC
+     - sg13_hv_nmos, 13 / 13, m = 2
+     - sg13_lv_nmos, 11 / 11
+     - MOS capacitor, gate on rc
+   * - XP1, XN1
+     - sg13_hv_pmos 10 / 0.45, sg13_hv_nmos 5 / 0.45, m = 2
+     - sg13_lv_pmos 4 / 0.13, sg13_lv_nmos 2 / 0.13
+     - first inverter, rc to n1
+   * - XP2, XN2
+     - 10 / 0.45 and 5 / 0.45, m = 6
+     - 10 / 0.13 and 5 / 0.13, m = 2
+     - second inverter, n1 to n2
+   * - XP3, XN3
+     - 10 / 0.45 and 1 / 0.45, m = 20
+     - 10 / 0.13 and 2.5 / 0.13, m = 10
+     - third inverter, n2 to gate
+   * - XM
+     - sg13_hv_nmos 40 / 0.45, m = 88 (3,520 um)
+     - sg13_lv_nmos 50 / 0.13, m = 140 (7,000 um)
+     - clamp NMOS
+   * - XD
+     - sg13_hv_nmos 20 / 13, m = 4, gate on iovdd
+     - none
+     - decoupling capacitor of the bare rail
+
+Each clamp is sized by its share of the BVDSS row of its domain. At 2 kV the HBM current is 1.33 A.
+The hv clamp holds iovdd at 3.5 V or less, which leaves 1.8 V of the 5.3 V row to a primary diode of
+about 600 um2 and the straps. The lv clamp's gate rises no higher than the rail it clamps, so it needs
+about 1 V across it in any width that fits. It holds vdd at 1.0 V or less, which leaves 1.0 V of the
+2.0 V row to the primary diode of the 1.2 V slice. Both close at the slow corner, where the hv clamp
+NMOS alone, with its gate at its drain, drops 3.41 V at 3,000 um and 3.11 V at 3,500 um, and the lv
+one 0.93 V at 6,000 um and 0.88 V at 7,000 um (the clamp sizing probe of doc/kit_notes.rst).
+
+The inverters are skewed for the event: the first and the third pull up hard and hold their outputs
+low with small NMOS, the second pulls down hard. An unpowered iovdd that sees the current ramp of a zap
+rises several volts within 0.4 ns, before the trigger has lifted the gate of the clamp NMOS. Drawn
+without XD, the extracted hv clamp peaked at 3.72 V at slow in that first nanosecond and then settled
+at 3.08 V (the same probe). XD adds about 4.6 pF across the rail, which slows that first
+rise until the gate is up, and the peak becomes the settled value at the end of the ramp. The lv clamp
+has no such peak.
+
+Layout
+~~~~~~
+
+The clamp NMOS is a PCell turned a quarter, so that its fingers run along x, with a contacted poly bar
+on its right that joins every gate. Metal2 straps 2 um wide cross the fingers, ground and supply in
+turn with ground at both ends, each with a row of Via1 onto every source or drain stripe of its net.
+A strap runs the whole height of the NMOS, so wherever the leaf stands under the rail bands, each strap
+lies under a band of its own net, and the slice's router drops Via2 stacks onto it there. Below the
+NMOS lies the trigger: a p+ tie bar over the inverters' n row, the n row, the gate poly with each
+inverter's input contact at its left end, the p row in its well with an n+ tap strip under it, and the
+MOS capacitor on the left. The rhigh chain lies under the trigger, its segments along x and joined end
+to end, and in the hv flavour the decoupling capacitor lies under the chain. The last supply strap
+runs down to the well tap and to the decoupling capacitor's gate, rc reaches the capacitor's gate on
+Metal2 at the left, and the gate net reaches the NMOS's poly bar on Metal2 at the right. One p+ ring
+on the ground surrounds the leaf, and one thick-oxide region covers each group of hv devices.
+
+.. list-table:: Drawn size (signoff ``lvs`` area)
+   :header-rows: 1
+
+   * - Leaf
+     - Width by height
+     - Area
+     - Area a um of clamp width
+   * - dr_clamp_hv
+     - 60.85 by 127.74 um
+     - 7,773 um2
+     - 2.21 um2
+   * - dr_clamp_lv
+     - 55.39 by 104.12 um
+     - 5,767 um2
+     - 0.82 um2
+
+The kit's sg13g2_Clamp_N43N43D4R takes 2.75 um2 a um of clamp width with its trigger. In the hv
+flavour the decoupling capacitor's gate covers 1,040 um2.
+
+Figures
+~~~~~~~
+
+The clamp bench (deft_ring/bench/clamp.py) runs four decks on the extracted leaf at each corner: the
+hold, a 1.333 A current pulse (10 ns rise, 150 ns, 10 ns fall) forced from supply to ground with the
+rails at 0 V before it; the trigger time, rc reaching 63.2% of the corner's supply after a 1 ns step of
+the supply; a 10 us ramp of the supply to the corner's value, whose peak current includes the
+capacitors' charge and so bounds the clamp's current from above; and the DC leakage at the corner's
+supply. The hv flavour runs at the corner's vddio and the lv flavour at its vdd.
+
+.. list-table:: Clamp bench on the extracted leaves (``signoff run signoff/leaf.toml``, spec)
+   :header-rows: 1
+
+   * - Leaf, corner
+     - Hold, peak (V)
+     - rc at 63.2% (us)
+     - Ramp current, peak (uA)
+     - Leakage (nA)
+   * - dr_clamp_hv, typ
+     - 2.699
+     - 0.957
+     - 5.3
+     - 0.22
+   * - dr_clamp_hv, slow
+     - 3.126
+     - 0.899
+     - 2.5
+     - 21.9
+   * - dr_clamp_hv, fast
+     - 2.395
+     - 0.885
+     - 8.6
+     - 0.13
+   * - dr_clamp_lv, typ
+     - 0.900
+     - 0.878
+     - 23.1
+     - 898
+   * - dr_clamp_lv, slow
+     - 0.924
+     - 0.832
+     - 46.3
+     - 6,117
+   * - dr_clamp_lv, fast
+     - 0.872
+     - 0.822
+     - 16.8
+     - 351
+
+Every row passes: hold under 3.5 V (hv) and 1.0 V (lv), rc between 0.5 and 2 us, and ramp current
+under 1 mA. Most of the ramp current flows through the clamp NMOS, which conducts weakly while the
+supply passes a few tenths of a volt. The lv clamp leaks 0.35 to 6.1 uA, nearly all of it in its
+7,000 um of lv NMOS. The leaves are extracted with capacitance only, so the resistance of the straps
+and stripes is not in these figures.
+
 Front end of the input slice
 ----------------------------
 
@@ -346,3 +511,22 @@ The front-end bench is a deck, deft_ring/bench/front_end.sp, which checks that p
 at iovss and high with the pad at iovdd, and a script run after it, deft_ring/bench/front_end.py,
 which takes the cells that signoff extracted for the deck, gives their diodes the ESD cards, runs the
 transient and reads the kit's Liberty (deft_ring/liberty.py).
+
+The clamp bench (deft_ring/bench/clamp.py) runs four decks on the clamp, alone or in its rail slice
+(dr_rail_iovdd, dr_rail_vdd), with the domain's rails as supply and ground and every other rail
+floating, tied to ground through 1 GOhm. The hold deck forces 1.333 A (2 kV through 1.5 kOhm) from
+supply to ground with edges of 10 ns and 150 ns between them, starting from rails at 0 V, and reads
+the peak of the rail and its value at 100 ns. The step deck raises the supply from 0 V to the corner's
+supply in 1 ns and reads when rc reaches 63.2% of it. An rc that does not get there within 10 us is an
+error, as is a missing figure or any ngspice error. The ramp deck raises the supply linearly over 10 us
+and reads the peak current drawn, which includes the charging current of the capacitor and the gates,
+so it bounds the clamp's own current from above. The DC deck reads the current at the corner's supply.
+
+The trigger time was compared at typ with R x C by hand (tests/test_clamp_bench.py). The seven
+segments give 727.6 kOhm at 1360 Ohm a square, with l / (w - 0.08 um) squares each because the kit's
+rhigh narrows w by 0.04 um in its subcircuit and again in its model card, and a head of 160 Ohm at
+each end. The capacitor's 338 um2 of gate at the 7.43 nm oxide of sg13_hv_nmos give 1.572 pF, so R x C
+is 1.144 us against 0.926 us simulated. The MOS capacitor is small in depletion while rc is low, so the
+simulated time is the shorter. The rail at 100 ns agrees within 0.1% with a DC point of the clamp
+NMOS alone, gate on drain, at 1.333 A. The peak, the ramp current and the leakage agree within 0.1%
+with a second run written apart from the bench, which reads the current in the ground lead.

@@ -112,6 +112,42 @@ The LEF (deft_ring/lef.py) is CLASS PAD on dr_ioSite with the pins as labelled, 
 own port, and obstructions over the whole slice on Metal1, Via1 and Metal2, and over each higher
 layer's drawn extent less the signal pins, so that the Metal3 stub stays reachable.
 
+Edge rule
+---------
+
+Every shape of a slice other than the rails keeps at least half the largest spacing that applies to
+its layer from the slice's left and right edges, so that any two slices abut cleanly in either order.
+The placer keeps the rule through the leaf halos and the router through its margin at the side edges.
+The limit of each layer comes from the kit's rule table through ``SPACING_RULES`` in
+deft_ring/slices.py, which names the rules of every drawn layer, wells and implants to their
+neighbours included (half of M1.f is 0.3 um for Metal1, half of NW.b1 is 0.9 um for NWell).
+Recognition, pin and text layers have no limit. Rails are exempt on their own band's metal within the
+band's span only, so the same metal off the band and any other metal across the band are measured.
+
+``deft-ring edge-check`` (``make edge-check``, and a step of .ci/run after the ESD rule deck) reads
+each built slice from build/gds and measures it at the width of its prBoundary, or at ``--pitch``
+where given. It reports every piece of a shape that lies within its layer's limit of a side edge, and
+every shape that lies outside the slice's box, with its layer, its box and the clearance needed, in
+build/edge-check/{cell}.txt, and prints one summary line a slice. ``--cell`` chooses slices, and by
+default every slice recipe is checked. tests/test_edge.py covers the limits on both edges, the rail
+exemption and the failures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - every slice is clean
+   * - 1
+     - a shape lies within its limit of a side edge or outside the slice
+   * - 2
+     - the check cannot run: the GDS is missing or unreadable, it has no cell of the slice's name or
+       another database unit than the build's, a drawn layer has no known spacing rule or is not in the
+       kit's layer table, the prBoundary is not one box from the origin to the pitch and the slice
+       height (without ``--pitch``), the pitch is not a whole number of sites, or nothing is drawn on a
+       layer with a spacing rule
+
 dr_input_3v3
 ------------
 
@@ -271,3 +307,92 @@ with ``-gspecify``, ``-ginterconnect`` and ``-Tmax``, the last because OpenSTA w
 minimum and a maximum with no typical value, and Icarus drops an IOPATH that lacks the chosen value. vvp
 reports a bad SDF in ``SDF ERROR`` lines but still exits with 0. tests/test_sdf.py covers the flow at 0.03
 and 0.25 pF, the specparams without SDF, and a truncated SDF.
+
+dr_abut
+-------
+
+Users may abut the slices in any order, so the abutment array dr_abut is a row of slices in which every
+ordered pair of slice types stands side by side exactly once, each type beside itself included. The
+kit's DRC run on this one cell covers every seam that a bank can hold. The order is an Eulerian circuit
+of the complete directed graph with loops on the slice types, found by Hierholzer's algorithm from the
+first type with each type's successors taken in the order given, so n types give n * n seams and
+n * n + 1 slices, and the row starts and ends with the same type. The types are the recipes of
+deft_ring/slices.py in their order, and a new recipe lengthens the row with no other change. With
+dr_input_3v3 alone the row is two dr_input_3v3 (160 by 180 um). Five types will give 26 slices, 2,080 um
+long at the 80 um pitch.
+
+``deft-ring abut`` runs in ``make build`` after the slices. It reads each slice's GDS from build/gds
+and the order of its ports from the .subckt line of its schematic in cells/, and writes the views below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Written to
+     - Contents
+   * - layout
+     - build/gds/dr_abut.gds
+     - each slice's cells under their own names, the slice at x = i * pitch and y = 0 for position i
+       (from 0), and a pin shape and label for each port in the top cell
+   * - schematic
+     - build/cells/dr_abut.spice, committed as cells/dr_abut.spice
+     - ``.subckt dr_abut`` with one instance of each slice's subcircuit, written from the slice order
+       and not from the layout
+   * - LEF
+     - build/lef/dr_abut.lef, committed as lef/dr_abut.lef
+     - CLASS BLOCK of the row's size, the pins in the schematic's order of ports, and obstructions as
+       on a slice
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+     - Labelled on
+   * - iovdd, iovss, vdd, vss
+     - one net each across the row
+     - each run of abutting rail bands on each metal
+   * - pad_i, p2c_i
+     - the bond pad and the core pin of the slice at position i
+     - that slice's pad bar and core pin
+
+A subcell that two slice types both hold under one name is copied once where both draw the same shapes,
+and otherwise under a new name. The command stops with exit status 2 when a slice's GDS or schematic is
+missing, its .subckt line is garbled, its labels and its ports differ, or it is not the pitch wide and
+the slice height tall. tests/test_abut.py covers the order for one, two, three and five types, the
+schematic of a made-up row, an array of stand-in slices, and these failures.
+
+Sign-off
+~~~~~~~~
+
+signoff/deft_ring.toml lists dr_abut as a cell with ``row = false``, so it is judged as a block with
+no Liberty, and with ``verilog = ""``, as it has no Verilog model. ``drc``, ``lvs``, ``pex``, ``lef``
+and ``original`` judge it, and ``rebuilt`` compares the committed schematic and LEF with those just
+built. With no row cell, ``abutment`` does not apply. The ``logic`` check does not take a cell with
+signal ports and no Verilog unless a bench and a reason stand in for it, and no such bench exists yet,
+so ``logic`` fails on dr_abut.
+
+.. list-table:: ``signoff run signoff/deft_ring.toml --only drawn,rebuilt`` on the two-slice row
+   :header-rows: 1
+
+   * - Check
+     - Verdict on dr_abut
+     - Time of the check (both cells)
+   * - drc
+     - pass, no violation at the seam
+     - 34 s
+   * - lvs
+     - pass, 38 devices and 8 ports, port order as the LEF's pins
+     - 12 s
+   * - pex
+     - pass, 1,565 fF of wiring
+     - 11 s
+   * - lef
+     - pass
+     - 3 s
+   * - original
+     - pass
+     - 1 s
+   * - rebuilt
+     - pass for cells/dr_abut.spice and lef/dr_abut.lef
+     - 1 s

@@ -5,14 +5,20 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).parent / "cases" / "kit"
+NO_KIT = "PDK_ROOT is not set: the tests read the ihp-sg13g2 kit under it"
+
+
+def pdk_root_path():
+    """PDK_ROOT, for module fixtures too; a test that cannot read the kit fails, never skips."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail(NO_KIT, pytrace=False)
+    return Path(root)
 
 
 @pytest.fixture
 def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.skip("PDK_ROOT is not set, so there is no ihp-sg13g2 kit to read")
-    return Path(root)
+    return pdk_root_path()
 
 
 @pytest.fixture

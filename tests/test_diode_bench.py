@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import pytest
@@ -57,10 +56,8 @@ def test_missing_and_garbled_netlists_fail(tmp_path):
         read_subckt(garbled, "dr_diode_pn")
 
 
-def test_bench_on_the_fixture(tmp_path, monkeypatch, capsys):
-    if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set, so there are no kit models to simulate")
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+def test_bench_on_the_fixture(pdk_root, tmp_path, monkeypatch, capsys):
+    models = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     header = tmp_path / "header.spice"
     header.write_text(f".lib {models}/cornerDIO.lib dio_tt\n.temp 25\n")
     for name, value in (("SIGNOFF_NETLIST", FIXTURE), ("SIGNOFF_HEADER", header), ("SIGNOFF_DIR", tmp_path),

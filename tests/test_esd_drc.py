@@ -1,9 +1,9 @@
-import os
 import re
 
 import klayout.rdb as rdb
 import pytest
 
+from conftest import pdk_root_path
 from deft_ring import cli
 from deft_ring import kit as kitreader
 from deft_ring.drc import esd
@@ -15,9 +15,7 @@ SPACES = (0.18,) * 4
 
 @pytest.fixture(scope="module")
 def kit():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set, so there is no ihp-sg13g2 kit to read")
-    return kitreader.load()
+    return kitreader.load(pdk_root=pdk_root_path())
 
 
 def check(kit, path, straps=False):

@@ -1,9 +1,12 @@
 import math
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import NO_KIT
 from deft_ring.bench.modelcard import ModelCardError, forward_voltage, load_diode, ratio
 
 CASES = Path(__file__).parent / "cases" / "modelcard"
@@ -20,9 +23,8 @@ def test_hand_calculation():
     assert computed == pytest.approx(expected, rel=1e-3)
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set, so the kit's model card is not at hand")
-def test_kit_dantenna_against_ngspice():
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+def test_kit_dantenna_against_ngspice(pdk_root):
+    models = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     card = load_diode(models, "tt", "dantenna")
 
     # ngspice 45, .op with 100 mA into X1 a 0 dantenna l=26.5u w=1.26u m=6 at 25 C
@@ -30,6 +32,31 @@ def test_kit_dantenna_against_ngspice():
 
     computed = forward_voltage(card, l_um=26.5, w_um=1.26, current_a=0.1, temp_c=25.0, m=6)
     assert computed == pytest.approx(simulated, rel=1e-2)
+
+
+# one test of each file that reads the kit, through the conftest fixture or its helper
+WITHOUT_KIT = (
+    "tests/test_modelcard.py::test_kit_dantenna_against_ngspice",
+    "tests/test_diode_bench.py::test_bench_on_the_fixture",
+    "tests/test_resistance.py::test_hand_sum_by_hand",
+    "tests/test_review.py::test_r12_rppd_heads_stay_under_two_percent_of_eight_squares",
+    "tests/test_esd_drc.py::test_missing_gds",
+    "tests/test_edge.py::test_missing_gds",
+    "tests/test_kit.py::test_real_kit",
+)
+
+
+def test_missing_pdk_root_fails():
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    environment["COLUMNS"] = "1000"
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rfEs", "-p", "no:cacheprovider", *WITHOUT_KIT],
+                          cwd=Path(__file__).parent.parent, env=environment, capture_output=True, text=True,
+                          timeout=600)
+    assert done.returncode == 1, done.stdout + done.stderr
+    for test in WITHOUT_KIT:
+        assert f"ERROR {test} - Failed: {NO_KIT}" in done.stdout
+    assert f"{len(WITHOUT_KIT)} errors" in done.stdout
+    assert "passed" not in done.stdout and "skipped" not in done.stdout
 
 
 def test_ratio_limits():

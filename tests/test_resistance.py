@@ -1,7 +1,6 @@
-import os
-
 import pytest
 
+from conftest import pdk_root_path
 from deft_ring import kit as kitreader
 from deft_ring.bench import resistance
 from deft_ring.bench.spice import BenchError
@@ -10,9 +9,7 @@ from cases import resistor_layouts
 
 @pytest.fixture(scope="module")
 def kit():
-    if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set, so there is no ihp-sg13g2 kit to read")
-    return kitreader.load()
+    return kitreader.load(pdk_root=pdk_root_path())
 
 
 def test_hand_sum_by_hand(kit, tmp_path):

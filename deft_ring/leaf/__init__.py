@@ -2,13 +2,17 @@
 
 from types import SimpleNamespace
 
-from . import diode_pair, driver_hv, res_secondary, schmitt_hv
+from . import clamp, diode_pair, driver_hv, res_secondary, schmitt_hv
 
 LEAVES = {
     diode_pair.PRIMARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.PRIMARY), esd=True),
     diode_pair.SECONDARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.SECONDARY),
                                                   esd=False),
+    diode_pair.ANTI_PARALLEL.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.ANTI_PARALLEL),
+                                                    esd=False),
     res_secondary.CELL: SimpleNamespace(draw=res_secondary.draw, esd=False),
     driver_hv.CELL: SimpleNamespace(draw=driver_hv.draw, esd=True),
     schmitt_hv.CELL: SimpleNamespace(draw=schmitt_hv.draw, esd=False),
+    clamp.HV.cell: SimpleNamespace(draw=lambda kit: clamp.draw(kit, clamp.HV), esd=False),
+    clamp.LV.cell: SimpleNamespace(draw=lambda kit: clamp.draw(kit, clamp.LV), esd=False),
 }

@@ -20,6 +20,7 @@ class DiodePair:
     stripe_width: float  # PCell w, across the stripe
     stripe_length: float  # PCell l, along the stripe
     stripes: int         # stripes of each diode
+    well: str = "iovdd"  # net of the n+ comb; on the ring's own net the comb is joined to the ring
 
     @property
     def stripe_area(self):
@@ -38,6 +39,8 @@ class DiodePair:
 
 PRIMARY = DiodePair("dr_diode_pn", "pad", 1.26, 26.5, 6)
 SECONDARY = DiodePair("dr_diode_secondary", "rxin", 1.26, 26.5, 1)
+# anti-parallel pair between the two grounds of a rail slice: vss on the stripes, iovss on both rings
+ANTI_PARALLEL = DiodePair("dr_diode_ap", "vss", 1.26, 26.5, 3, well="iovss")
 
 
 def draw(kit, pair):
@@ -81,7 +84,9 @@ def draw(kit, pair):
     canvas.port("iovss", "Metal1", 0, 0, width, TAP)
     # the well tie's port is the comb's top bar, so that a wide strap can leave it towards the core
     comb_y1 = comb_y0 + comb_height
-    canvas.port("iovdd", "Metal1", comb_x0, comb_y1 - TAP, comb_x0 + comb_width, comb_y1)
+    canvas.port(pair.well, "Metal1", comb_x0, comb_y1 - TAP, comb_x0 + comb_width, comb_y1)
+    if pair.well == "iovss":
+        canvas.box("Metal1", comb_x0, comb_y1 - TAP, comb_x0 + comb_width, height)
     canvas.normalise()
     return canvas
 

@@ -29,11 +29,15 @@ typed into the project.
 | OR-Tools (CP-SAT), z3 | slice placement and wiring, least-pitch proof; installed by `make` from pyproject.toml |
 | `signoff` | the project's sign-off |
 
-`make` also places and wires every slice. `deft-ring prove --slice dr_input_3v3` prints the least pitch
-at which a slice's leaves fit, proved with z3, and `make PITCH=57` is refused below it.
+`make` also places and wires every slice (the input slice dr_input_3v3 and the supply slices
+dr_rail_iovdd and dr_rail_vdd with their rail clamps), then writes the abutment array dr_abut from them
+with `deft-ring abut` (see Slices, section dr_abut). `deft-ring prove --slice dr_input_3v3` prints the
+least pitch at which a slice's leaves fit, proved with z3, and `make PITCH=57` is refused below it.
+`make edge-check` measures every built slice against the edge rule, so that any two slices abut in
+either order (see Slices, section Edge rule).
 
 `make esd-drc` runs the project's ESD layout rules (deft_ring/drc/esd.py) on every leaf that carries
-the zap current and every slice: complete contact rows on the primary diodes and driver fingers, straps
+the zap current and every signal pad slice: complete contact rows on the primary diodes and driver fingers, straps
 of 10 um on the ESD path, and closed guard rings (doc/esd_rules.rst). Its report goes to build/esd-drc/,
 and any violation fails it.
 
