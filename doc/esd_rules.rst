@@ -4,9 +4,13 @@ ESD layout rules
 The kit's DRC deck checks widths, spaces and enclosures, but it does not know which shapes carry the
 current of an ESD zap. The project's own deck, deft_ring/drc/esd.py, checks three rules on those shapes.
 It runs with klayout.db on the built GDS of every leaf that carries the zap current (``esd`` in
-deft_ring/leaf/__init__.py: dr_diode_pn and dr_driver_hv) and of every slice. The limits and the reason
-for each are set once, in ``limits()`` of the deck, and are the ones of the deft-ring architecture
-(section ESD); the report database repeats them.
+deft_ring/leaf/__init__.py: dr_diode_pn and dr_driver_hv) and of every signal pad slice. The limits and
+the reason for each are set once, in ``limits()`` of the deck, and are the ones of the deft-ring
+architecture (section ESD); the report database repeats them. The supply slices dr_rail_iovdd and
+dr_rail_vdd have no pad net apart from their rail and no primary diode or driver finger on it, so the
+deck does not take them; their clamps are judged by the clamp rows (doc/leaves.rst). The rail clamps and
+the anti-parallel pair are not marked ``esd`` either: the rows rule names primary diodes and driver
+fingers only, and the trigger's PMOS sit in a well with a tap strip, not in a closed n+ ring.
 
 .. list-table::
    :header-rows: 1

@@ -1,11 +1,12 @@
 Leaf cells
 ==========
 
-The leaves of the ESD front end and of the input path are drawn by the generators in deft_ring/leaf/
-from SG13_dev PCells and the kit's drawing layers. Each has a hand-written schematic in cells/ and a LEF
-in lef/, and every port is labelled on metal in the top cell. The leaf configuration, signoff/leaf.toml,
-is of kind analog, which has drc, lvs, pex, lef and rebuilt but no ``original`` check; the leaves meet
-that check inside dr_input_3v3, which holds all five, in signoff/deft_ring.toml (doc/slices.rst). The figures of
+The leaves of the ESD front end, of the input path and of the supply slices are drawn by the
+generators in deft_ring/leaf/ from SG13_dev PCells and the kit's drawing layers. Each has a hand-written
+schematic in cells/ and a LEF in lef/, and every port is labelled on metal in the top cell. The leaf
+configuration, signoff/leaf.toml, is of kind analog, which has drc, lvs, pex, lef and rebuilt but no
+``original`` check; the leaves meet that check inside the slices that hold them, in
+signoff/deft_ring.toml (doc/slices.rst). The figures of
 dr_diode_pn and dr_res_secondary come from ``signoff run signoff/leaf.toml`` on commit 2e46b47, and
 those of the other leaves from the same command on commit 5fff6e3, each in ``.ci/run`` on a clean clone,
 at the corner named.
@@ -56,6 +57,16 @@ lets through, once the HBM bench judges that gate on the kit's ESD cards. Each f
 about 30 fF of junction at zero bias to rxin behind the resistor (the cards' cj0 at the stripe's area
 and perimeter), and nine stripes cost the receiver about 0.6 ns in a schematic sketch of the front end
 (design review, finding T9).
+
+dr_diode_ap
+-----------
+
+The anti-parallel pair between the two grounds of a supply slice, from the same generator with three
+stripes a diode (100.2 um2 each): the dantenna stripes from iovss to vss, and the dpantenna stripes from
+vss to an NWell on iovss. The n+ ring of the well is joined to the outer p+ ring by Metal1, so both
+rings are iovss and the cell has two ports, vss (the Metal2 plate) and iovss. It is 24.74 um by
+33.78 um (836 um2). It passes drc, lvs, pex and lef in signoff/leaf.toml and has no bench of its own:
+its diodes are the same stripes as the primary pair's, whose diode bench holds their cards.
 
 dr_res_secondary
 ----------------
@@ -311,7 +322,7 @@ runs down to the well tap and to the decoupling capacitor's gate, rc reaches the
 Metal2 at the left, and the gate net reaches the NMOS's poly bar on Metal2 at the right. One p+ ring
 on the ground surrounds the leaf, and one thick-oxide region covers each group of hv devices.
 
-.. list-table:: Drawn size (signoff ``lvs`` area)
+.. list-table:: Drawn size (signoff ``lvs`` area, the same run)
    :header-rows: 1
 
    * - Leaf
@@ -340,7 +351,7 @@ the supply; a 10 us ramp of the supply to the corner's value, whose peak current
 capacitors' charge and so bounds the clamp's current from above; and the DC leakage at the corner's
 supply. The hv flavour runs at the corner's vddio and the lv flavour at its vdd.
 
-.. list-table:: Clamp bench on the extracted leaves (``signoff run signoff/leaf.toml``, spec)
+.. list-table:: Clamp bench on the extracted leaves (``signoff run signoff/leaf.toml`` in .ci/run on ae51cd2)
    :header-rows: 1
 
    * - Leaf, corner

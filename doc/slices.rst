@@ -292,8 +292,8 @@ diodes, and its rows ``input_follows`` and ``input_dc_low`` pass at every corner
 compares its levels at the typical corner with an operating point on the antenna cards.
 
 The slice's Liberty files, its datasheet and the pad capacitance bench are described in
-doc/characterisation.rst. Not built yet, and standing in signoff/pending: the pad resistance bench,
-the HBM benches and the abutment array.
+doc/characterisation.rst. Not built yet, and standing in signoff/pending: the pad resistance bench
+and the HBM benches.
 
 Verilog model
 ~~~~~~~~~~~~~
@@ -308,6 +308,121 @@ minimum and a maximum with no typical value, and Icarus drops an IOPATH that lac
 reports a bad SDF in ``SDF ERROR`` lines but still exits with 0. tests/test_sdf.py covers the flow at 0.03
 and 0.25 pF, the specparams without SDF, and a truncated SDF.
 
+Supply slices
+-------------
+
+dr_rail_iovdd and dr_rail_vdd are the supply pads of a bank, CLASS PAD POWER on dr_ioSite. Their bond
+pad is the rail itself, and carries no pad net of its own. Each holds the rail clamp of its domain and
+the anti-parallel diodes between the two grounds. One recipe each in deft_ring/slices.py places them
+with the same placer and router as the input slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Bond pad
+     - Clamp
+     - Anti-parallel pair
+   * - dr_rail_iovdd
+     - iovdd
+     - dr_clamp_hv, iovdd to iovss
+     - dr_diode_ap, vss and iovss
+   * - dr_rail_vdd
+     - vdd
+     - dr_clamp_lv, vdd to vss, its substrate under the kit's digital marker as vss
+     - dr_diode_ap, vss and iovss
+
+The bond-pad pin is the same bar as on a signal pad, on every metal from Metal2 to TopMetal2 at the
+kit's pad pin, labelled with the rail. From it TopMetal2 runs up over the rail's TopMetal1 bands and
+joins them through TopVia2 arrays (iovdd also meets its own TopMetal2 bands there). The run is split
+into three strips of 20 um with 5 um between them, because TopMetal2 wider than 30 um needs a slit
+(Slt.c) and the kit recommends 5 um between wide lines that run side by side (TM2.bR). Below the top of
+the strips the other rails keep only stubs of their TopMetal2 bands at the side edges, as in the kit's
+supply pads, and their bands stay joined across the slice on Metal3 to TopMetal1. Inside every slice,
+every rail's Metal3 bands are joined by Metal2 ties, so that no band of a rail that the slice does not
+use is left open.
+
+.. list-table:: Recipes
+   :header-rows: 1
+
+   * - Slice
+     - Intent
+     - Placement at 80 um (x, y of the leaf's origin)
+     - Least pitch
+   * - dr_rail_iovdd
+     - ``near_pad:ap`` (20 um), ``strap:ap.vss`` (10 um), ``above:clamp>ap``
+     - ap at (51.36, 18.02), clamp at (0.155, 52.11)
+     - 75 um
+   * - dr_rail_vdd
+     - ``near_pad:ap`` (20 um), ``strap:ap.vss`` (10 um), ``near_core:clamp`` (2 um)
+     - ap at (45.9, 20.0), clamp at (0.155, 73.88)
+     - 69 um
+
+``near_core:P`` is the counterpart of ``near_pad``: P's top lies within the given distance of the core
+edge. It holds the lv clamp up under the vss and vdd bands, which its straps must cross. The hv clamp
+needs no such row, because its straps cross the iovdd bands and the iovss band at 126 um wherever it
+stands above the diodes. The anti-parallel pair stands near the pad edge under the iovss bands and
+reaches the vss band by a strap of 10 um beside the clamp. Both least pitches were proved by
+``deft-ring prove``; they are set by the clamp's width beside the strap's way.
+
+The supply slices carry no primary diode or driver finger on their pad, so the ESD rule deck, which
+judges those, does not take them (``deft-ring esd-drc`` checks the signal pad slices). Their clamp path
+is judged by the clamp rows below. Their Verilog models (verilog/dr_rail_iovdd.v, verilog/dr_rail_vdd.v)
+hold the four rails and no logic, and their schematics instance the clamp as Xclamp and the pair as Xap.
+
+Sign-off
+~~~~~~~~
+
+Both slices pass ``drc``, ``lvs``, ``pex``, ``lef`` and ``original`` in signoff/deft_ring.toml. Having no
+logic, each names the clamp bench as its stated bench, which runs the rows of the leaf's clamp bench
+(doc/leaves.rst) on the whole extracted slice: the domain's rails are the supply and the ground, and
+the other domain's rails are held at 0 V. Left floating, a vss that carries a dantenna stalled ngspice at
+the slow corner, where the card's bias passes about 0.1 V.
+
+.. list-table:: Clamp rows on the extracted supply slices (``signoff run signoff/deft_ring.toml`` in .ci/run on ae51cd2)
+   :header-rows: 1
+
+   * - Slice, corner
+     - Hold, peak (V)
+     - rc at 63.2% (us)
+     - Ramp current, peak (uA)
+     - Leakage (nA)
+   * - dr_rail_iovdd, typ
+     - 2.714
+     - 0.956
+     - 5.4
+     - 0.22
+   * - dr_rail_iovdd, slow
+     - 3.136
+     - 0.899
+     - 2.6
+     - 21.9
+   * - dr_rail_iovdd, fast
+     - 2.409
+     - 0.884
+     - 9.1
+     - 0.13
+   * - dr_rail_vdd, typ
+     - 0.905
+     - 0.881
+     - 23.1
+     - 898
+   * - dr_rail_vdd, slow
+     - 0.924
+     - 0.836
+     - 46.3
+     - 6,117
+   * - dr_rail_vdd, fast
+     - 0.876
+     - 0.825
+     - 16.8
+     - 351
+
+The limits are the leaf's: hold at most 3.5 V (iovdd) and 1.0 V (vdd), rc between 0.5 and 2 us, ramp
+current under 1 mA. Every row passes. The slices are extracted with capacitance only, so the
+resistance of the plate, the bands and the straps between the bond pad and the clamp is not in these
+figures; the HBM bench on the klayout-pex netlist will hold it.
+
 dr_abut
 -------
 
@@ -317,9 +432,10 @@ kit's DRC run on this one cell covers every seam that a bank can hold. The order
 of the complete directed graph with loops on the slice types, found by Hierholzer's algorithm from the
 first type with each type's successors taken in the order given, so n types give n * n seams and
 n * n + 1 slices, and the row starts and ends with the same type. The types are the recipes of
-deft_ring/slices.py in their order, and a new recipe lengthens the row with no other change. With
-dr_input_3v3 alone the row is two dr_input_3v3 (160 by 180 um). Five types will give 26 slices, 2,080 um
-long at the 80 um pitch.
+deft_ring/slices.py in their order, and a new recipe lengthens the row with no other change. The three
+slices built so far give ten: dr_input_3v3, dr_input_3v3, dr_rail_iovdd, dr_input_3v3, dr_rail_vdd,
+dr_rail_iovdd, dr_rail_iovdd, dr_rail_vdd, dr_rail_vdd, dr_input_3v3 (800 by 180 um). Five types will give
+26 slices, 2,080 um long at the 80 um pitch.
 
 ``deft-ring abut`` runs in ``make build`` after the slices. It reads each slice's GDS from build/gds
 and the order of its ports from the .subckt line of its schematic in cells/, and writes the views below.
@@ -368,31 +484,25 @@ Sign-off
 signoff/deft_ring.toml lists dr_abut as a cell with ``row = false``, so it is judged as a block with
 no Liberty, and with ``verilog = ""``, as it has no Verilog model. ``drc``, ``lvs``, ``pex``, ``lef``
 and ``original`` judge it, and ``rebuilt`` compares the committed schematic and LEF with those just
-built. With no row cell, ``abutment`` does not apply. The ``logic`` check does not take a cell with
-signal ports and no Verilog unless a bench and a reason stand in for it, and no such bench exists yet,
-so ``logic`` fails on dr_abut.
+built. With no row cell, ``abutment`` does not apply. The array has no logic of its own, so it names
+the clamp bench as its stated bench, which runs on the whole extracted row in its vdd domain: a
+1.33 A pulse from vdd to vss and the DC current at the corner's vdd, with every other port, the iovdd
+rails and the pads included, held at 0 V. The row's trigger nodes carry no schematic name after
+extraction, so the trigger time is left to the supply slices' own benches.
 
-.. list-table:: ``signoff run signoff/deft_ring.toml --only drawn,rebuilt`` on the two-slice row
+.. list-table:: dr_abut in ``signoff run signoff/deft_ring.toml`` in .ci/run on ae51cd2
    :header-rows: 1
 
-   * - Check
-     - Verdict on dr_abut
-     - Time of the check (both cells)
-   * - drc
-     - pass, no violation at the seam
-     - 34 s
-   * - lvs
-     - pass, 38 devices and 8 ports, port order as the LEF's pins
-     - 12 s
-   * - pex
-     - pass, 1,565 fF of wiring
-     - 11 s
-   * - lef
-     - pass
-     - 3 s
-   * - original
-     - pass
-     - 1 s
-   * - rebuilt
-     - pass for cells/dr_abut.spice and lef/dr_abut.lef
-     - 1 s
+   * - Check or row
+     - Result
+   * - drc, lvs, pex, lef, original, rebuilt
+     - pass; 15,821 fF of wiring
+   * - ``abut_vdd_hold`` (at most 1.0 V)
+     - 0.829 V (typ), 0.811 V (slow), 0.804 V (fast), with three lv clamps in parallel
+   * - ``abut_vdd_leakage`` (reported)
+     - 118 uA (typ), 705 uA (slow), 348 uA (fast)
+
+Of the array's vdd current at typ, the three lv clamps leak 2.7 uA (three times the dr_rail_vdd
+figure), and the rest flows in the four input slices, whose receivers see vdd while iovdd is held at
+0 V; where inside them was not simulated. In the same run the checks of the whole configuration, every slice and
+the array together, took 140 s (drc), 97 s (lvs), 88 s (pex) and 176 s (spec).

@@ -1,9 +1,9 @@
 """RC-triggered rail clamp: a big NMOS with horizontal fingers over its trigger, inside one p+ guard ring.
 
-The trigger row, bottom up: the rhigh chain, the PMOS row of the three inverters in its well, the
-channel with the inverter gates, the NMOS row, and a ground bar. The MOS capacitor stands left of the
-inverters. Metal2 straps of the supply and the ground cross the clamp's fingers, so that a strap lies
-under every rail band that the clamp crosses.
+Bottom up: the hv flavour's decoupling capacitor, the rhigh chain, the PMOS row of the three inverters
+in its well, the channel with the inverter gates, the NMOS row, a p+ tie bar, and the clamp NMOS. The
+trigger's MOS capacitor stands left of the inverters. Metal2 straps of the supply and the ground cross
+the clamp's fingers, so that a strap lies under every rail band that the clamp crosses.
 """
 
 from dataclasses import dataclass
@@ -82,7 +82,7 @@ def draw(kit, flavour):
         body = canvas.pcell("rhigh", {"w": f"{SEGMENT_WIDTH}u", "l": f"{SEGMENT_LENGTH}u", "b": "0"},
                             0, y + SEGMENT_WIDTH, rotation=-90)
         segments.append(body)
-    heads = canvas_heads(canvas, segments)
+    heads = segment_heads(canvas, segments)
     for index in range(SEGMENTS - 1):
         side = 1 if index % 2 == 0 else 0
         a, b = heads[index][side], heads[index + 1][side]
@@ -189,9 +189,9 @@ def draw(kit, flavour):
     for pmos, _ in blocks:
         for source in pmos.sources:
             canvas.box("Metal1", source.left, tap_y0, source.right, source.bottom)
-    for edge in (supply_head,):
-        canvas.box("Metal1", edge.left, edge.bottom, edge.right, tap_y1)
-        canvas.box("Metal1", min(edge.left, p_left), tap_y0, max(edge.right, p_left), tap_y1)
+    # the resistor's supply end up to the tap strip
+    canvas.box("Metal1", supply_head.left, supply_head.bottom, supply_head.right, tap_y1)
+    canvas.box("Metal1", min(supply_head.left, p_left), tap_y0, max(supply_head.right, p_left), tap_y1)
 
     # a p+ tie bar over the n row, which the n sources and the capacitor reach; it also keeps every n+
     # Activ of the trigger within the latch-up distance of a substrate tie (LU.b)
@@ -282,7 +282,7 @@ def draw(kit, flavour):
     return canvas
 
 
-def canvas_heads(canvas, segments):
+def segment_heads(canvas, segments):
     """The Metal1 heads of each rhigh segment, (left, right)."""
     boxes = canvas.instance_boxes("Metal1")
     heads = []
