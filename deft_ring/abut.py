@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .kit import RAILS
 from .layout import DBU, Canvas
-from .lef import CLOSED, LAYER_ORDER, PAD_DIRECTIONS, SUPPLY, number
+from .lef import LAYER_ORDER, PAD_DIRECTIONS, SUPPLY, number, obstructions
 from .slices import RECIPES
 
 NAME = "dr_abut"
@@ -294,19 +294,8 @@ def abstract(canvas, row, built, pitch, height):
                       f"{number(shape.right)} {number(shape.top)} ;", "        END"]
         lines.append(f"    END {pin}")
 
-    # closed on the lowest layers; above them each layer's extent less the signal pins, as on a slice
-    box = db.DBox(0, 0, width, height)
-    lines.append("    OBS")
-    for layer in LAYER_ORDER:
-        pins = [shape for name, shapes in canvas.ports.items() if name not in SUPPLY
-                for metal, shape in shapes if metal == layer]
-        extent = box if layer in CLOSED else canvas.extent(layer, pins)
-        if extent is None:
-            continue
-        lines += [f"        LAYER {layer} ;",
-                  f"            RECT {number(extent.left)} {number(extent.bottom)} {number(extent.right)} "
-                  f"{number(extent.top)} ;"]
-    lines += ["    END", f"END {NAME}", "", "END LIBRARY", ""]
+    lines += obstructions(canvas, db.DBox(0, 0, width, height))
+    lines += [f"END {NAME}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
 

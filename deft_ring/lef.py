@@ -99,9 +99,18 @@ def pad_lef(canvas, pad_class, pitch, height):
                       f"                RECT {number(shape.left)} {number(shape.bottom)} "
                       f"{number(shape.right)} {number(shape.top)} ;", "        END"]
         lines.append(f"    END {name}")
-    # the lowest layers are closed over the whole slice, as in the kit's pads; above them signal pins
-    # stay out of their layer's obstruction, so that the core-side stub on Metal3 can be reached
-    lines.append("    OBS")
+    lines += obstructions(canvas, box)
+    lines += [f"END {canvas.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def obstructions(canvas, box):
+    """The OBS block of a slice or a row of slices.
+
+    The lowest layers are closed over the whole box, as in the kit's pads; above them signal pins stay
+    out of their layer's obstruction, so that the core-side stub on Metal3 can be reached.
+    """
+    lines = ["    OBS"]
     for layer in LAYER_ORDER:
         pins = [shape for name, shapes in canvas.ports.items() if name not in SUPPLY
                 for metal, shape in shapes if metal == layer]
@@ -111,5 +120,4 @@ def pad_lef(canvas, pad_class, pitch, height):
         lines += [f"        LAYER {layer} ;",
                   f"            RECT {number(extent.left)} {number(extent.bottom)} {number(extent.right)} "
                   f"{number(extent.top)} ;"]
-    lines += ["    END", f"END {canvas.name}", "", "END LIBRARY", ""]
-    return "\n".join(lines)
+    return lines + ["    END"]
