@@ -108,9 +108,9 @@ First review
      - Two 3,000 um clamps with triggers do not fit one 80 um slice.
      - minor
      - One clamp of about 2,000 um a rail slice; dr_rail_iovdd is built with the first slices.
-     - ``dr_clamp_hv`` (3,520 um) and ``dr_clamp_lv`` (7,000 um), each drawn with its trigger in
-       about 6,000 um2, one in each of ``dr_rail_iovdd`` and ``dr_rail_vdd``; rows ``clamp_*_hold`` of
-       signoff/leaf.toml and ``rail_*_hold`` of signoff/deft_ring.toml
+     - ``dr_clamp_hv`` (3,520 um in 7,773 um2) and ``dr_clamp_lv`` (7,000 um in 5,767 um2), each
+       drawn with its trigger, one in each of ``dr_rail_iovdd`` and ``dr_rail_vdd``; rows
+       ``clamp_*_hold`` of signoff/leaf.toml and ``rail_*_hold`` of signoff/deft_ring.toml
    * - R15
      - The level shifter's worst case is in no corner, a fast supply ramp fires the clamp, and HBM runs
        can stop on a small time step.
@@ -232,8 +232,9 @@ Third review
      - serious
      - Close the hv BVDSS row mainly by growing the primary stripes, with a denser clamp near 3000 um,
        checked at slow on the extracted netlist; report the pad capacitance it costs.
-     - the hv clamp drawn at 3,520 um in about 1.8 um2 a um of width with its trigger, held to
-       3.5 V at 1.33 A at slow by row ``clamp_hv_hold``; pending ``deft_ring:spec:hbm_bvdss``,
+     - the hv clamp drawn at 3,520 um in 2.21 um2 a um of width with its trigger and decoupling
+       capacitor, held to 3.5 V at 1.33 A at slow by row ``clamp_hv_hold``; pending
+       ``deft_ring:spec:hbm_bvdss``,
        ``deft_ring:spec:pad_capacitance``
    * - T5
      - Four SEU states cost about 28 runs a node, over the 15 CPU minutes of the SEU line; the budget
