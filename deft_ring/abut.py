@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .kit import RAILS
 from .layout import DBU, Canvas
-from .lef import LAYER_ORDER, PAD_DIRECTIONS, SUPPLY, number, obstructions
+from .lef import LAYER_ORDER, PAD_DIRECTIONS, SUPPLY, number, obstructions, port_lines
 from .slices import RECIPES
 
 NAME = "dr_abut"
@@ -287,11 +287,8 @@ def abstract(canvas, row, built, pitch, height):
         name, port = owner[pin]
         lines += [f"    PIN {pin}", f"        DIRECTION {direction(name, port)} ;",
                   f"        USE {SUPPLY.get(port, 'SIGNAL')} ;"]
-        shapes = sorted(canvas.ports[pin], key=lambda item: (LAYER_ORDER.index(item[0]), item[1].bottom, item[1].left))
-        for metal, shape in shapes:
-            lines += ["        PORT", f"            LAYER {metal} ;",
-                      f"                RECT {number(shape.left)} {number(shape.bottom)} "
-                      f"{number(shape.right)} {number(shape.top)} ;", "        END"]
+        lines += port_lines(sorted(canvas.ports[pin],
+                                   key=lambda item: (LAYER_ORDER.index(item[0]), item[1].bottom, item[1].left)))
         lines.append(f"    END {pin}")
 
     lines += obstructions(canvas, db.DBox(0, 0, width, height))

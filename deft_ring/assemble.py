@@ -185,12 +185,13 @@ def rails(canvas, pitch, plate=None):
     """
     kit = canvas.kit
     metals = [layer for layer, *_ in STACK]
+    if plate:
+        bar, pad_rail = plate
+        stub = bar.x0 - kit.rule("TM2_b")
+        top = plate_top(kit, pad_rail)
     for rail, layers in kit.bands.items():
         boxes = {metal: [(0.0, low, pitch, high) for low, high in layers.get(metal, [])] for metal in metals}
         if plate:
-            bar, pad_rail = plate
-            stub = bar.x0 - kit.rule("TM2_b")
-            top = plate_top(kit, pad_rail)
             pieces = []
             for low, high in layers.get("TopMetal2", []):
                 if low < top and rail != pad_rail:

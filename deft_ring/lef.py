@@ -93,15 +93,21 @@ def pad_lef(canvas, pad_class, pitch, height):
         if direction is None:
             raise ValueError(f"{canvas.name}: pin {name} has no known direction")
         lines += [f"    PIN {name}", f"        DIRECTION {direction} ;", f"        USE {use} ;"]
-        shapes = sorted(canvas.ports[name], key=lambda item: (LAYER_ORDER.index(item[0]), item[1].bottom))
-        for metal, shape in shapes:
-            lines += ["        PORT", f"            LAYER {metal} ;",
-                      f"                RECT {number(shape.left)} {number(shape.bottom)} "
-                      f"{number(shape.right)} {number(shape.top)} ;", "        END"]
+        lines += port_lines(sorted(canvas.ports[name], key=lambda item: (LAYER_ORDER.index(item[0]), item[1].bottom)))
         lines.append(f"    END {name}")
     lines += obstructions(canvas, box)
     lines += [f"END {canvas.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+def port_lines(shapes):
+    """One PORT block for each (metal, box) of a pin, in the order given."""
+    lines = []
+    for metal, shape in shapes:
+        lines += ["        PORT", f"            LAYER {metal} ;",
+                  f"                RECT {number(shape.left)} {number(shape.bottom)} "
+                  f"{number(shape.right)} {number(shape.top)} ;", "        END"]
+    return lines
 
 
 def obstructions(canvas, box):

@@ -16,7 +16,7 @@ class Domain:
     ground: str     # rail it discharges into
     variable: str   # the corner's supply
     rc: str         # trigger node as the netlist names it; None where the extraction keeps no such name
-    ports: tuple    # every port of the cell; None for the abutment array, whose pads and core pins float
+    ports: tuple    # every port of the cell; None for the abutment array, whose pads and core pins vary
 
 
 RAILS = ("iovdd", "iovss", "vdd", "vss")

@@ -172,7 +172,7 @@ def draw(kit, flavour):
     rc_x = cap_strip.left + head
     via_stack(canvas, rc_x, (rc_head.bottom + rc_head.top) / 2)
     via_stack(canvas, rc_x, (cap_strip.bottom + cap_strip.top) / 2)
-    wire2(canvas, rc_x, (rc_head.bottom + rc_head.top) / 2, rc_x, (cap_strip.bottom + cap_strip.top) / 2)
+    wire2(canvas, rc_x, (rc_head.bottom + rc_head.top) / 2, (cap_strip.bottom + cap_strip.top) / 2)
     canvas.box("Metal1", rc_head.left, rc_head.bottom, max(rc_head.right, rc_x + head), rc_head.top)
 
     # well, its tap strip under the p row, and thick oxide
@@ -228,30 +228,26 @@ def draw(kit, flavour):
         oxide_gap = kit.rule("TGO_b")
         canvas.box("ThickGateOx", left + oxide_gap, well.bottom, right - oxide_gap, top - oxide_gap)
 
-    # straps across the clamp fingers, alternating supply and ground from the left
+    # straps across the clamp fingers, ground and supply in turn from the left; ground straps reach the
+    # tie bar below and the ring's top side as well
     straps = strap_columns(clamp.activ.left, clamp.activ.right)
-    nets = {}
     for index, (sx0, sx1) in enumerate(straps):
-        net = flavour.ground if index % 2 == 0 else flavour.supply
-        nets[(sx0, sx1)] = net
-        stripes = clamp.sources if net == flavour.ground else clamp.drains
-        for stripe in stripes:
+        ground = index % 2 == 0
+        for stripe in clamp.sources if ground else clamp.drains:
             canvas.via1(sx0, stripe.bottom, sx1, stripe.top)
-        if net == flavour.ground:
+        if ground:
             sy0 = ground_y0
             canvas.via1(sx0, ground_y0, sx1, ground_y1)
+            canvas.via1(sx0, y1 - TAP, sx1, y1)
+            canvas.box("Metal2", sx0, y1 - TAP, sx1, y1)
         else:
             sy0 = clamp.activ.bottom
         canvas.box("Metal2", sx0, sy0, sx1, y1 - TAP)
-        canvas.port(net, "Metal2", sx0, sy0, sx1, y1 - TAP)
-    # ground straps reach the ring's top side as well
-    for (sx0, sx1), net in nets.items():
-        if net == flavour.ground:
-            canvas.via1(sx0, y1 - TAP, sx1, y1)
-            canvas.box("Metal2", sx0, y1 - TAP, sx1, y1)
+        canvas.port(flavour.ground if ground else flavour.supply, "Metal2", sx0, sy0, sx1, y1 - TAP)
 
-    # the supply reaches the trigger by the last supply strap, down to the well's tap strip
-    sx0, sx1 = [span for span, net in nets.items() if net == flavour.supply][-1]
+    # the supply reaches the trigger by the last supply strap, the one before the ground strap at the right,
+    # down to the well's tap strip
+    sx0, sx1 = straps[-2]
     canvas.box("Metal2", sx0, tap_y0, sx1, clamp.activ.bottom)
     if decoupling_strip is not None:
         strip = decoupling_strip
@@ -276,7 +272,7 @@ def draw(kit, flavour):
     canvas.box("Metal1", out.left, out.bottom, max(out.right, gate_x + head), out.top)
     via_stack(canvas, gate_x, (out.bottom + out.top) / 2)
     via_stack(canvas, gate_x, gate_strip.bottom + head * 2)
-    wire2(canvas, gate_x, (out.bottom + out.top) / 2, gate_x, gate_strip.bottom + head * 2)
+    wire2(canvas, gate_x, (out.bottom + out.top) / 2, gate_strip.bottom + head * 2)
 
     canvas.normalise()
     return canvas
@@ -307,12 +303,11 @@ def place_rotated(canvas, flavour, x, y):
     def turn(box):
         return db.DBox(-box.top + dx, box.left + dy, -box.bottom + dx, box.right + dy)
 
-    stripes = [turn(stripe) for stripe in flat.stripes]
-    for stripe in stripes:
+    stripes = []
+    for stripe in (turn(stripe) for stripe in flat.stripes):
         centre = canvas.snap((stripe.bottom + stripe.top) / 2)
         canvas.box("Metal1", stripe.left, centre - STRIPE / 2, stripe.right, centre + STRIPE / 2)
-    stripes = [db.DBox(s.left, canvas.snap((s.bottom + s.top) / 2) - STRIPE / 2, s.right,
-                       canvas.snap((s.bottom + s.top) / 2) + STRIPE / 2) for s in stripes]
+        stripes.append(db.DBox(stripe.left, centre - STRIPE / 2, stripe.right, centre + STRIPE / 2))
     return mos.Block(spec, turn(flat.activ), stripes, [turn(gate) for gate in flat.gates])
 
 
@@ -359,8 +354,8 @@ def via_stack(canvas, x, y):
     canvas.box("Via1", x - half, y - half, x + half, y + half)
 
 
-def wire2(canvas, x0, y0, x1, y1):
-    """A vertical Metal2 wire between two via landings."""
+def wire2(canvas, x, y0, y1):
+    """A vertical Metal2 wire at x between two via landings."""
     k = canvas.kit
     half = k.rule("V1_a") / 2 + max(k.rule("V1_c1"), k.rule("Vn_c1"))
-    canvas.box("Metal2", x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+    canvas.box("Metal2", x - half, min(y0, y1), x + half, max(y0, y1))
