@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from . import guard
 from . import place as placer
 from . import route as router
 from .kit import KitError
@@ -23,7 +24,7 @@ STACK = (
 )
 FINGER = 2.0          # um, width of a Metal4 finger that joins a rail's Metal3 band to its Metal4 band
 FINGER_STEP = 10.0    # um between fingers of the two core rails
-DIGITAL_MARKER = "DigiBnd.drawing"
+DIGITAL_MARKER = guard.DIGITAL_MARKER
 # um between the strips of a supply pad's TopMetal2 plate: over TM2.b, the recommended space beside lines
 # over 5 um wide that run side by side for more than 50 um (TM2.bR), which the PCell rule table lacks
 PLATE_GAP = 5.0
@@ -91,6 +92,10 @@ def build(kit, recipe, pitch, leaves=None):
 
     nets = net_of(recipe)
     world = router.World(kit, pitch, wide_nets=[net.name for net in recipe.nets if net.width])
+    for shape in guard.shapes(kit, pitch):
+        metal = shape.layer.split(".")[0]
+        if metal in router.ROUTED:
+            world.add(router.Fixed(router.Rect(metal, shape.x0, shape.y0, shape.x1, shape.y1), shape.net))
     for rail, layers in kit.bands.items():
         for low, high in layers.get("Metal3", []):
             world.add(router.Fixed(router.Rect("Metal3", 0, low, pitch, high), rail, wide=True))
@@ -164,6 +169,8 @@ def draw(kit, recipe, pitch, canvases, footprints, placement, wires, bar):
                 canvas.box(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1)
 
     rails(canvas, pitch, (bar, recipe.pad_rail) if recipe.pad_rail else None)
+    for shape in guard.shapes(kit, pitch):
+        canvas.box(shape.layer, shape.x0, shape.y0, shape.x1, shape.y1)
     pad_stack(canvas, bar, recipe.pad_rail or "pad")
     if recipe.pad_rail:
         pad_plate(canvas, bar, recipe.pad_rail)
@@ -184,6 +191,7 @@ def rails(canvas, pitch, plate=None):
     supply pads.
     """
     kit = canvas.kit
+    clear = guard.clearance(kit)
     metals = [layer for layer, *_ in STACK]
     if plate:
         bar, pad_rail = plate
@@ -204,6 +212,8 @@ def rails(canvas, pitch, plate=None):
                 canvas.box(metal, *piece)
                 canvas.port(rail, metal, *piece)
         for (lower, *_), (upper, cut, size, step, (below, above)) in zip(STACK, STACK[1:]):
+            # the cuts keep the edge rule, which beside the kit's cells can exceed the metals' enclosure
+            keep = clear[f"{cut}.drawing"]
             for a in boxes[lower]:
                 for b in boxes[upper]:
                     x0, x1 = max(a[0], b[0]), min(a[2], b[2])
@@ -211,7 +221,8 @@ def rails(canvas, pitch, plate=None):
                     if y1 <= y0 or x1 <= x0:
                         continue
                     enclose = max(kit.rule(below), kit.rule(above))
-                    canvas.stitch(cut, x0 + enclose, y0 + enclose, x1 - enclose, y1 - enclose, kit.rule(size), step)
+                    canvas.stitch(cut, max(x0 + enclose, keep), y0 + enclose, min(x1 - enclose, pitch - keep),
+                                  y1 - enclose, kit.rule(size), step)
     core_fingers(canvas, pitch)
 
 

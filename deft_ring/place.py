@@ -1,4 +1,4 @@
-"""CP-SAT placement of a slice's leaves: halos, the edge rule and the recipe's intent."""
+"""CP-SAT placement of a slice's leaves: halos, the edge rule with the guard bands, and the recipe's intent."""
 
 from dataclasses import dataclass
 
@@ -61,8 +61,8 @@ def constraints(kit, recipe, footprints, pitch):
     rows = []
     for part in recipe.parts:
         fp = footprints[part.name]
-        rows.append((f"edge:left:{part.name}", "left", (part.name, fp.halo)))
-        rows.append((f"edge:right:{part.name}", "right", (part.name, pitch - fp.width - fp.halo)))
+        rows.append((f"edge:left:{part.name}", "left", (part.name, fp.edge)))
+        rows.append((f"edge:right:{part.name}", "right", (part.name, pitch - fp.width - fp.edge)))
         rows.append((f"floor:{part.name}", "bottom", (part.name, floor + fp.halo)))
         rows.append((f"core_edge:{part.name}", "top", (part.name, height - fp.height - fp.halo)))
     for rule in recipe.intent:

@@ -172,7 +172,8 @@ def minimal_core(rows, solver, recipe, pitch, resource_limit):
 
 
 def grown_width(footprint):
-    return steps(footprint.width) + 2 * steps(footprint.halo)
+    """The width a part needs between the side edges: its own, and what it keeps from each edge."""
+    return steps(footprint.width) + 2 * steps(footprint.edge)
 
 
 def um(count):

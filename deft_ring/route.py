@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import numpy
 from ortools.sat.python import cp_model
 
+from . import guard
 from .kit import KitError
 from .place import sat_solver
 from .slices import STRAP_RUN, STRAP_STEP
@@ -16,6 +17,7 @@ BUCKET = 5.0            # um, spatial hash cell
 CHUNK = 4.0             # um of rail band covered by one supply via stack
 WINDOW = 12.0           # um beyond a net's pins that its trunk may stray
 TIE = 1.0               # um, width of a strap that joins two bands of one rail
+ROUTED = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
 
 class RoutingError(KitError):
@@ -58,7 +60,7 @@ class Grid:
     metal2: float
     wire: float         # width of a signal wire and of a via landing
     landing: float      # side of a square via landing that meets the minimum area on Metal1 and Metal2
-    edge: float         # shapes keep this much from a slice's side edges
+    edge: float         # routed shapes keep this much from a slice's side edges (guard.clearance)
 
 
 def grid(kit):
@@ -70,7 +72,8 @@ def grid(kit):
     via = kit.rule("V1_a") + 2 * max(kit.rule("V1_c1"), kit.rule("Vn_c1"))
     wire = up(max(via, kit.rule("M1_a"), kit.rule("Mn_a")))
     landing = up(max(wire, math.sqrt(kit.rule("Mn_d")), math.sqrt(kit.rule("M1_d"))))
-    edge = up(max(kit.rule("M1_f"), kit.rule("Mn_f")) / 2)
+    clear = guard.clearance(kit)
+    edge = up(max(clear[f"{layer}.drawing"] for layer in ROUTED))
     return Grid(metal2=up(wire + kit.rule("Mn_b")), wire=wire,
                 landing=landing, edge=edge)
 
@@ -155,7 +158,7 @@ class World:
         return False
 
     def inside(self, rect):
-        """The edge rule: every routed shape keeps half the largest spacing from the side edges."""
+        """The edge rule: every routed shape keeps the largest clearance of the routed layers from the side edges."""
         return rect.x0 >= self.grid.edge - 1e-6 and rect.x1 <= self.pitch - self.grid.edge + 1e-6
 
 

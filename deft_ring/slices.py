@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from . import guard, kit_edge
 from .kit import KitError
 from .layout import DBU
 
@@ -58,13 +59,18 @@ def layer_spacing(kit, layer):
 
 @dataclass
 class Footprint:
-    """What the placer and router know of a leaf: its box, halo, ports and metal."""
+    """What the placer and router know of a leaf: its box, halos, ports and metal."""
     cell: str
     width: float
     height: float
-    halo: float
+    halo: float          # kept from other leaves and from the pad and core edges
     ports: dict          # pin -> list of (metal, DBox), in the leaf's own coordinates
     metal: dict          # metal -> list of (DBox, wide, pin or None) from the leaf's merged shapes
+    edge: float = None   # kept from the side edges: the edge rule and the guard bands there
+
+    def __post_init__(self):
+        if self.edge is None:
+            self.edge = self.halo
 
 
 def drawn_layers(kit, canvas):
@@ -88,7 +94,8 @@ def footprint(kit, canvas):
     if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6:
         raise KitError(f"{canvas.name}: the leaf must start at the origin")
 
-    halo = 0.0
+    keep = guard.keep(kit)
+    halo = edge = 0.0
     metal = {}
     for name, region in drawn_layers(kit, canvas):
         space = layer_spacing(kit, name)
@@ -97,11 +104,13 @@ def footprint(kit, canvas):
             inset = min(extent.left - box.left, extent.bottom - box.bottom,
                         box.right - extent.right, box.top - extent.top)
             halo = max(halo, space / 2 - inset)
+            edge = max(edge, keep.get(name, space / 2) - inset)
         metal_name = name.split(".")[0]
         if name.endswith(".drawing") and metal_name in ROUTING_LAYERS:
             metal[metal_name] = merged_rects(kit, region.merged(), metal_name, canvas.ports)
 
-    return Footprint(canvas.name, box.width(), box.height(), ceil_grid(kit, halo), canvas.ports, metal)
+    return Footprint(canvas.name, box.width(), box.height(), ceil_grid(kit, halo), canvas.ports, metal,
+                     ceil_grid(kit, max(halo, edge)))
 
 
 def merged_rects(kit, region, metal, ports):
@@ -125,22 +134,36 @@ def merged_rects(kit, region, metal, ports):
 
 
 def edge_clearance(kit, canvas, pitch):
-    """Shapes of a built slice, rails aside, that come nearer a side edge than half their layer's spacing.
+    """Shapes of a built slice that come nearer a side edge than the edge rule lets them (guard.clearance).
 
+    Exempt are the rails on the kit's bands, on their own metals, and the guard bands as guard.shapes
+    draws them, on the layers that the kit's bands carry; the bands' contacts and ties keep the rule.
     Returns (layer, box) for each offending piece; a layer without a known rule raises KitError.
     """
     height = kit.slice_height
+    clear = guard.clearance(kit)
+    exempt = {}
+    for rail in kit.bands.values():
+        for metal, spans in rail.items():
+            for low, high in spans:
+                exempt.setdefault(f"{metal}.drawing", []).append(db.DBox(0, low, pitch, high))
+    band_layers = {layer for band in kit_edge.read(kit).bands for layer in band.spans}
+    for shape in guard.shapes(kit, pitch):
+        if shape.layer in band_layers:
+            exempt.setdefault(shape.layer, []).append(db.DBox(shape.x0, shape.y0, shape.x1, shape.y1))
     offending = []
     for name, region in drawn_layers(kit, canvas):
-        keep = layer_spacing(kit, name) / 2
+        if name in MARKERS:
+            continue
+        if name not in clear:
+            raise KitError(f"layer {name} has no spacing rule known to the slice placer")
+        keep = clear[name]
         if keep == 0:
             continue
-        metal = name.split(".")[0]
-        for rail in kit.bands.values():
-            for low, high in rail.get(metal, []):
-                region -= db.Region(db.DBox(0, low, pitch, high).to_itype(DBU))
         strips = db.Region(db.DBox(0, 0, keep, height).to_itype(DBU))
         strips += db.Region(db.DBox(pitch - keep, 0, pitch, height).to_itype(DBU))
+        for box in exempt.get(name, []):
+            strips -= db.Region(box.to_itype(DBU))
         for polygon in (region & strips).each():
             offending.append((name, polygon.bbox().to_dtype(DBU)))
     return offending

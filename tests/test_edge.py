@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import pdk_root_path
-from deft_ring import assemble, cli, slices
+from deft_ring import assemble, cli, guard, slices
 from deft_ring import kit as kitreader
 from deft_ring.drc import edge
 from cases import edge_layouts
@@ -9,8 +9,10 @@ from cases.edge_layouts import CELL, PITCH, near_edge
 
 STEP = 0.005   # um, one step of the kit's grid
 
-# half of M1.f and of NW.b1, the largest spacing of each layer in the kit's rule table
-LIMITS = {"Metal1": 0.3, "NWell": 0.9}
+# the edge rule of two layers on which the kit's cells need more than half the layer's largest spacing:
+# the kit's wide Metal1 at its edge plus M1.f, and its NWell 0.62 um across its edge plus NW.b1
+LIMITS = {"Metal1": 0.6, "NWell": 2.42}
+HALF = {"Metal1": 0.3, "NWell": 0.9}
 
 
 @pytest.fixture(scope="module")
@@ -32,9 +34,22 @@ def edge_check(folder, out, *options):
 
 # the limit
 
-@pytest.mark.parametrize("layer, limit", LIMITS.items())
-def test_limits_from_the_rule_table(kit, layer, limit):
-    assert slices.layer_spacing(kit, f"{layer}.drawing") / 2 == pytest.approx(limit)
+@pytest.mark.parametrize("layer, half", HALF.items())
+def test_half_spacing_from_the_rule_table(kit, layer, half):
+    assert slices.layer_spacing(kit, f"{layer}.drawing") / 2 == pytest.approx(half)
+
+
+@pytest.mark.parametrize("layer", LIMITS)
+def test_limits_are_the_kit_cells_need(kit, layer):
+    assert guard.clearance(kit)[f"{layer}.drawing"] == pytest.approx(LIMITS[layer])
+    assert LIMITS[layer] > HALF[layer]
+
+
+@pytest.mark.parametrize("layer", LIMITS)
+def test_half_spacing_is_not_enough_beside_the_kit(kit, tmp_path, layer):
+    shape = near_edge(layer, "left", HALF[layer])
+    result = measure(kit, edge_layouts.slice_cell(kit, tmp_path / f"{CELL}.gds", [shape]))
+    assert sides(result) == [(f"{layer}.drawing", "left")]
 
 
 @pytest.mark.parametrize("layer", LIMITS)
@@ -77,6 +92,33 @@ def test_rail_band_is_exempt_on_its_own_metal(kit, tmp_path, layer, y, fails):
     shape = (layer, 0.0, y[0], 5.0, y[1])
     result = measure(kit, edge_layouts.slice_cell(kit, tmp_path / f"{CELL}.gds", [shape]))
     assert sides(result) == ([(f"{layer}.drawing", "left")] if fails else [])
+
+
+# guard bands
+
+def guard_boxes(kit, pitch=PITCH):
+    return [(shape.layer.split(".")[0], shape.x0, shape.y0, shape.x1, shape.y1) for shape in guard.shapes(kit, pitch)]
+
+
+def test_guard_bands_are_exempt(kit, tmp_path):
+    result = measure(kit, edge_layouts.slice_cell(kit, tmp_path / f"{CELL}.gds", guard_boxes(kit)))
+    assert result.offences == []
+
+
+def test_a_guard_contact_keeps_the_rule(kit, tmp_path):
+    # a contact moved to the edge is no band shape, so it must keep the contact's clearance
+    clear = guard.clearance(kit)["Cont.drawing"]
+    shapes = guard_boxes(kit) + [("Cont", clear - STEP, 30.0, clear - STEP + 0.16, 30.16)]
+    result = measure(kit, edge_layouts.slice_cell(kit, tmp_path / f"{CELL}.gds", shapes))
+    assert sides(result) == [("Cont.drawing", "left")]
+
+
+def test_well_beyond_its_band_is_not_exempt(kit, tmp_path):
+    # an NWell taller than the kit's band sticks out of the exempt band above and below it
+    band = next(shape for shape in guard.left_edge(kit) if shape.layer == "NWell.drawing")
+    shapes = [("NWell", 0.0, band.y0 - 0.5, band.x1, band.y1 + 0.5)]
+    result = measure(kit, edge_layouts.slice_cell(kit, tmp_path / f"{CELL}.gds", shapes))
+    assert sides(result) == [("NWell.drawing", "left"), ("NWell.drawing", "left")]
 
 
 # when the check cannot run
@@ -141,20 +183,20 @@ def test_nothing_to_measure(kit, tmp_path):
 
 def test_command_line_clean_and_inside(kit, tmp_path, capsys):
     clean, inside = tmp_path / "clean", tmp_path / "inside"
-    edge_layouts.slice_cell(kit, clean / f"{CELL}.gds", [near_edge("Metal1", "left", 0.3)])
-    edge_layouts.slice_cell(kit, inside / f"{CELL}.gds", [near_edge("Metal1", "left", 0.295)])
+    edge_layouts.slice_cell(kit, clean / f"{CELL}.gds", [near_edge("Metal1", "left", 0.6)])
+    edge_layouts.slice_cell(kit, inside / f"{CELL}.gds", [near_edge("Metal1", "left", 0.595)])
     assert edge_check(clean, tmp_path / "clean_out", "--cell", CELL) == 0
     assert edge_check(inside, tmp_path / "inside_out", "--cell", CELL) == 1
     printed = capsys.readouterr().out
     assert f"{CELL}: pitch 80 um, 1 layer measured, clean" in printed
     assert f"{CELL}: pitch 80 um, 1 layer measured, 1 shape inside the edge limit" in printed
     report = (tmp_path / "inside_out" / f"{CELL}.txt").read_text().splitlines()
-    assert report[-1].split()[0] == "Metal1.drawing" and report[-1].endswith("0.300 um, left edge")
+    assert report[-1].split()[0] == "Metal1.drawing" and report[-1].endswith("0.600 um, left edge")
     assert (tmp_path / "clean_out" / f"{CELL}.txt").read_text().startswith(f"{CELL}: pitch 80 um")
 
 
 def test_command_line_one_cell_cannot_run(kit, tmp_path):
-    edge_layouts.slice_cell(kit, tmp_path / f"{CELL}.gds", [near_edge("Metal1", "left", 0.295)])
+    edge_layouts.slice_cell(kit, tmp_path / f"{CELL}.gds", [near_edge("Metal1", "left", 0.595)])
     assert edge_check(tmp_path, tmp_path / "out", "--cell", CELL, "--cell", "dr_missing") == 2
 
 

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from deft_ring import kit as kitreader
-from deft_ring import place
+from deft_ring import guard, place
 from deft_ring.kit import KitError
 from deft_ring.layout import Canvas
 from deft_ring.slices import Above, Footprint, NearPad, Net, Part, Recipe, Strap, footprint
@@ -92,6 +92,18 @@ def test_halo_from_the_layer_nearest_its_rule(kit):
 
     canvas = drawn(kit, [("Metal1", (0, 0, 5, 5)), ("NWell", (1.0, 1.0, 4.0, 4.0))])
     assert footprint(kit, canvas).halo == pytest.approx(kit.rule("M1_f") / 2)
+
+
+def test_edge_halo_keeps_the_kit_need_and_the_guard_bands(kit):
+    # from the side edges a leaf keeps what guard.keep asks of each layer, less the layer's inset
+    keep = guard.keep(kit)
+    canvas = drawn(kit, [("Metal1", (0, 0, 5, 5)), ("NWell", (0.5, 0.5, 4.5, 4.5))])
+    found = footprint(kit, canvas)
+    assert found.edge == pytest.approx(max(keep["NWell.drawing"] - 0.5, keep["Metal1.drawing"]))
+    assert found.edge > found.halo
+
+    canvas = drawn(kit, [("Metal1", (0, 0, 5, 5)), ("NWell", (3.0, 3.0, 4.0, 4.0))])
+    assert footprint(kit, canvas).edge == pytest.approx(keep["Metal1.drawing"])
 
 
 def test_layer_without_rule_fails(kit):

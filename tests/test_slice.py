@@ -62,19 +62,19 @@ def test_lef_pins_where_the_kit_has_them(kit, built):
 
 
 def test_pitch_under_the_proof_is_refused(tmp_path, capsys):
-    status = cli.main(["build", "--pitch", "57", "--cell", "dr_input_3v3", "--build", str(tmp_path)])
+    status = cli.main(["build", "--pitch", "60", "--cell", "dr_input_3v3", "--build", str(tmp_path)])
     assert status == 2
-    assert "least pitch 58 um" in capsys.readouterr().err
+    assert "least pitch 61 um" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
 
 
-def test_least_pitch_is_the_driver_with_its_halo(kit):
+def test_least_pitch_is_the_driver_with_its_edge_halo(kit):
     # by hand: the driver is the widest leaf, and the others stack above it
     _, footprints = assemble.draw_leaves(kit, slices.INPUT_3V3)
     driver = footprints["driver"]
-    by_hand = -(-(driver.width + 2 * driver.halo) // kit.site_width) * kit.site_width
+    by_hand = -(-(driver.width + 2 * driver.edge) // kit.site_width) * kit.site_width
     proof = prove.least_pitch(kit, slices.INPUT_3V3, footprints)
-    assert proof.pitch == by_hand == 58.0
+    assert proof.pitch == by_hand == 61.0
     assert proof.core == ["edge:left:driver", "edge:right:driver"]
 
 

@@ -1,4 +1,8 @@
-"""The edge rule on built slices: shapes other than the rails keep half their layer's spacing from the side edges."""
+"""The edge rule on built slices: shapes other than the rails and the kit's guard bands keep the edge clearance.
+
+The clearance of each layer is guard.clearance: the larger of half the layer's spacing, so that slices
+abut each other, and the need of the kit's IO cells, so that they abut every macro of sg13g2_io.
+"""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +11,8 @@ import klayout.db as db
 
 from ..kit import KitError
 from ..layout import DBU
-from ..slices import drawn_layers, edge_clearance, layer_spacing
+from .. import guard
+from ..slices import MARKERS, drawn_layers, edge_clearance
 
 BOUNDARY = "prBoundary.boundary"
 
@@ -77,20 +82,21 @@ def measure(kit, gds, cell, pitch=None):
     drawn = read(gds, cell)
     try:
         pitch = kit.check_pitch(boundary_pitch(kit, drawn) if pitch is None else pitch)
-        spaced = {name: region for name, region in drawn_layers(kit, drawn) if layer_spacing(kit, name) > 0}
+        clear = guard.clearance(kit)
+        spaced = {name: region for name, region in drawn_layers(kit, drawn)
+                  if name not in MARKERS and clear.get(name, 1.0) > 0}
         if not spaced:
             raise EdgeError(f"{cell}: no shape on a layer with a spacing rule, so there is nothing to measure")
         offences = []
         for name, box in edge_clearance(kit, drawn, pitch):
             side = "left" if box.center().x < pitch / 2 else "right"
-            offences.append(Offence(name, box, layer_spacing(kit, name) / 2, side))
+            offences.append(Offence(name, box, clear[name], side))
 
         # edge_clearance looks inside the slice only, so a shape past an edge is caught here
         inside = db.Region(db.DBox(0, 0, pitch, kit.slice_height).to_itype(DBU))
         for name, region in spaced.items():
             for polygon in (region - inside).merged().each():
-                offences.append(Offence(name, polygon.bbox().to_dtype(DBU), layer_spacing(kit, name) / 2,
-                                        "outside"))
+                offences.append(Offence(name, polygon.bbox().to_dtype(DBU), clear[name], "outside"))
     except KitError as error:
         raise EdgeError(f"{cell}: {error}") from None
     return Result(cell, pitch, len(spaced), offences)
