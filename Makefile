@@ -4,7 +4,8 @@ BIN := $(VENV)/bin
 PITCH ?=
 JOBS ?= 2
 
-.PHONY: all build esd-drc edge-check extract characterise datasheet test signoff-leaf signoff-slices clean
+.PHONY: all build esd-drc edge-check extract characterise datasheet test signoff-leaf signoff-slices \
+	signoff-abut-kit clean
 
 all: build
 
@@ -17,6 +18,7 @@ $(BIN)/deft-ring: pyproject.toml
 build: $(BIN)/deft-ring
 	$(BIN)/deft-ring build $(if $(PITCH),--pitch $(PITCH))
 	$(BIN)/deft-ring abut $(if $(PITCH),--pitch $(PITCH))
+	$(BIN)/deft-ring abut --kit $(if $(PITCH),--pitch $(PITCH))
 
 # the ESD rule deck on every leaf that carries the zap current and every slice; report in build/esd-drc
 esd-drc: build
@@ -44,6 +46,10 @@ signoff-leaf: build
 
 signoff-slices: characterise
 	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/deft_ring.toml
+
+# dr_abut_kit beside the kit's cells: about an hour of drc and lvs, so not a step of .ci/run
+signoff-abut-kit: build
+	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/abut_kit.toml
 
 clean:
 	rm -rf build

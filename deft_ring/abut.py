@@ -1,4 +1,5 @@
-"""The abutment array dr_abut: a row of slices in which every ordered pair of slice types stands side by side once."""
+"""The abutment arrays: dr_abut, a row of slices in which every ordered pair of slice types stands side by side once,
+and dr_abut_kit, every slice beside the kit's cells that a pad flow places next to pads."""
 
 import re
 from dataclasses import dataclass
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .kit import RAILS
+from .kit import IO_LIBRARY, RAILS, read_io_lef
 from .layout import DBU, Canvas
 from .lef import LAYER_ORDER, PAD_DIRECTIONS, SUPPLY, number, obstructions, port_lines
 from .slices import RECIPES
@@ -27,6 +28,7 @@ class Slice:
     layout: db.Layout
     ports: list    # in the order of its .subckt line
     pins: dict     # port -> list of (metal, DBox) as labelled in the slice's top cell
+    width: float = None
 
 
 def sequence(types):
@@ -107,8 +109,15 @@ def labelled_pins(kit, layout, cell, path):
     return pins
 
 
+def own_width(kit, layout, top):
+    """The width of a slice's prBoundary in its top cell, or of its bounding box where it has none."""
+    index = layout.find_layer(*kit.layer("prBoundary.boundary"))
+    box = db.Region(top.shapes(index)).bbox().to_dtype(DBU) if index is not None else db.DBox()
+    return (box if not box.empty() else top.dbbox()).width()
+
+
 def read_slice(kit, name, gds, cells, pitch):
-    """A built slice, checked against its schematic's ports and the array's pitch."""
+    """A built slice, checked against its schematic's ports and the array's pitch, or its own width if pitch is None."""
     path = Path(gds) / f"{name}.gds"
     if not path.is_file():
         raise AbutError(f"{path}: no built GDS of {name}; run deft-ring build --cell {name}")
@@ -125,6 +134,8 @@ def read_slice(kit, name, gds, cells, pitch):
 
     top = layout.cell(name)
     box = top.dbbox()
+    if pitch is None:
+        pitch = own_width(kit, layout, top)
     if abs(box.left) > 1e-6 or abs(box.bottom) > 1e-6 or abs(box.width() - pitch) > 1e-6 \
             or abs(box.height() - kit.slice_height) > 1e-6:
         raise AbutError(f"{path}: {name} spans {box.width():g} by {box.height():g} um from ({box.left:g}, "
@@ -137,7 +148,7 @@ def read_slice(kit, name, gds, cells, pitch):
         raise AbutError(f"{path}: the labels of {name} do not match its .subckt line: "
                         + "; ".join(([f"no label for {' '.join(unlabelled)}"] if unlabelled else [])
                                     + ([f"{' '.join(strangers)} is no port"] if strangers else [])))
-    return Slice(name, layout, ports, pins)
+    return Slice(name, layout, ports, pins, pitch)
 
 
 # layout
@@ -310,3 +321,252 @@ def write(kit, types, gds, out, pitch, cells=Path("cells")):
     paths[2].parent.mkdir(parents=True, exist_ok=True)
     paths[2].write_text(abstract(canvas, row, built, pitch, kit.slice_height))
     return row, paths
+
+
+# the kit array dr_abut_kit
+
+KIT_NAME = "dr_abut_kit"
+KIT_GENERATOR = "deft-ring abut --kit (deft_ring/abut.py)"
+# the kit cells that OpenROAD's pad flow and a mixed bank place beside a pad: fillers of three widths
+# and the two supply pads that pass Magic LVS on their own
+NEIGHBOURS = ("sg13g2_Filler200", "sg13g2_Filler1000", "sg13g2_Filler4000", "sg13g2_IOPadIOVss", "sg13g2_IOPadVss")
+CORNER = "sg13g2_Corner"
+ORIENTATIONS = ("N", "FN")   # as drawn, and mirrored about the vertical axis (DEF's names)
+# The islands stand this far from the main row and from each other, so that cells meet only at the
+# seams under test.
+ISLAND_SPACE = 20.0
+
+
+@dataclass(frozen=True)
+class Placed:
+    cell: str
+    orientation: str = "N"
+    kit: bool = False
+
+    def __str__(self):
+        return self.cell if self.orientation == "N" else f"{self.cell}:{self.orientation}"
+
+
+@dataclass
+class KitCell:
+    name: str
+    width: float
+    ports: list    # in the order of its .SUBCKT line in the kit's CDL
+    pins: dict     # rail -> list of (metal, DBox) from the kit's LEF
+
+
+def kit_sequence(types, neighbours=NEIGHBOURS, corner=CORNER):
+    """The rows of dr_abut_kit: the main row, then an island of corner, slice and mirrored corner per slice orientation.
+
+    In the main row each slice orientation has every neighbour once on its left and once on its right:
+    for each type and orientation the group K1 S K2 S ... Kn S K1, consecutive groups sharing their end K1.
+    """
+    types, neighbours = list(types), list(neighbours)
+    if not types:
+        raise AbutError("no slice types to abut")
+    if not neighbours:
+        raise AbutError("no kit cells to stand beside the slices")
+    for what, names in (("slice types", types), ("kit cells", neighbours)):
+        if len(set(names)) != len(names):
+            raise AbutError(f"{what} named twice: {', '.join(sorted({n for n in names if names.count(n) > 1}))}")
+    both = sorted((set(types) & set(neighbours)) | ({corner} & (set(types) | set(neighbours))))
+    if both:
+        raise AbutError(f"{', '.join(both)}: named both as a slice type and as a kit cell, or as corner and neighbour")
+
+    first = Placed(neighbours[0], kit=True)
+    row = [first]
+    for name in types:
+        for orientation in ORIENTATIONS:
+            piece = Placed(name, orientation)
+            for neighbour in neighbours[1:]:
+                row += [piece, Placed(neighbour, kit=True)]
+            row += [piece, first]
+    islands = [[Placed(corner, kit=True), Placed(name, orientation), Placed(corner, "FN", kit=True)]
+               for name in types for orientation in ORIENTATIONS]
+    return [row, *islands]
+
+
+def flank(rows):
+    """(slice, kit cell, side) for every kit cell that stands beside a slice, side being where the kit cell stands."""
+    found = []
+    for row in rows:
+        for left, right in pairs(row):
+            if not left.kit and right.kit:
+                found.append((left, right, "right"))
+            elif left.kit and not right.kit:
+                found.append((right, left, "left"))
+    return found
+
+
+def kit_views(kit):
+    library = kit.root / "libs.ref" / IO_LIBRARY
+    return {"gds": library / "gds" / f"{IO_LIBRARY}.gds", "lef": library / "lef" / f"{IO_LIBRARY}.lef",
+            "cdl": library / "cdl" / f"{IO_LIBRARY}.cdl"}
+
+
+def read_kit_cells(kit, names, gds, lef, cdl):
+    """The kit cells from the kit's LEF (width, rail pins) and CDL (port order), and the GDS that holds them."""
+    macros = read_io_lef(lef).macros
+    gds, cdl = Path(gds), Path(cdl)
+    for path, view in ((gds, "GDS"), (cdl, "CDL")):
+        if not path.is_file():
+            raise AbutError(f"{path}: the kit's {view} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise AbutError(f"{gds}: not a readable GDS ({error})") from None
+    if abs(layout.dbu - DBU) > 1e-12:
+        raise AbutError(f"{gds}: database unit {layout.dbu:g} um, not the {DBU:g} um of the array")
+    boundary = layout.find_layer(*kit.layer("prBoundary.boundary"))
+
+    cells = {}
+    for name in names:
+        if name not in macros:
+            raise AbutError(f"{lef}: no MACRO {name} in the kit's LEF")
+        if not layout.has_cell(name):
+            raise AbutError(f"{gds}: no cell {name} in the kit's GDS")
+        macro = macros[name]
+        if macro.width is None or macro.height is None or abs(macro.height - kit.slice_height) > 1e-6:
+            raise AbutError(f"{lef}: MACRO {name} is not {kit.slice_height:g} um tall, so it cannot stand in a row "
+                            "of slices")
+        if boundary is not None:
+            box = db.Region(layout.cell(name).shapes(boundary)).bbox().to_dtype(DBU)
+            if not box.empty() and abs(box.width() - macro.width) > 1e-6:
+                raise AbutError(f"{gds}: the prBoundary of {name} is {box.width():g} um wide where its LEF SIZE "
+                                f"says {macro.width:g} um")
+
+        ports = subckt_ports(cdl, name)
+        strangers = [port for port in ports if port not in RAILS]
+        if strangers:
+            raise AbutError(f"{cdl}: {name} has the port {' '.join(strangers)}, which is no rail; only kit cells "
+                            "whose ports are all rails can stand beside the slices here")
+        unpinned = [port for port in ports if not macro.pins.get(port)]
+        if unpinned:
+            raise AbutError(f"{lef}: MACRO {name} has no PIN {' '.join(unpinned)}")
+        pins = {port: [(layer, db.DBox(rect.x0, rect.y0, rect.x1, rect.y1)) for layer, rect in macro.pins[port]
+                       if layer in METALS] for port in ports}
+        cells[name] = KitCell(name, macro.width, ports, pins)
+    return layout, cells
+
+
+def placement(rows, widths, height, space=ISLAND_SPACE):
+    """(placed cell, transformation, position, row index) for every cell, each row or island abutted.
+
+    The main row stands at y = 0, the islands side by side a space above it and a space apart.
+    Positions count every cell from 0 across the rows, as the schematic's net names do.
+    """
+    placed, position = [], 0
+    for index, row in enumerate(rows):
+        if index <= 1:
+            x = 0.0
+        y = 0.0 if index == 0 else height + space
+        for cell in row:
+            width = widths[cell.cell]
+            if cell.orientation == "N":
+                trans = db.DTrans(db.DVector(x, y))
+            elif cell.orientation == "FN":
+                trans = db.DTrans(db.DTrans.M90, db.DVector(x + width, y))
+            else:
+                raise AbutError(f"{cell.cell}: orientation {cell.orientation} is neither N nor FN")
+            placed.append((cell, trans, position, index))
+            position += 1
+            x += width
+        x += space
+    return placed
+
+
+def kit_array(kit, rows, built, kit_cells, kit_layout):
+    """dr_abut_kit as a Canvas: every slice port labelled, and one piece of each rail in each row or island."""
+    canvas = Canvas(kit, KIT_NAME)
+    names = list(dict.fromkeys(cell.cell for row in rows for cell in row))
+    copies = {name: copy_slice(canvas.layout, kit_layout if name in kit_cells else built[name].layout, name)
+              for name in names}
+    widths = {name: kit_cells[name].width if name in kit_cells else built[name].width for name in names}
+
+    rails = {}
+    for cell, trans, position, row in placement(rows, widths, kit.slice_height):
+        canvas.top.insert(db.DCellInstArray(copies[cell.cell].cell_index(), trans))
+        pins = kit_cells[cell.cell].pins if cell.kit else built[cell.cell].pins
+        for port, shapes in pins.items():
+            for metal, box in shapes:
+                box = box.transformed(trans)
+                if port in RAILS:
+                    rails.setdefault((row, port, metal), db.Region()).insert(box.to_itype(DBU))
+                else:
+                    canvas.port(net_name(port, position), metal, box.left, box.bottom, box.right, box.top)
+
+    # the largest piece of each rail in each row; abutment joins the rest of the row to it
+    for row in range(len(rows)):
+        for rail in RAILS:
+            pieces = [(part.bbox().area(), -METALS.index(metal), metal, part.bbox().to_dtype(DBU))
+                      for (at, name, metal), region in rails.items() if at == row and name == rail
+                      for polygon in region.merged().each()
+                      for part in polygon.decompose_trapezoids(db.Polygon.TD_simple)]
+            if pieces:
+                _, _, metal, box = max(pieces, key=lambda piece: piece[:2])
+                canvas.port(rail, metal, box.left, box.bottom, box.right, box.top)
+    return canvas
+
+
+def kit_ports_of(rows, ports):
+    """dr_abut_kit's ports: the rails that any cell has, then each slice position's own ports in order."""
+    cells = [cell for row in rows for cell in row]
+    rails = [rail for rail in RAILS if any(rail in ports[cell.cell] for cell in cells)]
+    own = [net_name(port, position) for position, cell in enumerate(cells) if not cell.kit
+           for port in ports[cell.cell] if port not in RAILS]
+    return rails + own
+
+
+def kit_schematic(rows, ports, includes=()):
+    """The SPICE text of dr_abut_kit for rows of placed cells, given each cell's ports in order.
+
+    includes are the files that define the subcircuits, written as given.
+    """
+    lines = [f"* {KIT_NAME}: generated by {KIT_GENERATOR} from the cell order, not from the layout",
+             "* every slice type as drawn (N) and mirrored (FN) with each kit neighbour once on either side, and",
+             "* between the kit's corner and its mirror image; the rails are one net each across the array",
+             "* the kit's fillers, corner and supply pads tie both vss and iovss to the substrate (ptap1 to sub!",
+             "* in the kit's CDL), so vss and iovss are one net wherever a kit cell stands",
+             *wrapped((str(cell) for cell in rows[0]), "* row:", "*"),
+             *(line for row in rows[1:] for line in wrapped((str(cell) for cell in row), "* island:", "*")), ""]
+    if includes:
+        lines += [f".include {path}" for path in includes] + [""]
+    lines += wrapped(kit_ports_of(rows, ports), f".subckt {KIT_NAME}")
+    for position, cell in enumerate(cell for row in rows for cell in row):
+        kind = "kit" if cell.kit else "slice"
+        lines += wrapped([*(net_name(port, position) for port in ports[cell.cell]), cell.cell], f"X{kind}{position}")
+    lines += [f".ends {KIT_NAME}", ""]
+    return "\n".join(lines)
+
+
+def kit_cdl_include(kit):
+    """The kit's CDL as the schematic includes it, under $PDK_ROOT, which signoff expands."""
+    return f"$PDK_ROOT/{kit.root.name}/libs.ref/{IO_LIBRARY}/cdl/{IO_LIBRARY}.cdl"
+
+
+def write_kit(kit, types, gds, out, cells=Path("cells"), pitch=None, views=None, neighbours=NEIGHBOURS,
+              corner=CORNER):
+    """Read the slices and the kit cells, and write dr_abut_kit's GDS and schematic under out.
+
+    Each slice is as wide as its own prBoundary unless a pitch is given; views names the kit's gds, lef
+    and cdl where they are not the kit's own.
+    """
+    rows = kit_sequence(types, neighbours, corner)
+    cdl = views["cdl"] if views else kit_cdl_include(kit)
+    views = views or kit_views(kit)
+    built = {name: read_slice(kit, name, gds, cells, pitch) for name in types}
+    used = list(dict.fromkeys(cell.cell for row in rows for cell in row if cell.kit))
+    kit_layout, kit_cells = read_kit_cells(kit, used, views["gds"], views["lef"], views["cdl"])
+    canvas = kit_array(kit, rows, built, kit_cells, kit_layout)
+
+    out = Path(out)
+    paths = [out / "gds" / f"{KIT_NAME}.gds", out / "cells" / f"{KIT_NAME}.spice"]
+    canvas.write(paths[0])
+    ports = {name: built[name].ports for name in built} | {name: kit_cells[name].ports for name in kit_cells}
+    paths[1].parent.mkdir(parents=True, exist_ok=True)
+    # signoff finds neither the slices of a configuration that lists only this array nor the kit's IO
+    # cells (it reads the kit's standard cells alone), so the schematic includes both
+    includes = [Path(cells) / f"{name}.spice" for name in types] + [cdl]
+    paths[1].write_text(kit_schematic(rows, ports, includes))
+    return rows, paths

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kitreader
-from . import abut, assemble, datasheet, lef, prove, slices
+from . import abut, assemble, datasheet, guard, kit_edge, lef, prove, slices
 from .bench.spice import BenchError
 from .characterise import corners as cornerfile
 from .characterise import run as characteriser
@@ -136,15 +136,47 @@ def edge_check(args):
     return 1 if any(result.offences for result in results) else 0
 
 
+def kit_edge_table(kit):
+    """The kit's guard bands and the edge rule, as read from sg13g2_io at this run."""
+    edge = kit_edge.read(kit)
+    lines = ["guard bands carried across the side edges of the kit's IO cells (um):"]
+    for band in edge.bands:
+        spans = "; ".join(f"{layer.split('.')[0]} {low:g} to {high:g}" + (
+            f" (reach {band.reach[layer]:g})" if band.reach.get(layer) else "")
+            for layer, found in band.spans.items() for low, high in found)
+        lines.append(f"  {band.rail:6} {spans}")
+    clear = guard.clearance(kit)
+    lines += ["", "edge rule: clearance from a slice's side edges (um), and the kit shape that sets the need:"]
+    for layer in sorted(clear):
+        need = edge.needs.get(layer)
+        half = slices.layer_spacing(kit, layer) / 2
+        source = "half the spacing" if need is None or need.clearance <= half else \
+            f"{need.macro} {need.edge} edge, {need.kit_layer.split('.')[0]} at {need.reach:g}, {need.rule}"
+        lines.append(f"  {layer.split('.')[0]:12} {clear[layer]:6.3f}  {source}")
+    return "\n".join(lines)
+
+
 def abut_array(args):
     try:
         kit = kitreader.load(args.kit)
-        pitch = kit.check_pitch(args.pitch if args.pitch is not None else kit.default_pitch)
-        row, paths = abut.write(kit, list(slices.RECIPES), args.gds, args.out, pitch)
+        if args.kit_cells:
+            # each slice is as wide as its own prBoundary unless a pitch is given
+            pitch = kit.check_pitch(args.pitch) if args.pitch is not None else None
+            rows, paths = abut.write_kit(kit, list(slices.RECIPES), args.gds, args.out, pitch=pitch)
+        else:
+            pitch = kit.check_pitch(args.pitch if args.pitch is not None else kit.default_pitch)
+            row, paths = abut.write(kit, list(slices.RECIPES), args.gds, args.out, pitch)
     except (KitError, OSError, abut.AbutError) as error:
         print(f"deft-ring abut: {error}", file=sys.stderr)
         return 2
-    print(f"{abut.NAME}: {len(row)} slices at {pitch:g} um ({' '.join(row)})")
+    if args.kit_cells:
+        placed = [cell for row in rows for cell in row]
+        print(f"{abut.KIT_NAME}: {sum(not cell.kit for cell in placed)} slices and {sum(cell.kit for cell in placed)} "
+              f"kit cells, a row and {len(rows) - 1} corner islands")
+        for row in rows:
+            print(f"  {' '.join(str(cell) for cell in row)}")
+    else:
+        print(f"{abut.NAME}: {len(row)} slices at {pitch:g} um ({' '.join(row)})")
     for path in paths:
         print(path)
     return 0
@@ -188,18 +220,27 @@ def main(argv=None):
     rules.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the built GDS files")
     rules.add_argument("--out", type=Path, default=Path("build/esd-drc"), help="folder for the report")
 
-    edges = commands.add_parser("edge-check", help="the edge rule on built slices: every shape but the rails "
-                                                   "half its layer's spacing from the side edges")
+    edges = commands.add_parser("edge-check", help="the edge rule on built slices: every shape but the rails and "
+                                                   "the kit's guard bands keeps its layer's clearance from the "
+                                                   "side edges")
     edges.add_argument("--cell", action="append", help="only this slice (repeatable; default every slice)")
     edges.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the built GDS files")
     edges.add_argument("--pitch", type=float, help="pitch in um (default: the width of each slice's prBoundary)")
     edges.add_argument("--out", type=Path, default=Path("build/edge-check"), help="folder for the reports")
 
+    commands.add_parser("kit-edge", help="the guard bands and the edge clearances that the kit's IO cells ask of a "
+                                         "slice, read from sg13g2_io's GDS and LEF")
+
     array = commands.add_parser("abut", help="the abutment array dr_abut from the built slices: every ordered pair "
                                              "of slice types side by side once")
     array.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the built slice GDS files")
     array.add_argument("--out", type=Path, default=Path("build"), help="folder for gds/, cells/ and lef/")
-    array.add_argument("--pitch", type=float, help="slice pitch in um (default: the kit's 16 mA pad width)")
+    array.add_argument("--pitch", type=float, help="slice pitch in um (default: the kit's 16 mA pad width; with "
+                                                   "--kit, each slice's prBoundary width)")
+    # the top-level --kit names the process kit, so this flag keeps a dest of its own
+    array.add_argument("--kit", dest="kit_cells", action="store_true",
+                       help="write dr_abut_kit instead: every slice, drawn and mirrored, beside the kit's fillers, "
+                            "supply pads and corner")
 
     args = parser.parse_args(argv)
     if args.command == "esd-drc":
@@ -222,6 +263,9 @@ def main(argv=None):
         kit = kitreader.load(args.kit)
         if args.command == "prove":
             print(prove_slice(kit, args.slice))
+            return 0
+        if args.command == "kit-edge":
+            print(kit_edge_table(kit))
             return 0
         pitch = args.pitch if args.pitch is not None else kit.default_pitch
         if args.command == "site":

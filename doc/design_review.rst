@@ -5,7 +5,8 @@ The plan was reviewed three times. The first review (findings R1 to R17) worked 
 plan with small ngspice probes on the kit's models. The second (cases S1 to S5) read the plan and the
 specification without simulating. The third (T1 to T9) read the plan as changed after the second and
 an HBM probe; T9 came from a front-end delay sketch made beside it. The project's ESD rule deck added
-one more case (E1) when it first ran on a slice. The table gives each failing case, its severity, the
+one more case (E1) when it first ran on a slice. A review of the kit-edge rule (V1 to V8) measured
+every macro of sg13g2_io at its edges and ran the kit's DRC on rows of slices and kit cells. The table gives each failing case, its severity, the
 fix taken and what now covers it. Where the part is not built yet, the pending row in signoff/pending
 stands until it is, and holds the rule that the part must meet.
 
@@ -267,6 +268,89 @@ Third review
      - ``dr_diode_secondary`` at one stripe; ``dr_schmitt_hv``; rows ``front_end_rise`` and
        ``front_end_fall`` (401 and 443 ps at typ against 83 and 450 ps) beside ``front_end_kit_rise``
        and ``front_end_kit_fall``; tests/test_front_end.py
+
+Review of the kit-edge rule
+---------------------------
+
+A row of sg13g2_IOPadIn, dr_input_3v3 and sg13g2_Filler1000 failed the kit's DRC at each seam where a
+kit cell stood left of the slice, and a first fix that read only sg13g2_Filler200 was found short.
+The table keeps the review's findings with what now covers each; doc/slices.rst (Edge rule, dr_abut_kit)
+describes the rule and the array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 22 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule taken
+     - Covered by
+   * - V1
+     - Filler200 reaches least of the kit's cells; the wider fillers, every pad and the corner reach
+       0.62 um (NWell) and 0.18 um (pSD) with wide Metal1, so a clearance read from Filler200 alone
+       fails NW.f beside Filler1000, the pads and the corner, and M1.f beside Filler4000.
+     - serious
+     - each layer's clearance is the largest need over every macro of sg13g2_io (kit_edge.read_needs)
+     - tests/test_kit_edge.py (``test_needs``, ``test_larger_reach_sets_the_need`` in both orders);
+       drc of dr_abut_kit, which holds fillers of three widths, two kit pads and the corner, in
+       signoff/abut_kit.toml (``make signoff-abut-kit``, not a step of .ci/run: signoff/pending)
+   * - V2
+     - Only layers crossing the edge were counted; sg13g2_IOPadIOVss's wide Metal2 plate at its edge
+       breaks Mn.f against a slice's Metal2 at 0.3 um.
+     - serious
+     - the kit shape's signed distance to its edge, inside as well as across, and the wide-metal
+       spacing where the kit shape is over 10 um wide (Metal2 clearance 0.6 um)
+     - tests/test_kit_edge.py (``test_needs``, ``test_wide_metal2_at_the_edge``, ``test_window``);
+       drc of dr_abut_kit
+   * - V3
+     - The kit's NWell bands are tied to iovdd only inside sg13g2_IOPadIOVdd; a slice that keeps clear
+       of them leaves a run of kit cells between two slices with a floating well that neither DRC nor
+       LVS flags.
+     - serious
+     - every slice continues the kit's guard bands at both side edges, at heights, layers and rails
+       read from the kit's GDS and LEF (kit_edge.read_bands, band_rails), and ties each to its rail
+       (guard.left_edge)
+     - tests/test_kit_edge.py (``test_bands``, ``test_band_tied_in_another_pad``,
+       ``test_band_tied_to_two_rails``, ``test_band_tied_to_no_rail``), tests/test_guard.py
+       (``test_one_tie_per_band`` and the band geometry); lvs of every slice in .ci/run, and of
+       dr_abut_kit in signoff/abut_kit.toml
+   * - V4
+     - The corner crosses only its right and top edges, so one placement of it checks one side of a
+       slice.
+     - serious
+     - dr_abut_kit puts the corner on either side of every slice type, drawn and mirrored; the
+       corner's need is read at its right and top edges
+     - tests/test_abut_kit.py; tests/test_kit_edge.py (``test_abutting_edges_of_the_kit``); drc of
+       dr_abut_kit
+   * - V5
+     - The well clearance did not say which nets meet; NW.b1 (1.8 um) applies between wells of
+       different nets.
+     - serious
+     - NW.b1 for every well beside the kit's (NWell clearance 2.42 um); the slice's own bands join
+       the kit's of their net
+     - tests/test_edge.py (``test_limits_are_the_kit_cells_need``,
+       ``test_half_spacing_is_not_enough_beside_the_kit``)
+   * - V6
+     - The fillers and the corner tie both vss and iovss to the substrate in the kit's CDL, while the
+       slices keep vss apart under the digital marker.
+     - minor
+     - dr_abut_kit's schematic instances the kit cells with their CDL subcircuits, which join vss to
+       iovss wherever a kit cell stands
+     - lvs of dr_abut_kit in signoff/abut_kit.toml
+   * - V7
+     - Filler200's TopMetal1 and TopMetal2 overhang its edges on the rail bands; a per-layer reach would
+       push every top-metal shape about 2 um in, the rails included.
+     - minor
+     - rails on the same band are exempt on their own metals; the overhang sets the clearance of the
+       other top-metal shapes (TopMetal2 2.5 um, which the bond-pad plate at 5 um keeps)
+     - tests/test_edge.py (``test_rail_band_is_exempt_on_its_own_metal``)
+   * - V8
+     - The least-pitch proof must hold the kit's clearance at both edges.
+     - minor
+     - the placer's edge rows and the z3 proof read the same edge halo (``Footprint.edge``)
+     - tests/test_place.py (``test_edge_halo_keeps_the_kit_need_and_the_guard_bands``),
+       tests/test_prove.py; ``deft-ring prove`` in .ci/run
 
 Found by the ESD rule deck
 --------------------------

@@ -253,3 +253,51 @@ dr_clamp_hv without its decoupling capacitor, extracted, peaked at 3.72 V at the
 first nanosecond and settled at 3.08 V. Two, three and four sg13_hv_nmos fingers of 20 by 13.5 um
 across the rail (about 2.4, 3.6 and 4.8 pF) gave 3.28, 3.19 and 3.13 V, the last being the settled
 value at the end of the ramp.
+
+OpenROAD's pad flow with a slice
+--------------------------------
+
+Recorded in the plan's kit notes and not repeated for this commit: OpenROAD's pad commands, in the
+order of the ihp-sg13g2 platform's pad script of OpenROAD-flow-scripts, were run on a small top with
+kit pads and two dr_input_3v3 (LEF and Liberty as then committed). place_pads accepted the slice on
+rows of the 1 um fake site although its LEF names dr_ioSite, place_io_fill filled the gaps with the
+kit's fillers, connect_by_abutment joined the slice's rail pins to its neighbours' with no net
+conflict, and place_bondpad put the kit's 70 um bond pad over the slice's pad pin. The script's
+place_bondpad selects pads by the instance-name pattern sg13g2_IOPad*, so a slice instance named
+otherwise gets no bond pad, without a message. No DRC, LVS or routing was run there. The same row drawn
+in KLayout (sg13g2_IOPadIn, dr_input_3v3 twice, sg13g2_Filler1000, dr_input_3v3, sg13g2_IOPadIn)
+failed the kit's DRC at each seam where a kit cell stood left of a slice: NW.c and NW.f at 0.62 um and
+M1.f at 0.24 um inside the slice.
+
+The kit's IO cells at their side edges
+--------------------------------------
+
+Read with deft_ring/kit_edge.py from sg13g2_io.gds and sg13g2_io.lef (``deft-ring kit-edge``), on
+every macro of the library. Every pad and filler carries five guard bands across its side edges,
+below Metal2: NWell with n+ Activ and Metal1 at 5.38 to 61.62 um (iovdd, under the iovss bands),
+p+ Activ under pSD with Metal1 at 64.82 to 140.35 um (iovss), NWell at 147.73 to 149.27 um (iovdd),
+p+ at 156.67 to 157.33 um (vss) and NWell at 166.23 to 167.77 um (vdd). The pads hold the same
+cross-section at both edges; the fillers differ in detail. sg13g2_Filler200's NWell reaches only 0.24
+and 0.5 um across its edges and its Activ stops 0.22 um inside, where the other cells' NWell reaches
+0.62 um and their Activ runs to the edge; sg13g2_Filler200 and sg13g2_Filler400 draw the vss band's
+Metal1 up to 2 um tall and split the iovss band in three. Traced through Via1 to TopMetal2 in every
+flattened sg13g2_IOPad* macro, the NWell band at 5.38 um reaches a rail pin (iovdd) only in
+sg13g2_IOPadIOVdd; the others are tied in most pads, each by a Metal2 column 0.21 um inside the
+cell's edge (the iovdd band at 148 um down to the iovdd band at 119 um, the vss and vdd bands in place).
+
+The corner's rail pins reach only its right and top edges, where it carries the same bands. Beside
+these edges, sg13g2_Filler200 overhangs TopMetal1 by 0.34 um and TopMetal2 by 0.5 um on the rail
+bands, sg13g2_IOPadIOVss has a Metal2 plate over 10 um wide touching its left edge, and
+sg13g2_IOPadIOVdd has TopVia2 cuts 0.5 um inside its edge. The clearances that follow are in
+doc/slices.rst (Edge rule). The read takes about 3 s for the bands (fifteen pads flattened and
+traced) and 3 s for the clearances on this machine.
+
+A row drawn in KLayout from the kit's GDS and the slices built on commit 7e74829 with the guard bands
+added (sg13g2_Corner, dr_input_3v3, sg13g2_Filler1000, dr_input_3v3 mirrored, sg13g2_Filler200,
+dr_rail_iovdd, sg13g2_IOPadIOVss, dr_rail_vdd mirrored, sg13g2_Filler4000, dr_input_3v3,
+sg13g2_IOPadVss, dr_rail_iovdd mirrored, sg13g2_Corner mirrored; 1,026 um) passed the kit's DRC
+(run_drc.py without density, two processes) with no violation, in 4 min 15 s wall. Where the slices
+kept only half of each spacing from their edges, the same seams failed NW.c, NW.f and M1.f inside
+the slice (the section above). The slices alone, with the guard bands drawn to
+their edges, first failed NW.e, pSD.c1 and Act.d: a band's Activ must stay NW.e or pSD.c1 inside its
+well or implant where these end at the slice's edge, and a thin band's Activ needs the least area.

@@ -16,9 +16,10 @@ Placement
 Every leaf is a box grown on all four sides by its halo: for each drawn layer, half the largest spacing
 rule of that layer (wells and implants to their neighbours included, such as NW.b1 and TGO.e) less the
 distance by which the leaf keeps that layer inside its box. Two grown boxes may touch but not overlap,
-so any two leaves keep every layer's spacing, and a grown box inside the slice keeps every shape half
-its spacing from the side edges, which lets any two slices abut in either order. A layer that has no
-known rule stops the build.
+so any two leaves keep every layer's spacing. From the slice's side edges a leaf keeps its edge halo
+instead: for each drawn layer, what the edge rule and the guard bands there ask of that layer
+(``guard.keep``, see Edge rule below) less the leaf's inset of it. A layer that has no known rule
+stops the build.
 
 The placement problem is a list of named rows, which the z3 proof reads too:
 
@@ -28,7 +29,7 @@ The placement problem is a list of named rows, which the z3 proof reads too:
    * - Row
      - Meaning
    * - ``edge:left:P``, ``edge:right:P``
-     - P's grown box lies inside the pitch
+     - P's box grown by its edge halo lies inside the pitch
    * - ``floor:P``, ``core_edge:P``
      - P's grown box lies above the bond-pad pin (y = 3 um) and below the core edge
    * - ``near_pad:P``
@@ -115,22 +116,145 @@ layer's drawn extent less the signal pins, so that the Metal3 stub stays reachab
 Edge rule
 ---------
 
-Every shape of a slice other than the rails keeps at least half the largest spacing that applies to
-its layer from the slice's left and right edges, so that any two slices abut cleanly in either order.
-The placer keeps the rule through the leaf halos and the router through its margin at the side edges.
-The limit of each layer comes from the kit's rule table through ``SPACING_RULES`` in
-deft_ring/slices.py, which names the rules of every drawn layer, wells and implants to their
-neighbours included (half of M1.f is 0.3 um for Metal1, half of NW.b1 is 0.9 um for NWell).
-Recognition, pin and text layers have no limit. Rails are exempt on their own band's metal within the
-band's span only, so the same metal off the band and any other metal across the band are measured.
+A slice abuts other slices in either order, and the kit's cells: OpenROAD's pad flow places the kit's
+fillers and corner between pads, and users mix the kit's supply and analog pads into a bank. The kit's
+cells keep a convention of their own at their side edges. They carry guard bands across the edge,
+which a slice continues, and some of their shapes reach across the edge or lie near it, which every
+other shape of a slice keeps clear of. deft_ring/kit_edge.py reads both from the kit's sg13g2_io GDS
+and LEF at build time; ``deft-ring kit-edge`` prints what it reads.
+
+Guard bands
+~~~~~~~~~~~
+
+The bands are the shapes below Metal2 that the pitch macro sg13g2_IOPadInOut16mA carries across both
+its side edges (its cross-section on a line just inside each edge, which must be the same at both),
+grouped under the Metal1 span each lies on. A band's rail is found by tracing its Metal1 through Via1
+to TopMetal2 inside every sg13g2_IOPad* macro, each flattened, to a rail pin of the kit's LEF; every
+pad that ties a band must tie it to the same rail, and a band that no pad ties stops the build. The
+kit ties its NWell band at 5.38 um to iovdd only inside sg13g2_IOPadIOVdd and reaches every other cell
+by abutment (design review V3).
+
+.. list-table:: The kit's guard bands as ``deft-ring kit-edge`` reads them on this machine's kit
+   :header-rows: 1
+
+   * - Rail
+     - Metal1 at the edge (um)
+     - Well or implant (um), reach across the kit cell's edge
+     - Tie in a slice
+   * - iovdd
+     - 6.0 to 61.0
+     - NWell 5.38 to 61.62, 0.62 um
+     - Metal2 strap up to the iovdd band at 66 um
+   * - iovss
+     - 65.0 to 140.17
+     - pSD 64.82 to 140.35, 0.18 um
+     - in place under the iovss band at 126 um
+   * - iovdd
+     - 148.42 to 148.58
+     - NWell 147.73 to 149.27, 0.62 um
+     - Metal2 strap down to the iovdd band at 119 um, in the second column
+   * - vss
+     - 156.92 to 157.08
+     - pSD 156.67 to 157.33, 0.18 um
+     - in place under the vss band; under DigiBnd
+   * - vdd
+     - 166.92 to 167.08
+     - NWell 166.23 to 167.77, 0.62 um
+     - in place under the vdd band
+
+deft_ring/guard.py draws every band at both side edges of every slice on the kit's heights: its
+Metal1 from the edge inward (at least one Metal2 landing high, 0.38 um, about the kit's centre), its
+well or implant from the edge, its Activ inside these by NW.e or pSD.c1 and an Activ space from the
+kit's Activ, which runs to the kit cell's edge (Activ grows about its centre on a thin band to the
+least area, Act.d), one column of contacts, and a tie from the Metal1 to a Metal3 band of its rail:
+a Via1, a Metal2 landing and a Via2 in place where such a band lies over it, or a Metal2 strap to the
+nearest one. Ties take the first Metal2 column, at the Metal2 clearance from the edge, in which they
+keep Mn.b from the ties of other nets, so the iovdd strap of the band at 148 um, which passes the iovss
+tie, takes the second. A p+ band of a ground other than the substrate's (vss) lies under the kit's
+digital marker, as the core-side logic does, so that its taps do not join vss to iovss in the slice.
+A kit cell beside a slice then meets a band of its own net, and a run of kit cells between two slices,
+which ties no band of its own, is held by the slices on either side.
+
+Clearance
+~~~~~~~~~
+
+Every other shape of a slice keeps its layer's clearance (``guard.clearance``) from the side edges:
+the larger of half the largest spacing of that layer, so that two slices abut, and the need of the
+kit's cells, on the 5 nm grid. The need of a layer is the largest over every macro of sg13g2_io and
+each of its abutting edges (those that all four rails' pins reach: left and right of a pad or filler,
+right and top of the corner) of a kit shape's signed distance across its edge (negative inside the
+cell, down to 3 um in) plus the spacing between the two layers: the same layer's spacing, the
+wide-metal spacing (M1.f, Mn.f) where the kit shape is over 10 um wide, NW.b1 between wells, whose
+nets a slice cannot know to be the same, and NWell to Activ (NW.d1, NW.f1), pSD to Activ (pSD.d) and
+ThickGateOx to Activ (TGO.b) across layers. ``kit_edge.PAIRS`` names these rules. The rails on the
+kit's bands are exempt on their own metals, so the 0.34 and 0.5 um by which sg13g2_Filler200's
+TopMetal1 and TopMetal2 overhang its edges on the bands do not push the rails in; they still set the
+clearance of every other top-metal shape.
+
+.. list-table:: Clearances that the kit's cells raise above half the spacing, ``deft-ring kit-edge`` on this machine's kit
+   :header-rows: 1
+
+   * - Layer
+     - Half the spacing (um)
+     - Clearance (um)
+     - Set by
+   * - NWell
+     - 0.9
+     - 2.42
+     - the corner's NWell band 0.62 um across its edge, plus NW.b1 (1.8 um)
+   * - Activ
+     - 0.31
+     - 1.24
+     - the same band, plus NW.f1 (0.62 um)
+   * - pSD
+     - 0.155
+     - 0.49
+     - the corner's pSD 0.18 um across its edge, plus pSD.b (0.31 um)
+   * - Metal1
+     - 0.3
+     - 0.6
+     - the corner's Metal1, over 10 um wide at its edge, plus M1.f
+   * - Metal2
+     - 0.3
+     - 0.6
+     - sg13g2_IOPadIOVss's Metal2 plate at its left edge, plus Mn.f (design review V2)
+   * - Metal3 to Metal5
+     - 0.3
+     - 0.6
+     - the corner's rail bands, plus Mn.f
+   * - TopMetal1
+     - 0.82
+     - 1.98
+     - sg13g2_Filler200's TopMetal1 0.34 um across its edge, plus TM1.b
+   * - TopMetal2
+     - 1.0
+     - 2.5
+     - sg13g2_Filler200's TopMetal2 0.5 um across its edge, plus TM2.b
+   * - TopVia2
+     - 0.53
+     - 0.56
+     - sg13g2_IOPadIOVdd's TopVia2 0.5 um inside its edge, plus TV2.b
+
+The placer keeps the clearance and the guard bands through the leaves' edge halos, the router
+through its margin at the side edges (the largest clearance of Metal1 to Metal3, 0.6 um) and the
+guard bands' Metal1 and Metal2 as fixed shapes of their nets, the rails' cut arrays through their
+own margin, and the z3 proof of the least pitch reads the same edge rows as the placer (design review
+V8). The rule is symmetric, since every kit cell reaches its two edges alike, so a mirrored slice
+keeps it too.
+
+Edge check
+~~~~~~~~~~
 
 ``deft-ring edge-check`` (``make edge-check``, and a step of .ci/run after the ESD rule deck) reads
 each built slice from build/gds and measures it at the width of its prBoundary, or at ``--pitch``
-where given. It reports every piece of a shape that lies within its layer's limit of a side edge, and
-every shape that lies outside the slice's box, with its layer, its box and the clearance needed, in
-build/edge-check/{cell}.txt, and prints one summary line a slice. ``--cell`` chooses slices, and by
-default every slice recipe is checked. tests/test_edge.py covers the limits on both edges, the rail
-exemption and the failures below.
+where given. It reports every piece of a shape that lies within its layer's clearance of a side edge,
+and every shape that lies outside the slice's box, with its layer, its box and the clearance needed,
+in build/edge-check/{cell}.txt, and prints one summary line a slice. ``--cell`` chooses slices, and by
+default every slice recipe is checked. Rails are exempt on their own band's metal within the band's
+span, and the guard bands exactly as guard.py draws them on the layers the kit's bands carry; their
+contacts and ties keep the rule, and the same metal off the band or any other layer across it is
+measured. tests/test_edge.py covers the clearances on both edges, a shape at half the spacing that the
+kit's need rejects, the rail and guard-band exemptions and the failures below.
 
 .. list-table::
    :header-rows: 1
@@ -140,13 +264,17 @@ exemption and the failures below.
    * - 0
      - every slice is clean
    * - 1
-     - a shape lies within its limit of a side edge or outside the slice
+     - a shape lies within its clearance of a side edge or outside the slice
    * - 2
      - the check cannot run: the GDS is missing or unreadable, it has no cell of the slice's name or
        another database unit than the build's, a drawn layer has no known spacing rule or is not in the
        kit's layer table, the prBoundary is not one box from the origin to the pitch and the slice
-       height (without ``--pitch``), the pitch is not a whole number of sites, or nothing is drawn on a
-       layer with a spacing rule
+       height (without ``--pitch``), the pitch is not a whole number of sites, nothing is drawn on a
+       layer with a spacing rule, or the kit's IO library cannot be read
+
+The edge check reads the slice alone. Whether the rule holds beside the kit's cells is what the kit's
+DRC on dr_abut_kit shows (below); a leaf's well drawn inside a band's clearance but on the band's own
+height is exempt here and caught there and by the slice's own DRC.
 
 dr_input_3v3
 ------------
@@ -189,7 +317,7 @@ carries the kit's DigiBnd marker, so that Magic keeps its vss apart from the iov
      - Metal3 to TopMetal1 on the kit's bands
      - 1.2 V domain
 
-.. list-table:: Leaves as placed at 80 um (bottom-left corner of each box)
+.. list-table:: Leaves as placed at 80 um (bottom-left corner of each box), ``deft-ring build`` on 5b43a4a
    :header-rows: 1
 
    * - Part
@@ -198,35 +326,35 @@ carries the kit's DigiBnd marker, so that Magic keeps its vss apart from the iov
      - Mirrored
    * - primary
      - dr_diode_pn
-     - 26.66, 3.155
+     - 28.14, 3.155
      - no
    * - driver
      - dr_driver_hv (ngate on iovss, pgate on iovdd)
-     - 0.3, 37.39
+     - 1.78, 37.39
      - yes
    * - resistor
      - dr_res_secondary
-     - 44.55, 56.95
+     - 46.03, 56.95
      - no
    * - secondary
      - dr_diode_secondary
-     - 40.78, 80.19
-     - yes
+     - 44.34, 80.185
+     - no
    * - receiver
      - dr_schmitt_hv
-     - 47.32, 140.0
+     - 48.8, 140.0
      - no
 
 The pad current reaches the driver through the primary pair's Metal2 plate: a 10 um strap joins the
 bond-pad pin to the plate, a second joins the plate to the driver's drain strap, and a third the drain
-strap to the resistor. The primary pair's well tie leaves the n+ comb's top bar at x 58.36 to 68.36 um
+strap to the resistor. The primary pair's well tie leaves the n+ comb's top bar at x 59.84 to 69.84 um
 and runs on Metal2 up to 4 um into the iovdd band at 66 um, beside the driver, which the placer keeps
-out of its way. The receiver's input and output are one trunk each (rxin at x = 47.5 um from the
-resistor's head through the secondary plate, p2c at x = 61.5 um to the core edge). Of the 2,660 candidate
-wires, with 182,722 conflicting pairs, the router picks 72 that draw shapes, CP-SAT proving the choice
-optimal; 58 of them are supply via stacks, most on the guard rings of the primary pair and the driver
-under the iovss bands. The placement and these counts are those of ``deft-ring build`` on commit
-d1e0689.
+out of its way. The receiver's input and output are one trunk each (rxin at x = 49 um from the
+resistor's head through the secondary plate, p2c at x = 63.5 um to the core edge). The router picks 72
+wires that draw shapes, CP-SAT proving the choice optimal; 66 of them are supply via stacks, most on the
+guard rings of the primary pair and the driver under the iovss bands. The placement and these counts
+are those of ``deft-ring build`` on commit 5b43a4a, where the kit's edge rule (Edge rule above) moved
+every leaf in from the side edges.
 
 The figures below come from ``.ci/run`` on a clean clone of commit d1e0689, which runs ``deft-ring
 build``, ``signoff run signoff/deft_ring.toml`` and ``deft-ring prove --slice dr_input_3v3``.
@@ -241,8 +369,10 @@ build``, ``signoff run signoff/deft_ring.toml`` and ``deft-ring prove --slice dr
    * - Extracted wiring capacitance (signoff ``pex``)
      - 794.8 fF
    * - Least pitch
-     - 58 um, unsat at 57 um on ``edge:left:driver`` and ``edge:right:driver`` (the driver is
-       56.68 um wide with a halo of 0.3 um)
+     - 61 um on 5b43a4a (``deft-ring prove``), unsat at 60 um on ``edge:left:driver`` and
+       ``edge:right:driver``: the driver is 56.68 um wide and keeps 1.78 um from each side edge, its
+       Metal2 from the guard bands' ties. Before the kit's edge rule, 58 um (d1e0689 and 7e74829), with
+       0.3 um from each edge
    * - Placement and wiring time
      - 1.3 s and 9.8 s
    * - p2c after each 6 ns pad step, ESD cards on the diodes (input_toggle)
@@ -351,19 +481,21 @@ use is left open.
      - Least pitch
    * - dr_rail_iovdd
      - ``near_pad:ap`` (20 um), ``strap:ap.vss`` (10 um), ``above:clamp>ap``
-     - ap at (51.36, 18.02), clamp at (0.155, 52.11)
-     - 75 um
+     - ap at (52.805, 18.015), clamp at (1.6, 52.105)
+     - 78 um (75 um before the kit's edge rule)
    * - dr_rail_vdd
      - ``near_pad:ap`` (20 um), ``strap:ap.vss`` (10 um), ``near_core:clamp`` (2 um)
-     - ap at (45.9, 20.0), clamp at (0.155, 73.88)
-     - 69 um
+     - ap at (47.345, 20.0), clamp at (1.6, 73.88)
+     - 72 um (69 um before the kit's edge rule)
 
 ``near_core:P`` is the counterpart of ``near_pad``: P's top lies within the given distance of the core
 edge. It holds the lv clamp up under the vss and vdd bands, which its straps must cross. The hv clamp
 needs no such row, because its straps cross the iovdd bands and the iovss band at 126 um wherever it
 stands above the diodes. The anti-parallel pair stands near the pad edge under the iovss bands and
 reaches the vss band by a strap of 10 um beside the clamp. Both least pitches were proved by
-``deft-ring prove``; they are set by the clamp's width beside the strap's way.
+``deft-ring prove`` on 5b43a4a, and on 7e74829 for the figures before the kit's edge rule; they are set
+by the clamp's width beside the strap's way. The placements are those of ``deft-ring build`` on
+5b43a4a; the kit's edge rule holds each clamp 1.6 um from the left edge where 0.155 um did before.
 
 The supply slices carry no primary diode or driver finger on their pad, so the ESD rule deck, which
 judges those, does not take them (``deft-ring esd-drc`` checks the signal pad slices). Their clamp path
@@ -506,3 +638,87 @@ Of the array's vdd current at typ, the three lv clamps leak 2.7 uA (three times 
 figure), and the rest flows in the four input slices, whose receivers see vdd while iovdd is held at
 0 V; where inside them was not simulated. In the same run the checks of the whole configuration, every slice and
 the array together, took 140 s (drc), 97 s (lvs), 88 s (pex) and 176 s (spec).
+
+dr_abut_kit
+-----------
+
+dr_abut_kit puts every slice type, as drawn and mirrored about its vertical axis, beside the kit's
+cells that OpenROAD's pad flow and a mixed bank place next to pads: sg13g2_Filler200,
+sg13g2_Filler1000 and sg13g2_Filler4000, and sg13g2_IOPadIOVss and sg13g2_IOPadVss, the two kit
+pads that pass Magic LVS on their own, each once on either side of each slice orientation; and
+sg13g2_Corner, whose bands cross only its right and top edges, on either side (design review V4).
+``deft-ring abut --kit`` runs in ``make build`` after ``deft-ring abut`` and computes the order from
+the slice recipes and that list of kit cells, so a new recipe lengthens the array with no other
+change:
+
+* the main row: Filler200, then for each slice type, drawn (N) and then mirrored (FN), the group
+  S Filler1000 S Filler4000 S IOPadIOVss S IOPadVss S Filler200, so that each slice orientation has
+  every kit cell once on its left and once on its right (60 seams for three types);
+* an island of corner, slice and mirrored corner for each slice orientation, 20 um above the row and
+  20 um apart (12 seams).
+
+For the three slice types that is 36 slices and 43 kit cells, the row 3,517 um long, 1.34 mm2 in all.
+The kit cells are read from the kit's sg13g2_io GDS at build time and placed under their own names,
+with only the subcells they hold; their widths and rail pins come from the kit's LEF. The schematic,
+build/cells/dr_abut_kit.spice and committed as cells/dr_abut_kit.spice, is written from the same order,
+with each kit cell's ports in the order of its .SUBCKT line in the kit's CDL. It includes the slices'
+schematics and the kit's CDL under ``$PDK_ROOT``, since signoff reads the subcircuits of the kit's
+standard cells only and a configuration that lists the array alone has no other cell. The kit's
+fillers, corner and supply pads tie both vss and iovss to the substrate in that CDL (ptap1 to sub!), so
+the two are one net wherever a kit cell stands (design review V6). Each slice position's pad and core
+pin are ports (pad_N and p2c_N, N counting every cell across the row and the islands), and one piece of
+each rail is labelled in the row and in each island, which the configuration names as joined.
+tests/test_abut_kit.py covers the order (every slice orientation with every kit cell on both sides,
+the corner on both), the schematic of a made-up order with a kit CDL in another port order, and the
+failures: a kit cell missing from the GDS, LEF or CDL, a garbled .SUBCKT line, a kit cell with a
+signal port, a pitch other than the slices' and a slice's GDS missing.
+
+The array is judged by its own configuration, signoff/abut_kit.toml, which ``make signoff-abut-kit``
+runs, and not by signoff/deft_ring.toml or .ci/run: it is mostly the kit's own cells (each corner holds
+172,000 contacts), flattened to about 300 MB of GDS, and its drc and lvs took half an hour each. CI
+checks only that the committed schematic is the one just built (``rebuilt`` in
+signoff/deft_ring.toml). signoff/pending keeps the row ``plan:signoff:dr_abut_kit`` until the array can
+stand in the slices' configuration.
+
+.. list-table:: dr_abut_kit on 5b43a4a
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Wall time
+   * - signoff drc (``--only drc``, four KLayout runs on four cores)
+     - pass, no violation
+     - 1,837 s; the maximal deck alone 1,792 s on one core, 47 CPU minutes in all
+   * - signoff lvs (``--only lvs``)
+     - pass; 696 devices and 28 ports match, the rail pieces taken as joined
+     - 1,796 s, Magic reading the flattened GDS for about 13 minutes
+   * - the kit's DRC (run_drc.py without density, two processes, deep mode)
+     - no violation
+     - 306 s
+
+A shorter row drawn by hand before the array existed (doc/kit_notes.rst, The kit's IO cells at their
+side edges) and the slices with their guard bands passed the kit's DRC alone as well.
+
+A bank with OpenROAD's pad flow
+-------------------------------
+
+OpenROAD's pad commands, in the order of the ihp-sg13g2 platform's pad script of
+OpenROAD-flow-scripts (make_io_sites, place_pads, place_corners, place_io_fill,
+connect_by_abutment, place_bondpad), place the slices from their LEF as they place the kit's pads
+(doc/kit_notes.rst, OpenROAD's pad flow with a slice). A slice then stands beside these kit cells:
+
+* sg13g2_Filler200 to sg13g2_Filler10000, which place_io_fill puts in every gap of a row;
+* sg13g2_Corner at each end of a row, whose bands cross only its right and top edges;
+* any of the kit's pads that the bank mixes in, its supply and analog pads most of all.
+
+Every slice continues the kit's guard bands and keeps the kit's clearance at both its side edges
+(Edge rule above), so it abuts each of these in either orientation. dr_abut_kit (below) holds the
+kit cells that the kit's DRC is run against: the fillers of three widths, the two supply pads that
+pass Magic LVS on their own, and the corner. The slices sit on dr_ioSite in their LEF and on the
+platform's 1 um fake site in OpenROAD alike, since the pitch is a whole number of the kit's 1 um site.
+
+The platform's pad script picks the pads that get a bond pad by the instance-name pattern
+sg13g2_IOPad* in place_bondpad. A slice instance named otherwise gets no bond pad, and OpenROAD says
+nothing of it, so a bank script lists its own pads to place_bondpad, or names the instances to match.
+No bank has been routed, or run through DRC and LVS in OpenROAD, yet (signoff/pending,
+``plan:bank:openroad_pad_flow``).

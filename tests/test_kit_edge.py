@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from conftest import pdk_root_path
-from deft_ring import guard, kit_edge
+from deft_ring import cli, guard, kit_edge
 from deft_ring import kit as kitreader
 from deft_ring.kit import PITCH_MACRO, KitError, Macro, Rect
 from cases import kit_edge_cells as cells
@@ -237,3 +237,19 @@ def test_filler_without_boundary(kit, tmp_path):
                                                   boundary=False)])
     with pytest.raises(KitError, match="sg13g2_Filler200 has no prBoundary.boundary"):
         kit_edge.read(made)
+
+
+# command line
+
+def test_command_line_prints_bands_and_clearances(capsys):
+    assert cli.main(["kit-edge"]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("NWell") >= 4 and "NWell 5.38 to 61.62 (reach 0.62)" in printed
+    lines = [line.split() for line in printed.splitlines()]
+    assert ["NWell", "2.420", "sg13g2_Corner", "right", "edge,", "NWell", "at", "0.62,", "NW_b1"] in lines
+    assert ["Metal2", "0.600", "sg13g2_IOPadIOVss", "left", "edge,", "Metal2", "at", "0,", "Mn_f"] in lines
+
+
+def test_command_line_wrong_kit(capsys):
+    assert cli.main(["--kit", "nokit", "kit-edge"]) == 2
+    assert "kit nokit is not supported" in capsys.readouterr().err

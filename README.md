@@ -30,11 +30,14 @@ typed into the project.
 | `signoff` | the project's sign-off |
 
 `make` also places and wires every slice (the input slice dr_input_3v3 and the supply slices
-dr_rail_iovdd and dr_rail_vdd with their rail clamps), then writes the abutment array dr_abut from them
-with `deft-ring abut` (see Slices, section dr_abut). `deft-ring prove --slice dr_input_3v3` prints the
-least pitch at which a slice's leaves fit, proved with z3, and `make PITCH=57` is refused below it.
-`make edge-check` measures every built slice against the edge rule, so that any two slices abut in
-either order (see Slices, section Edge rule).
+dr_rail_iovdd and dr_rail_vdd with their rail clamps), then writes from them the abutment array dr_abut
+with `deft-ring abut` and the kit abutment array dr_abut_kit, every slice beside the kit's fillers,
+supply pads and corner, with `deft-ring abut --kit` (see Slices, sections dr_abut and dr_abut_kit).
+`deft-ring prove --slice dr_input_3v3` prints the least pitch at which a slice's leaves fit, proved with
+z3, and `make PITCH=60` is refused below it. Every slice continues the guard bands of the kit's IO
+cells at its side edges and keeps every other shape clear of what those cells need, read from the
+kit's GDS and LEF at build time (`deft-ring kit-edge` prints both); `make edge-check` measures every
+built slice against that edge rule (see Slices, section Edge rule).
 
 `make esd-drc` runs the project's ESD layout rules (deft_ring/drc/esd.py) on every leaf that carries
 the zap current and every signal pad slice: complete contact rows on the primary diodes and driver fingers, straps
@@ -57,6 +60,8 @@ the whole flow as CI does.
 | Path | Contents |
 |---|---|
 | deft_ring/kit.py | kit reader |
+| deft_ring/kit_edge.py | the kit's IO cells at their side edges: guard bands and clearances, from their GDS and LEF |
+| deft_ring/guard.py | the guard bands drawn at a slice's side edges, and the edge rule |
 | deft_ring/liberty.py | reader of the timing tables in the kit's IO Liberty files |
 | deft_ring/leaf/ | leaf generators; mos.py places MOS finger blocks from the SG13_dev PCells |
 | deft_ring/slices.py | slice recipes, leaf footprints and halos |
