@@ -47,9 +47,9 @@ signoff-leaf: build
 signoff-slices: characterise
 	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/deft_ring.toml
 
-# dr_abut_kit beside the kit's cells: about an hour of drc and lvs, so not a step of .ci/run
+# dr_abut_kit beside the kit's cells: its drawn checks, about an hour and a half, so not a step of .ci/run
 signoff-abut-kit: build
-	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/abut_kit.toml
+	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/abut_kit.toml --only drawn
 
 clean:
 	rm -rf build

@@ -116,12 +116,8 @@ def own_width(kit, layout, top):
     return (box if not box.empty() else top.dbbox()).width()
 
 
-def read_slice(kit, name, gds, cells, pitch):
-    """A built slice, checked against its schematic's ports and the array's pitch, or its own width if pitch is None."""
-    path = Path(gds) / f"{name}.gds"
-    if not path.is_file():
-        raise AbutError(f"{path}: no built GDS of {name}; run deft-ring build --cell {name}")
-    ports = subckt_ports(Path(cells) / f"{name}.spice", name)
+def read_layout(path):
+    """A GDS file read whole, at the array's database unit."""
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -129,6 +125,16 @@ def read_slice(kit, name, gds, cells, pitch):
         raise AbutError(f"{path}: not a readable GDS ({error})") from None
     if abs(layout.dbu - DBU) > 1e-12:
         raise AbutError(f"{path}: database unit {layout.dbu:g} um, not the {DBU:g} um of the array")
+    return layout
+
+
+def read_slice(kit, name, gds, cells, pitch):
+    """A built slice, checked against its schematic's ports and the array's pitch, or its own width if pitch is None."""
+    path = Path(gds) / f"{name}.gds"
+    if not path.is_file():
+        raise AbutError(f"{path}: no built GDS of {name}; run deft-ring build --cell {name}")
+    ports = subckt_ports(Path(cells) / f"{name}.spice", name)
+    layout = read_layout(path)
     if not layout.has_cell(name):
         raise AbutError(f"{path}: no cell {name}")
 
@@ -411,13 +417,7 @@ def read_kit_cells(kit, names, gds, lef, cdl):
     for path, view in ((gds, "GDS"), (cdl, "CDL")):
         if not path.is_file():
             raise AbutError(f"{path}: the kit's {view} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise AbutError(f"{gds}: not a readable GDS ({error})") from None
-    if abs(layout.dbu - DBU) > 1e-12:
-        raise AbutError(f"{gds}: database unit {layout.dbu:g} um, not the {DBU:g} um of the array")
+    layout = read_layout(gds)
     boundary = layout.find_layer(*kit.layer("prBoundary.boundary"))
 
     cells = {}

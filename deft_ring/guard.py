@@ -41,6 +41,7 @@ def up(kit, value):
 
 
 def half_spacing(kit, layer):
+    # slices imports this module for the leaves' edge halos, so its spacing table is read at call time
     from .slices import layer_spacing
     return layer_spacing(kit, layer) / 2
 

@@ -673,12 +673,13 @@ the corner on both), the schematic of a made-up order with a kit CDL in another 
 failures: a kit cell missing from the GDS, LEF or CDL, a garbled .SUBCKT line, a kit cell with a
 signal port, a pitch other than the slices' and a slice's GDS missing.
 
-The array is judged by its own configuration, signoff/abut_kit.toml, which ``make signoff-abut-kit``
-runs, and not by signoff/deft_ring.toml or .ci/run: it is mostly the kit's own cells (each corner holds
-172,000 contacts), flattened to about 300 MB of GDS, and its drc and lvs took half an hour each. CI
-checks only that the committed schematic is the one just built (``rebuilt`` in
-signoff/deft_ring.toml). signoff/pending keeps the row ``plan:signoff:dr_abut_kit`` until the array can
-stand in the slices' configuration.
+The array is judged by its own configuration, signoff/abut_kit.toml, and not by
+signoff/deft_ring.toml or .ci/run: it is mostly the kit's own cells (each corner holds 172,000
+contacts), flattened to about 300 MB of GDS, and its drc and lvs took half an hour each.
+``make signoff-abut-kit`` runs its drawn checks (``--only drawn``: drc, lvs, pex and original), which
+ends SIGNOFF PARTIAL, since the array has no bench of its own and is not signed off. CI checks only that
+the committed schematic is the one just built (``rebuilt`` in signoff/deft_ring.toml). signoff/pending
+keeps the row ``plan:signoff:dr_abut_kit`` until the array can stand in the slices' configuration.
 
 .. list-table:: dr_abut_kit on 5b43a4a
    :header-rows: 1

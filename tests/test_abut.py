@@ -7,7 +7,7 @@ import pytest
 
 from deft_ring import abut, cli
 from deft_ring import kit as kitreader
-from cases.abut_layouts import PITCH, made_up_slice
+from cases.abut_layouts import PITCH, joined, made_up_slice
 
 INPUT = ["pad", "p2c", "iovdd", "iovss", "vdd", "vss"]
 RAIL = ["iovdd", "iovss", "vdd", "vss"]
@@ -16,17 +16,6 @@ RAIL = ["iovdd", "iovss", "vdd", "vss"]
 @pytest.fixture(scope="module")
 def kit():
     return kitreader.load()
-
-
-def joined(text):
-    """SPICE lines with their "+" lines joined on."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            lines[-1] += line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 # order

@@ -8,7 +8,7 @@ import pytest
 from deft_ring import abut, cli
 from deft_ring import kit as kitreader
 from deft_ring.abut import Placed
-from cases.abut_layouts import made_up_slice
+from cases.abut_layouts import joined, made_up_slice
 from cases.kit_layouts import CDL, LEF, made_up_kit
 
 INPUT = ["pad", "p2c", "iovdd", "iovss", "vdd", "vss"]
@@ -20,17 +20,6 @@ CORNER = "sg13g2_Corner"
 @pytest.fixture(scope="module")
 def kit():
     return kitreader.load()
-
-
-def joined(text):
-    """SPICE lines with their "+" lines joined on."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            lines[-1] += line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def orientations(types):

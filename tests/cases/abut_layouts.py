@@ -36,3 +36,14 @@ def made_up_slice(kit, gds, cells, name, ports, pitch=PITCH, part=(10.0, 10.0, 1
     cells.mkdir(parents=True, exist_ok=True)
     line = subckt if subckt is not None else f".subckt {name} {' '.join(ports)}"
     (cells / f"{name}.spice").write_text(f"* {name}: stand-in slice for tests/test_abut.py\n\n{line}\n.ends {name}\n")
+
+
+def joined(text):
+    """SPICE lines with their "+" lines joined on."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            lines[-1] += line[1:]
+        else:
+            lines.append(line)
+    return lines
