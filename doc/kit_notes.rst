@@ -280,7 +280,8 @@ p+ at 156.67 to 157.33 um (vss) and NWell at 166.23 to 167.77 um (vdd). The pads
 cross-section at both edges; the fillers differ in detail. sg13g2_Filler200's NWell reaches only 0.24
 and 0.5 um across its edges and its Activ stops 0.22 um inside, where the other cells' NWell reaches
 0.62 um and their Activ runs to the edge; sg13g2_Filler200 and sg13g2_Filler400 draw the vss band's
-Metal1 up to 2 um tall and split the iovss band in three. Traced through Via1 to TopMetal2 in every
+Metal1 1 to 2 um tall where the pads draw it 0.16 to 0.29 um, and the fillers split the iovss band in
+three. Traced through Via1 to TopMetal2 in every
 flattened sg13g2_IOPad* macro, the NWell band at 5.38 um reaches a rail pin (iovdd) only in
 sg13g2_IOPadIOVdd; the others are tied in most pads, each by a Metal2 column 0.21 um inside the
 cell's edge (the iovdd band at 148 um down to the iovdd band at 119 um, the vss and vdd bands in place).

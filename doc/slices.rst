@@ -676,12 +676,13 @@ signal port, a pitch other than the slices' and a slice's GDS missing.
 The array is judged by its own configuration, signoff/abut_kit.toml, and not by
 signoff/deft_ring.toml or .ci/run: it is mostly the kit's own cells (each corner holds 172,000
 contacts), flattened to about 300 MB of GDS, and its drc and lvs took half an hour each.
-``make signoff-abut-kit`` runs its drawn checks (``--only drawn``: drc, lvs, pex and original), which
-ends SIGNOFF PARTIAL, since the array has no bench of its own and is not signed off. CI checks only that
+``make signoff-abut-kit`` runs its drawn checks (``--only drawn``: drc, lvs and pex; kind analog, as
+it has no LEF, logic or Liberty), which ends SIGNOFF PARTIAL, since the array has no bench of its own
+and is not signed off. CI checks only that
 the committed schematic is the one just built (``rebuilt`` in signoff/deft_ring.toml). signoff/pending
 keeps the row ``plan:signoff:dr_abut_kit`` until the array can stand in the slices' configuration.
 
-.. list-table:: dr_abut_kit on 5b43a4a
+.. list-table:: dr_abut_kit as built on 5b43a4a
    :header-rows: 1
 
    * - Check
@@ -696,6 +697,9 @@ keeps the row ``plan:signoff:dr_abut_kit`` until the array can stand in the slic
    * - the kit's DRC (run_drc.py without density, two processes, deep mode)
      - no violation
      - 306 s
+   * - ``signoff run signoff/abut_kit.toml --only drawn -j 4`` on 86464e1 (the same GDS)
+     - drc, lvs and pex pass, SIGNOFF PARTIAL
+     - 2,190 s, the three checks side by side
 
 A shorter row drawn by hand before the array existed (doc/kit_notes.rst, The kit's IO cells at their
 side edges) and the slices with their guard bands passed the kit's DRC alone as well.
