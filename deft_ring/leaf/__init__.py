@@ -2,7 +2,7 @@
 
 from types import SimpleNamespace
 
-from . import clamp, diode_pair, driver_hv, res_secondary, schmitt_hv
+from . import clamp, diode_pair, driver_hv, enable_latch, predriver, res_secondary, schmitt_hv
 
 LEAVES = {
     diode_pair.PRIMARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.PRIMARY), esd=True),
@@ -15,4 +15,7 @@ LEAVES = {
     schmitt_hv.CELL: SimpleNamespace(draw=schmitt_hv.draw, esd=False),
     clamp.HV.cell: SimpleNamespace(draw=lambda kit: clamp.draw(kit, clamp.HV), esd=False),
     clamp.LV.cell: SimpleNamespace(draw=lambda kit: clamp.draw(kit, clamp.LV), esd=False),
+    enable_latch.CELL: SimpleNamespace(draw=enable_latch.draw, esd=False),
+    predriver.LV.cell: SimpleNamespace(draw=lambda kit: predriver.draw(kit, predriver.LV), esd=False),
+    predriver.SPLIT.cell: SimpleNamespace(draw=lambda kit: predriver.draw(kit, predriver.SPLIT), esd=False),
 }
