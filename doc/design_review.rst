@@ -75,7 +75,9 @@ First review
      - The filter-bypass fault may leave the least critical charge unchanged.
      - serious
      - The fault is caught by the filter's pulse-rejection rows.
-     - pending ``plan:faults:filter_bypassed``, ``leaf:spec:filter_*``
+     - the fault ``filter_bypassed`` in signoff/leaf.toml (tests/faults/filter_bypassed.patch, which
+       drives en from the latch node x1 around the RC and the C-element in the schematic and the
+       generator), caught by row ``filter_reject_0p8`` of the filter bench at every corner
    * - R9
      - The CI budget did not close: the SEU bisection alone needed about 100 CPU-minutes a corner.
      - serious
@@ -187,7 +189,9 @@ its pending row and, where it is a leaf row, into signoff/leaf.toml.
        transient that the 1 ns rule forbids.
      - serious
      - At the fast corner a 0.99 ns pulse must be rejected in both senses; the 2 ns pass stays.
-     - pending ``leaf:spec:filter_reject_0p99_on``, ``leaf:spec:filter_reject_0p99_off``
+     - rows ``filter_reject_0p99_on`` and ``filter_reject_0p99_off`` of the filter bench on the
+       extracted dr_enable_latch (deft_ring/bench/filter.py), with each pulse held within 10 ps of its
+       width out of the latch; tests/test_filter_bench.py
    * - S5
      - The energy row allows 4 uJ of a 200 uJ balance, while the slice takes about 1 uJ, so a device
        energy of zero or twice its value passes; the switch's 4.4 uJ is left out.
@@ -226,7 +230,11 @@ Third review
        reject 0.99 ns at fast and pass 2 ns at slow.
      - serious
      - The filter delay is an RC to a threshold.
-     - pending ``leaf:spec:filter_*``
+     - dr_enable_latch's delay element, six rppd segments into two MOS capacitors and two inverters to
+       a C-element; rows ``filter_reject_0p8``, ``filter_pass_2ns`` and ``filter_reject_0p99_*`` met at
+       their corners, and ``filter_delay_ratio`` reports the element's spread from fast to slow (1.306
+       on 70376a2, checked against 1.257 from the resistor's corners by hand in
+       tests/test_filter_bench.py)
    * - T4
      - A 4000 um hv clamp at the kit's density does not fit the slice, and the probe's 5.19 V at typ
        leaves no room for the slow corner and the wiring.

@@ -302,3 +302,29 @@ kept only half of each spacing from their edges, the same seams failed NW.c, NW.
 the slice (the section above). The slices alone, with the guard bands drawn to
 their edges, first failed NW.e, pSD.c1 and Act.d: a band's Activ must stay NW.e or pSD.c1 inside its
 well or implant where these end at the slice's edge, and a thin band's Activ needs the least area.
+
+Two-row logic in the kit's checks
+---------------------------------
+
+The lv logic leaves drawn by deft_ring/leaf/rows.py (dr_enable_latch, dr_predriver, dr_predriver_ls)
+passed drc, lvs and pex in ``signoff run signoff/leaf.toml`` at their first run. Magic writes the
+rppd chain's inner nets under generated names (``net_29_56_1_21``), which signoff leaves so in the
+extracted netlist, and the segments' bulk on vss as the schematic has it. It also writes a few small
+floating pieces beside each chain (``net_26_12_1_64``), each tied to ground through 1e15 Ohm by
+signoff, with under 0.5 fF each. The source of an NMOS or PMOS capacitor whose stripes are all on a
+rail takes that rail's whole diffusion area in its ``as`` and ``ps`` (37.6 um2 and 353 um on vss in
+dr_enable_latch); both terminals are the rail, so the junction it adds carries no signal. The
+extraction keeps the schematic's names for every other net, so a bench can probe ``v(x1.en_q)``.
+
+ngspice, brace expressions and the final step
+---------------------------------------------
+
+In ngspice 45 a unit letter after a brace expression is lost: ``w={W}u`` with ``.param W=1`` makes a
+sg13_lv_nmos 1 m wide (583 A at 1.2 V in a DC run), where ``w={W*1e-6}`` gives 1 um. A prototype
+latch written that way drew 44 A from vdd and crawled in its transients.
+
+``tran 10p 24n 0 20p`` on the extracted dr_predriver at slow (and ``tran 5p 24n 0 20p`` on
+dr_predriver_ls at typ) stopped with "Timestep too small; time = 2.4e-08, timestep = 2.5e-23" at the
+stop time itself, after every measure had its value. The same runs with no maximum step, or with a
+maximum of 25, 40 or 50 ps, ran through. The predriver bench gives no maximum step; the filter bench
+runs ``tran 20p ... 0 50p``, whose widths and delays agree within 2 ps with a run at 10 ps steps.

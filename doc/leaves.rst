@@ -1,15 +1,16 @@
 Leaf cells
 ==========
 
-The leaves of the ESD front end, of the input path and of the supply slices are drawn by the
-generators in deft_ring/leaf/ from SG13_dev PCells and the kit's drawing layers. Each has a hand-written
+The leaves of the ESD front end, of the input path, of the enable path and of the supply slices are
+drawn by the generators in deft_ring/leaf/ from SG13_dev PCells and the kit's drawing layers. Each has a hand-written
 schematic in cells/ and a LEF in lef/, and every port is labelled on metal in the top cell. The leaf
 configuration, signoff/leaf.toml, is of kind analog, which has drc, lvs, pex, lef and rebuilt but no
 ``original`` check; the leaves meet that check inside the slices that hold them, in
 signoff/deft_ring.toml (doc/slices.rst). The figures of
 dr_diode_pn and dr_res_secondary come from ``signoff run signoff/leaf.toml`` on commit 2e46b47, and
 those of the other leaves from the same command on commit 5fff6e3, each in ``.ci/run`` on a clean clone,
-at the corner named.
+at the corner named. The enable-path leaves' figures come from ``signoff run signoff/leaf.toml -j 2``
+on commit 70376a2, run in the working copy, not in ``.ci/run``.
 
 dr_diode_pn
 -----------
@@ -395,6 +396,410 @@ under 1 mA. Most of the ramp current flows through the clamp NMOS, which conduct
 supply passes a few tenths of a volt. The lv clamp leaks 0.35 to 6.1 uA, nearly all of it in its
 7,000 um of lv NMOS. The leaves are extracted with capacitance only, so the resistance of the straps
 and stripes is not in these figures.
+
+Two-row logic leaves
+--------------------
+
+The lv logic of the enable path is drawn by one generator, deft_ring/leaf/rows.py, from a device
+list: a p row of SG13_dev pmos PCells in one NWell under a vdd rail, an n row of nmos PCells and rppd
+chains over a vss rail, and a routing channel between them. Each rail is a Metal1 strip over a tap
+strip with a full contact row, labelled as the port of its net. A device is placed in a slot, and the
+p and n devices of a slot share their left Activ edge, so a complementary pair of one finger count has
+its gates lined up on one poly line across the channel. Stripes on the row's rail run straight to it in
+Metal1. Every other stripe takes a Via1 at its channel end and a Metal2 column into the channel, every
+gate net one poly column, and each net has one Metal1 track there, reached by a Via1 or a contact where
+its columns end. Tracks are given to nets by the left-edge algorithm under the vertical constraints of
+the two rows: where a p-row column and an n-row column of different nets and the same layer stand
+closer than that layer's pitch, the p net's track lies above the n net's, and a cycle of such
+constraints is refused with the nets and slots that make it. The track pitch, 0.5 um, keeps Metal2
+and poly spacing between a p column ending on one track and an n column ending on the track below.
+Signal ports are Metal2 pins at the left or right edge, on their nets' tracks. An rppd chain stands in
+the n row with its segments side by side and joined alternately at their two heads, so that both ends
+of a chain of an even number of segments face the channel. Every size comes from the kit's rule table
+and the PCells; the generator also refuses a row that reaches further from its tap than the latch-up
+rules LU.a and LU.b allow.
+
+dr_enable_latch
+---------------
+
+The enable latch and its transient filter, in the vdd domain. le high makes the latch transparent, so
+that en follows the complement of not_en, and le low holds it. rst_n low forces the stored state and
+the filter output to off (en low), whatever le and not_en are, and is the power-up state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Role
+   * - not_en, le, rst_n
+     - Metal2, left edge
+     - inputs from the core
+   * - en
+     - Metal2, right edge
+     - filter output, to the predriver
+   * - vdd, vss
+     - Metal1 rails
+     - supply and ground
+
+The latch is a DICE cell of four storage nodes x0 to x3. Node k is pulled up by a PMOS gated by node
+k - 1 and pulled down by an NMOS gated by node k + 1, so a node struck alone is restored by its
+neighbours. Off is x0 and x2 low, x1 and x3 high. Each node has its own transmission gate and its own
+pair of le buffers (lb0 to lb3 and lt0 to lt3), so a strike on one buffer opens one gate only and
+writes one node, which the cell restores; a single pair shared by the four gates would write all four
+(the single-event probe of an enable path in the kit notes that the plan started from found those
+shared inverters to be the latch's only way in). x0 and x2 are written from d = not_en nor rst, and x1 and x3 from its complement db. The
+reset NMOS on x0 and x2 and PMOS on x1 and x3 set off directly while le is low; while le is high the
+NOR also writes off. The storage devices are small (0.5 um PMOS, 0.3 um NMOS) against the pass gates
+and data drivers that write them.
+
+The latch output en_q = not x1 drives the filter: six rppd segments of 0.5 by 2.9 um in series (about
+9.9 kOhm with the heads) into an NMOS and a PMOS capacitor of 3.2 by 2 um each on node en_rc. The two
+capacitors are inverted at opposite ends of the swing, so their sum stays near flat from rail to rail.
+Two inverters take en_rc to en_d, and an inverting C-element takes en_q and en_d to cb: cb is the
+complement of the majority of en_q, en_d and en, so it changes only when en_q and en_d agree and holds
+while they differ. A pulse on en_q shorter than the time en_rc takes to reach the first inverter's
+threshold never moves en_d, and never reaches en; a longer one reaches en delayed. The delay is an RC
+to a threshold, so its spread from fast to slow follows the resistor's sheet resistance and the
+capacitors, not the gate delay (T3). rst_n low lifts cb through its own PMOS and cuts the C-element's
+pull-down at its foot.
+
+.. list-table:: Devices, W / L in um (all lv, L = 0.13 um unless given)
+   :header-rows: 1
+
+   * - Devices
+     - Sizes
+     - Role
+   * - XPR, XNR
+     - 1 / 0.5
+     - rst = not rst_n
+   * - XPD1, XPD2, XND1, XND2
+     - 4, 4 in series; 1, 1 in parallel
+     - d = not_en nor rst
+   * - XPB, XNB
+     - 3 / 1.5
+     - db = not d
+   * - XPLk, XNLk, XPTk, XNTk (k = 0 to 3)
+     - 1 / 0.5 each
+     - le buffers of pass gate k
+   * - XPGk, XNGk
+     - 1 / 1
+     - pass gate k
+   * - XPXk, XNXk
+     - 0.5 / 0.3
+     - DICE storage node xk
+   * - XNS0, XNS2; XPS1, XPS3
+     - 1; 1.5
+     - reset of the stored state
+   * - XPQ, XNQ
+     - 4 / 2
+     - en_q = not x1
+   * - XR1 to XR6
+     - rppd 0.5 / 2.9 each
+     - filter resistor
+   * - XCN, XCP
+     - 3.2 / 2 each
+     - filter capacitors, gates on en_rc
+   * - XPT, XNT; XPE, XNE
+     - 1 / 1; 1 / 0.5
+     - threshold inverter en_t, then en_d
+   * - XPC1 to XPC5, XNC1 to XNC5
+     - 3 and 1.5
+     - C-element
+   * - XPC6, XNC6
+     - 3 and 3
+     - reset pull-up of cb and foot of the pull-down
+   * - XPO, XNO
+     - 4 / 2
+     - en = not cb
+
+The leaf is 47.00 by 14.36 um (675 um2).
+
+dr_predriver and dr_predriver_ls
+--------------------------------
+
+The enable split between the filter output en and the driver gates. pgate low turns the driver's PMOS
+on and ngate high its NMOS. pgate is the NAND of c2p, en and nfb, and ngate the NOR of c2p, en_b and
+pfb, where nfb is the complement of ngate and pfb that of pgate. The PMOS side therefore turns on only
+once ngate is low, and the NMOS side only once pgate is high, so the driver breaks before it makes at
+every corner and into any load. The feedback inverters are skewed: nfb rises only late on a falling
+ngate, and pfb falls only late on a rising pgate, its weak NMOS also 0.6 um long because the last tenth
+of pgate's rise is slow. en low holds pgate high and ngate low whatever c2p is.
+
+dr_predriver drives the gates of the 1.2 V slice's lv driver through two inverter stages on each side,
+tapered by about five (pgate side 8 / 4 then 40 / 20 um, ngate side 4.8 / 2.4 then 24 / 12 um). dr_predriver_ls is the same split without
+the buffers, for the level shifters of the 3.3 V slice: its outputs pgate_lv and ngate_lv have the
+senses of the hv driver's pgate and ngate, and the gap at the hv gates is dr_levelup's to keep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Role
+   * - c2p, en
+     - Metal2, left edge
+     - data from the core, enable from dr_enable_latch
+   * - pgate, ngate (dr_predriver_ls: pgate_lv, ngate_lv)
+     - Metal2, right edge
+     - gate drive, labelled in the top cell
+   * - vdd, vss
+     - Metal1 rails
+     - supply and ground
+
+.. list-table:: Devices, W / L in um (all lv, L = 0.13 um unless given)
+   :header-rows: 1
+
+   * - Devices
+     - Sizes
+     - Role
+   * - XPE, XNE
+     - 4 / 2
+     - en_b = not en
+   * - XPF1, XNF1
+     - 0.5 / 2
+     - nfb = not ngate
+   * - XPF2, XNF2
+     - 2 / 0.5 (L = 0.6)
+     - pfb = not pgate
+   * - XPA, XPB, XPC; XNA, XNB, XNC
+     - 4 each in parallel; 3 each in series
+     - nand3 of c2p, en, nfb
+   * - XQA, XQB, XQC; XMA, XMB, XMC
+     - 6 each in series; 2 each in parallel
+     - nor3 of c2p, en_b, pfb
+   * - XPP1, XNP1; XPP2, XNP2
+     - 8 / 4; 40 / 20
+     - pgate buffers (dr_predriver only)
+   * - XPN1, XNN1; XPN2, XNN2
+     - 4.8 / 2.4; 24 / 12
+     - ngate buffers (dr_predriver only)
+
+dr_predriver is 28.64 by 12.73 um (365 um2) and dr_predriver_ls 14.36 by 12.73 um (183 um2).
+
+The lv driver (dr_driver_lv) is not drawn yet, so the predriver bench loads pgate and ngate with that
+driver's fingers as schematic devices: sg13_lv_pmos 280 um and sg13_lv_nmos 100 um, L = 0.13 um, with
+their drains on a pad held at vdd / 2. At the slow corner one finger gives 0.072 mA/um (PMOS) and
+0.20 mA/um (NMOS) at 0.3 V from its rail, so those widths carry 16 mA with a quarter to spare. The
+split's outputs are loaded with one hv NMOS gate of 4 / 0.45 um and one lv inverter of 1 / 0.5 um each,
+standing in for a channel's input of dr_levelup, which is not drawn yet either.
+
+Figures of the enable path
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter bench (deft_ring/bench/filter.py) drives the extracted dr_enable_latch with le high, so the
+latch is transparent, and puts pulses of 0.8, 0.99 and 2 ns out of the latch, first off-to-on from en
+off and then on-to-off from en on, 20 ns apart. A pulse passes when en crosses vdd / 2 after it. The
+bench trims each not_en pulse until en_q's width is within 10 ps of the one named, and fails when it
+cannot. It reads the filter's delay from en_q to en on a long step in each sense, then tests the reset:
+en on and held (le low), rst_n low for 5 ns and high again with le still low, then en on through the
+transparent latch and rst_n low for 10 ns with not_en low. In its typical run it also times the delay
+element, en_q to en_d, at the locked slow and fast corners, and reports the larger ratio of the two
+senses. The 10 fF on en stands for the predriver's input.
+
+.. list-table:: Filter bench on the extracted dr_enable_latch (``signoff run signoff/leaf.toml -j 2`` on 70376a2)
+   :header-rows: 1
+
+   * - Corner
+     - 0.8 ns passed
+     - 0.99 ns passed, on / off
+     - 2 ns passed
+     - Delay on / off (ns)
+     - Reset holds off
+     - rst_n to en (ns)
+   * - typ
+     - 0
+     - 0 / 0
+     - 1
+     - 1.387 / 1.459
+     - 1
+     - 0.093
+   * - slow
+     - 0
+     - 0 / 0
+     - 1
+     - 1.695 / 1.762
+     - 1
+     - 0.144
+   * - fast
+     - 0
+     - 0 / 0
+     - 1
+     - 1.195 / 1.287
+     - 1
+     - 0.062
+
+Every row is met at every corner: 0.8 ns rejected, 0.99 ns rejected in both senses (the row holds at
+fast), 2 ns passed in both senses, and the reset. The delay element's delay changes by 1.306 times from
+fast to slow in the same run. A bisection of single not_en pulses on the same extracted leaf, outside
+the bench, found the shortest pulse that passes at 1.188 ns (off-to-on) and 1.237 ns (on-to-off) at fast,
+and 1.706 and 1.677 ns at slow: 20% above the 0.99 ns row at fast, and 15% under the 2 ns row at slow.
+
+The predriver bench (deft_ring/bench/predriver.py) raises c2p at 2 ns and lowers it at 7 ns with en
+high, into the stand-in load, then lowers en and toggles c2p again. The break-before-make gap of a
+rising pad runs from ngate falling through 10% of vdd to pgate falling through 90%, and that of a
+falling pad from pgate rising through 90% to ngate rising through 10%, so each is the time during which
+neither gate is within a tenth of vdd of its on state. The row takes the lesser. With en low, pgate must
+stay above 90% and ngate below 10% of vdd while c2p toggles.
+
+.. list-table:: Predriver bench on the extracted leaves (the same run), times in ps
+   :header-rows: 1
+
+   * - Leaf, corner
+     - Gap, pad rising / falling
+     - c2p to pgate falling
+     - c2p to ngate rising
+     - en low holds both off
+   * - dr_predriver, typ
+     - 278 / 251
+     - 503
+     - 487
+     - 1
+   * - dr_predriver, slow
+     - 448 / 437
+     - 793
+     - 795
+     - 1
+   * - dr_predriver, fast
+     - 179 / 158
+     - 337
+     - 322
+     - 1
+   * - dr_predriver_ls, typ
+     - 116 (lesser)
+     - 263
+     - 251
+     - 1
+   * - dr_predriver_ls, slow
+     - 216 (lesser)
+     - 413
+     - 424
+     - 1
+   * - dr_predriver_ls, fast
+     - 70 (lesser)
+     - 180
+     - 164
+     - 1
+
+The predriver_gap row (50 ps or more) is met with 158 ps at fast. The gap of the split is reported only;
+the row that matters for the 3.3 V slice is at the hv gates, after dr_levelup.
+
+Each kind of figure was compared once at typ with a second method. The filter delay element's and the
+predriver's crossings, read by numpy from the waveform that the deck wrote, agree with the benches'
+measurements within 2 ps (tests/test_filter_bench.py, tests/test_predriver_bench.py). The delay ratio,
+1.306, lies within 15% of the resistor's spread by hand, 1.257: rppd's sheet resistance of 286 Ohm/sq
+at slow and 234 at fast, with its tc1 of 170e-6 a kelvin over 125 and -40 C.
+
+Node capacitances
+~~~~~~~~~~~~~~~~~
+
+The capacitance of every named node of each leaf, held off, as the single-event study strikes it:
+``python -m deft_ring.bench.nodes --cell CELL --netlist tests/fixtures/CELL.extracted.spice`` on
+70376a2, at typ. The latch is reset, loaded with not_en high and le high, and held with le low; the
+predrivers have c2p and en low. Each node is held at its level with every other named node, and the
+imaginary part of its current at 100 MHz with 1 V of AC on it alone gives its total capacitance to all
+others (devices and wiring of the leaf; the predriver's load is not in it).
+
+.. list-table:: dr_enable_latch, held off, typ
+   :header-rows: 1
+
+   * - Nodes
+     - Level
+     - C (fF)
+   * - lt0 to lt3; lb0 to lb3
+     - 0; vdd
+     - 4.4 to 4.5; 6.0 to 6.2
+   * - x0, x2; x1, x3
+     - 0; vdd
+     - 11.4, 10.7; 18.6, 10.0
+   * - d, db, d_m, rst
+     - 0, vdd, 0.33 V, 0
+     - 23.0, 16.4, 8.2, 16.5
+   * - en_q, en_rc
+     - 0
+     - 19.6, 100.0
+   * - en_t, en_d
+     - vdd, 0
+     - 5.0, 14.4
+   * - cb, cb_a, cb_b; cb_c, cb_d, foot
+     - vdd; near 0
+     - 23.4, 6.8, 10.4; 4.1, 6.5, 11.6
+   * - en
+     - 0
+     - 10.6
+
+.. list-table:: dr_predriver (dr_predriver_ls alike, its outputs 24.6 fF on pgate_lv and 17.2 fF on ngate_lv), held off, typ
+   :header-rows: 1
+
+   * - Nodes
+     - Level
+     - C (fF)
+   * - en_b
+     - vdd
+     - 19.4
+   * - nfb, pfb
+     - vdd, 0
+     - 13.3, 12.7
+   * - pn, pn_1, pn_2
+     - vdd, near 0, 0
+     - 29.8, 7.7, 6.4
+   * - nn, nn_1, nn_2
+     - 0, vdd, 0.19 V
+     - 20.0, 10.3, 10.7
+   * - p1, pgate
+     - 0, vdd
+     - 74.2, 57.9
+   * - n1, ngate
+     - vdd, 0
+     - 43.7, 35.1
+
+The node capacitance measurement was checked against a network of known capacitors, 15 and 25 fF by
+hand, within 1% (tests/test_nodes.py).
+
+Single-event sizing
+~~~~~~~~~~~~~~~~~~~
+
+The leaves were sized for the single-event study with a probe outside the project's benches: the
+extracted dr_enable_latch and dr_predriver chained as in the 1.2 V slice, the stand-in lv driver on a pad
+at vdd / 2, off stored by reset then a load with not_en high and le falling, and the double-exponential
+strike of the plan (50 and 200 ps) on one node per run in the four states (not_en at 1 and at 0 after
+the load, each with c2p at 0 and 1), upset being 1 mA over the undisturbed pad current within 3 ns. At
+typ with 150 fC, en_b moved the pad current by 0.49 mA with c2p at 0 while its inverter was 2 / 1 um;
+that inverter is now 4 / 2 um. On the leaves of 70376a2 the same 150 fC moved it by 46 uA at most (on
+pgate) for every named node of dr_predriver and for en, cb, en_d and en_q, and the latch's other nodes,
+struck on the same latch before the predriver was finished, by under 1 uA. A log-scale bisection to 3%
+on the leaves of 70376a2 gave the least charges below.
+
+.. list-table:: Least upsetting charge of the weakest nodes, c2p at 0 (the probe above)
+   :header-rows: 1
+
+   * - Node
+     - typ (fC)
+     - slow (fC)
+   * - cb
+     - 215
+     - 140
+   * - en_b
+     - 281
+     - 188
+   * - en
+     - 297
+     - 188
+   * - nn
+     - 322
+     - 198
+   * - pn
+     - 552
+     - not run
+   * - pgate, ngate
+     - over 1,000
+     - not run
+
+Every node therefore holds 150 fC at typ; at slow cb is the weakest at 140 fC. The DICE nodes, the le
+buffers and every node before the filter's C-element did not move the pad current at 150 fC, because a
+glitch there is either restored by the DICE cell or shorter than the filter passes. The study's own
+bench, with the reference path and the node distances, is still to come (pending
+``deft_ring:spec:seu_critical_charge``, ``deft_ring:spec:seu_states`` and ``plan:seu:node_spacing``).
 
 Front end of the input slice
 ----------------------------

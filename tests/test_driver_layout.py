@@ -1,6 +1,6 @@
-import klayout.db as db
 import pytest
 
+from drawn import labels
 from deft_ring import kit
 from deft_ring.leaf import driver_hv
 
@@ -8,15 +8,6 @@ from deft_ring.leaf import driver_hv
 @pytest.fixture(scope="module")
 def canvas():
     return driver_hv.draw(kit.load())
-
-
-def labels(canvas):
-    found = []
-    for index in canvas.layout.layer_indexes():
-        info = canvas.layout.get_info(index)
-        for shape in canvas.top.shapes(index).each(db.Shapes.STexts):
-            found.append((shape.text_string, (info.layer, info.datatype)))
-    return sorted(found)
 
 
 def test_port_labels(canvas):

@@ -1,9 +1,9 @@
 from collections import Counter
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
+from drawn import labels
 from deft_ring import kit
 from deft_ring.bench.spice import logical_lines
 from deft_ring.leaf import enable_latch, predriver, rows
@@ -60,12 +60,7 @@ def drawn():
 
 @pytest.mark.parametrize("cell", sorted(LEAVES))
 def test_ports_are_labelled(drawn, cell):
-    canvas = drawn[cell]
-    found = set()
-    for index in canvas.layout.layer_indexes():
-        for shape in canvas.top.shapes(index).each(db.Shapes.STexts):
-            found.add(shape.text_string)
-    assert found == set(LEAVES[cell].ports) | {"vdd", "vss"}
+    assert {text for text, _ in labels(drawn[cell])} == set(LEAVES[cell].ports) | {"vdd", "vss"}
 
 
 def test_predriver_gate_outputs_on_the_right(drawn):

@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from cases import rows_cells
+from drawn import labels
 from deft_ring import kit
 from deft_ring.kit import KitError
 from deft_ring.leaf import rows
@@ -18,15 +19,6 @@ def loaded():
 @pytest.fixture(scope="module")
 def canvas(loaded):
     return rows.draw(loaded, rows_cells.TEST)
-
-
-def labels(canvas):
-    found = []
-    for index in canvas.layout.layer_indexes():
-        info = canvas.layout.get_info(index)
-        for shape in canvas.top.shapes(index).each(db.Shapes.STexts):
-            found.append((shape.text_string, (info.layer, info.datatype)))
-    return sorted(found)
 
 
 def test_labels_are_the_ports_and_rails(canvas):

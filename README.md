@@ -63,13 +63,13 @@ the whole flow as CI does.
 | deft_ring/kit_edge.py | the kit's IO cells at their side edges: guard bands and clearances, from their GDS and LEF |
 | deft_ring/guard.py | the guard bands drawn at a slice's side edges, and the edge rule |
 | deft_ring/liberty.py | reader of the timing tables in the kit's IO Liberty files |
-| deft_ring/leaf/ | leaf generators; mos.py places MOS finger blocks from the SG13_dev PCells |
+| deft_ring/leaf/ | leaf generators; mos.py places MOS finger blocks from the SG13_dev PCells, rows.py draws the two-row lv logic of the enable latch and the predrivers from a device list |
 | deft_ring/slices.py | slice recipes, leaf footprints and halos |
 | deft_ring/place.py, route.py | CP-SAT placement and wiring of a slice |
 | deft_ring/prove.py | z3 proof of a slice's least pitch |
 | deft_ring/drc/ | the ESD layout rule deck |
 | deft_ring/assemble.py | a slice drawn from its recipe, with rails, bond-pad pin and core pins |
-| deft_ring/bench/ | the project's own benches, run by `signoff` as commands or as decks with a script after them |
+| deft_ring/bench/ | the project's own benches, run by `signoff` as commands or as decks with a script after them; nodes.py prints the node capacitances of a leaf held off |
 | deft_ring/characterise/ | characteriser: ngspice decks, table grids and Liberty writer |
 | deft_ring/datasheet.py | datasheet generator |
 | cells/ | hand-written schematics |
