@@ -32,7 +32,7 @@ class Pulse:
 
 
 def schedule():
-    """The pulses and the three long steps of one run, in time order (ns)."""
+    """The pulses, the switch on and off between and after them, and the end of the run, in ns."""
     pulses = []
     t = 10.0
     for sense in ("on", "off"):
