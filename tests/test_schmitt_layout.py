@@ -1,6 +1,6 @@
-import klayout.db as db
 import pytest
 
+from drawn import labels
 from deft_ring import kit
 from deft_ring.leaf import schmitt_hv
 
@@ -11,13 +11,8 @@ def canvas():
 
 
 def test_port_labels(canvas):
-    labels = []
-    for index in canvas.layout.layer_indexes():
-        info = canvas.layout.get_info(index)
-        for shape in canvas.top.shapes(index).each(db.Shapes.STexts):
-            labels.append((shape.text_string, (info.layer, info.datatype)))
     metal1, metal2 = canvas.kit.layer("Metal1.text"), canvas.kit.layer("Metal2.text")
-    assert sorted(labels) == sorted([
+    assert labels(canvas) == sorted([
         ("rxin", metal2), ("p2c", metal2), ("iovdd", metal1), ("vdd", metal1), ("vss", metal1)])
 
 
