@@ -1,7 +1,6 @@
 """Node capacitances of an extracted leaf in a held state: each node's total capacitance to all others."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -9,12 +8,12 @@ from .. import kit as kitreader
 from ..characterise import corners as cornerfile
 from .spice import BenchError, element_line, need, read_subckt, run
 
-FREQUENCY = 100e6   # well above every node's restoring pole's effect on the imaginary part, far below transit
+FREQUENCY = 100e6   # Hz, far below the devices' transit frequencies, where a node's susceptance is 2 pi f C
 SETTLE = 20e-9      # s of transient before the levels are read
 UNNAMED = "net_"    # signoff's names for extracted nets that the schematic does not name, left out by default
 
 # the state in which the single-event study strikes each leaf: the pad off (en low) and held, c2p at 0;
-# each value is a port's level as a fraction of vdd, or a list of (time in ns, fraction) for a PWL
+# each port's drive is a PWL of (time in ns, fraction of vdd) points
 OFF_STATES = {
     "dr_enable_latch": {"not_en": [(0, 1.0)], "le": [(0, 0.0), (2, 0.0), (2.05, 1.0), (6, 1.0), (6.05, 0.0)],
                         "rst_n": [(0, 0.0), (1, 0.0), (1.05, 1.0)]},
