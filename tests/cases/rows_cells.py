@@ -1,14 +1,12 @@
 """Two-row cells for the rows generator: small logic with capacitors and an rppd chain, and a larger stress cell."""
 
+from deft_ring.leaf import rows
 from deft_ring.leaf.rows import Mos, Resistor, Rows, Slot
 
 
 def inverter(name, source, sink, fingers=1, p_width=1.0, n_width=0.5):
-    """A complementary pair of one finger count, its gates lined up."""
-    p_stripes = tuple("vdd" if k % 2 == 0 else sink for k in range(fingers + 1))
-    n_stripes = tuple("vss" if k % 2 == 0 else sink for k in range(fingers + 1))
-    return Slot(Mos(f"p{name}", "pmos", p_width, fingers, source, p_stripes),
-                Mos(f"n{name}", "nmos", n_width, fingers, source, n_stripes))
+    """A complementary pair of one finger count, its gates lined up, at the test cells' default widths."""
+    return rows.inverter(name, source, sink, p_width, n_width, fingers)
 
 
 # a -> inverter -> an; nand2(an, b) -> nd with its series node x; nor2(nd, c) -> nr with its series node y;
