@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from .. import kit as kitreader
@@ -27,7 +28,7 @@ def flat(subckt, ground="vss"):
     lines = []
     for element in subckt.elements:
         nodes = ["0" if node == ground else node for node in element.nodes]
-        lines.append(element_line(type(element)(element.name, nodes, element.model, element.params, element.value)))
+        lines.append(element_line(replace(element, nodes=nodes)))
     return "\n".join(lines)
 
 
