@@ -1,8 +1,9 @@
 * dr_predriver_ls: the enable split of dr_predriver without its buffers, for the level shifters of the
 * 3.3 V slice. pgate_lv and ngate_lv have the senses of the hv driver's pgate and ngate, and each waits
-* for the other to turn off (break before make). en low holds pgate_lv high and ngate_lv low.
+* for the other to turn off (break before make). en low holds pgate_lv high and ngate_lv low. pgate_lv_b
+* and ngate_lv_b are their complements, for the second pull-down of each shifter in dr_levelup.
 
-.subckt dr_predriver_ls c2p en pgate_lv ngate_lv vdd vss
+.subckt dr_predriver_ls c2p en pgate_lv ngate_lv pgate_lv_b ngate_lv_b vdd vss
 XPE en_b en vdd vdd sg13_lv_pmos w=4u l=0.13u
 XNE en_b en vss vss sg13_lv_nmos w=2u l=0.13u
 
@@ -27,4 +28,10 @@ XQC ngate_lv pfb nn_2 vdd sg13_lv_pmos w=6u l=0.13u
 XMA ngate_lv c2p vss vss sg13_lv_nmos w=2u l=0.13u
 XMB ngate_lv en_b vss vss sg13_lv_nmos w=2u l=0.13u
 XMC ngate_lv pfb vss vss sg13_lv_nmos w=2u l=0.13u
+
+* complements
+XPPI pgate_lv_b pgate_lv vdd vdd sg13_lv_pmos w=2u l=0.13u
+XNPI pgate_lv_b pgate_lv vss vss sg13_lv_nmos w=1u l=0.13u
+XPNI ngate_lv_b ngate_lv vdd vdd sg13_lv_pmos w=2u l=0.13u
+XNNI ngate_lv_b ngate_lv vss vss sg13_lv_nmos w=1u l=0.13u
 .ends dr_predriver_ls

@@ -6,13 +6,15 @@ import pytest
 from drawn import labels
 from deft_ring import kit
 from deft_ring.bench.spice import logical_lines
-from deft_ring.leaf import enable_latch, predriver, rows
+from deft_ring.leaf import enable_latch, levelup, poc, predriver, rows
 
 CELLS = Path(__file__).parent.parent / "cells"
 LEAVES = {
     "dr_enable_latch": enable_latch.ROWS,
     "dr_predriver": predriver.rows(predriver.LV),
     "dr_predriver_ls": predriver.rows(predriver.SPLIT),
+    "dr_levelup": levelup.rows(),
+    "dr_poc": poc.rows(),
 }
 
 
@@ -60,7 +62,8 @@ def drawn():
 
 @pytest.mark.parametrize("cell", sorted(LEAVES))
 def test_ports_are_labelled(drawn, cell):
-    assert {text for text, _ in labels(drawn[cell])} == set(LEAVES[cell].ports) | {"vdd", "vss"}
+    definition = LEAVES[cell]
+    assert {text for text, _ in labels(drawn[cell])} == set(definition.ports) | {definition.supply, definition.ground}
 
 
 def test_predriver_gate_outputs_on_the_right(drawn):
@@ -75,5 +78,27 @@ def test_split_is_the_predriver_without_its_buffers():
     _, split = devices(rows.spice(predriver.rows(predriver.SPLIT)), "dr_predriver_ls")
     _, full = devices(rows.spice(predriver.rows(predriver.LV)), "dr_predriver")
     stages = 2 * len(predriver.LV.buffers)
+    complements = 2 if predriver.SPLIT.complements else 0
     assert not predriver.SPLIT.buffers
-    assert sum(split.values()) == sum(full.values()) - 2 * stages
+    assert sum(split.values()) == sum(full.values()) - 2 * stages + 2 * complements
+
+
+def test_split_puts_out_each_sense_for_the_level_shifters():
+    ports, found = devices(rows.spice(predriver.rows(predriver.SPLIT)), "dr_predriver_ls")
+    assert {"pgate_lv_b", "ngate_lv_b"} <= set(ports)
+    assert ("sg13_lv_nmos", ("l=0.13u", "w=1u"), frozenset(("pgate_lv_b", "vss")), "pgate_lv", "vss") in found
+
+
+def test_level_shifter_outputs_on_the_right(drawn):
+    canvas = drawn["dr_levelup"]
+    right = canvas.bbox().right
+    for net in ("pgate", "ngate"):
+        (metal, pin), = canvas.ports[net]
+        assert metal == "Metal2" and pin.right == pytest.approx(right)
+
+
+def test_poc_senses_vdd_at_gates_only():
+    _, found = devices(rows.spice(poc.rows()), "dr_poc")
+    for key in found:
+        if key[0].startswith("sg13_"):
+            assert "vdd" not in key[2]

@@ -9,6 +9,7 @@ from deft_ring.bench.spice import BenchError
 
 FIXTURES = Path(__file__).parent / "fixtures"
 VDD = 1.2
+VDDIO = 3.3
 
 # a at vdd through 100 kOhm, b at ground through 1 MOhm: a has 10 + 5 fF, b 5 + 20 fF
 NETWORK = """.subckt net a b vdd vss
@@ -67,3 +68,26 @@ def test_enable_latch_held_off(tmp_path):
     assert levels["x1"] > VDD - 0.1 and levels["x3"] > VDD - 0.1
     assert not any(node.startswith(nodes.UNNAMED) for node in result)
     assert result["en_rc"][1] > 50e-15
+
+
+def test_level_shifters_held_off(tmp_path):
+    """With the split off and dr_poc idle, pgate sits at iovdd and ngate at iovss, each shifter's low node low."""
+    result = nodes.capacitances(FIXTURES / "dr_levelup.extracted.spice", "dr_levelup",
+                                nodes.OFF_STATES["dr_levelup"], header(tmp_path, "typ"), tmp_path, VDD,
+                                kit.kit_root(), supplies={"vdd": VDD, "iovdd": VDDIO}, ground="iovss")
+    levels = {node: level for node, (level, _) in result.items()}
+    assert levels["pgate"] > VDDIO - 0.1 and levels["ngate"] < 0.1
+    assert levels["xbp"] < 0.1 and levels["xn"] < 0.1
+    assert "iovdd" not in result and "off" not in result
+
+
+def test_a_drive_on_a_rail_without_supply_fails(tmp_path, network):
+    with pytest.raises(BenchError, match="no supply"):
+        nodes.capacitances(network, "net", {"a": ("iovdd", [(0, 1.0)])}, header(tmp_path, "typ"), tmp_path, VDD,
+                           kit.kit_root(), nodes=["b"])
+
+
+def test_a_cell_without_its_ground_fails(tmp_path, network):
+    with pytest.raises(BenchError, match="no ground port iovss"):
+        nodes.capacitances(network, "net", {}, header(tmp_path, "typ"), tmp_path, VDD, kit.kit_root(),
+                           nodes=["a"], ground="iovss")

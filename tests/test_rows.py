@@ -84,7 +84,13 @@ def inverter_rows(p_gate="a", n_gate="a", **changes):
 
 @pytest.mark.parametrize("cell, message", [
     (inverter_rows(slots=(Slot(n=Resistor("r", 3, 2.0, 0.5, ("a", "y"))),)), "3 segments"),
-    (inverter_rows(slots=(Slot(n=Mos("n", "nmosHV", 1.0, 1, "a", ("vss", "y"))),)), "lv pmos and nmos only"),
+    (inverter_rows(n_gate="a", slots=(Slot(Mos("p", "pmos", 1.0, 1, "a", ("vdd", "y")),
+                                           Mos("n", "nmosHV", 1.0, 1, "a", ("vss", "y"), 0.45)),)),
+     "lv and hv devices in one leaf"),
+    (inverter_rows(slots=(Slot(Mos("p", "pmos", 1.0, 1, "a", ("vdd", "y")), Mos("n", "npn", 1.0, 1, "a", ("vss", "y"))),)),
+     "the rows take pmos, nmos, pmosHV, nmosHV"),
+    (inverter_rows(slots=(rows.inverter("i", "a", "y", 1.0, 0.5, thick=True), Slot(n=Resistor("r", 2, 2.0, 0.5, ("y", "z")))),
+                   ports={"a": "left", "z": "right"}), "resistor r in an hv leaf"),
     (inverter_rows(n_gate="q"), "net q has a single terminal"),
     (Rows("refused", (
         Slot(Mos("p1", "pmos", 1.0, 1, "g1", ("vdd", "u")), Mos("n1", "nmos", 1.0, 1, "g1", ("vss", "v"))),
@@ -95,3 +101,54 @@ def inverter_rows(p_gate="a", n_gate="a", **changes):
 def test_refused_cells(loaded, cell, message):
     with pytest.raises(KitError, match=message):
         rows.draw(loaded, cell)
+
+
+# an hv inverter whose PMOS gate is 1 um long, beside a second inverter: the long gate's column must keep
+# the poly space from the next column of another net, and every device lies in one thick-oxide region
+HV = Rows("rows_hv", (
+    Slot(Mos("p1", "pmosHV", 1.0, 1, "a", ("iovdd", "m"), 1.0), Mos("n1", "nmosHV", 1.0, 1, "b", ("iovss", "m"), 0.45)),
+    rows.inverter("2", "m", "y", 2.0, 1.0, supply="iovdd", ground="iovss", thick=True),
+), {"a": "left", "b": "left", "y": "right"}, supply="iovdd", ground="iovss")
+
+
+@pytest.fixture(scope="module")
+def hv_canvas(loaded):
+    return rows.draw(loaded, HV)
+
+
+def test_hv_leaf_lies_in_one_thick_oxide_region(loaded, hv_canvas):
+    oxide = db.Region(hv_canvas.top.begin_shapes_rec(hv_canvas.layer("ThickGateOx"))).merged()
+    activ = db.Region(hv_canvas.top.begin_shapes_rec(hv_canvas.layer("Activ")))
+    assert oxide.count() == 1
+    grow = round(loaded.rule("TGO_a") / hv_canvas.layout.dbu)
+    assert (activ.sized(grow) - oxide).is_empty()
+
+
+def test_hv_wells_keep_the_thick_oxide_enclosure(loaded, hv_canvas):
+    well = db.Region(hv_canvas.top.begin_shapes_rec(hv_canvas.layer("NWell"))).merged()
+    activ = db.Region(hv_canvas.top.begin_shapes_rec(hv_canvas.layer("Activ")))
+    p_activ = (activ & db.Region(hv_canvas.top.begin_shapes_rec(hv_canvas.layer("pSD")))).interacting(well)
+    enclosure = round(loaded.rule("NW_c1") / hv_canvas.layout.dbu)
+    assert p_activ.count() == 2
+    assert (p_activ.sized(enclosure) - well).is_empty()
+
+
+def test_hv_spice_names_the_thick_devices():
+    text = rows.spice(HV)
+    assert "Xp1 m a iovdd iovdd sg13_hv_pmos w=1u l=1u" in text
+    assert "Xn1 m b iovss iovss sg13_hv_nmos w=1u l=0.45u" in text
+
+
+def test_columns_of_long_gates_keep_their_space(loaded):
+    size = rows.Geometry(loaded, hv=True)
+    wide = rows.Column("a", "p", "GatPoly", 0.0, 1.0, 0)
+    narrow = rows.Column("b", "n", "GatPoly", 0.0, 0.45, 0)
+    assert size.apart(wide, narrow) == pytest.approx(0.5 + 0.225 + loaded.rule("Gat_b"))
+    thin = rows.Column("c", "n", "GatPoly", 0.0, 0.13, 0)
+    assert size.apart(thin, thin) == pytest.approx(size.pitch["GatPoly"])
+
+
+def test_hv_poly_of_different_nets_never_touches(hv_canvas):
+    poly = db.Region(hv_canvas.top.begin_shapes_rec(hv_canvas.layer("GatPoly"))).merged()
+    gates = {"a": 1, "b": 1, "m": 2}
+    assert poly.count() == len(gates)

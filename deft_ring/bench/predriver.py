@@ -14,6 +14,7 @@ class Load:
     pgate: str
     ngate: str
     lines: str      # SPICE lines of the load on the nets pgate and ngate, with vdd and ground 0
+    others: tuple = ()  # further output ports, each loaded in lines under its own name
 
 
 # the lv driver of the 1.2 V slice is not drawn yet: its fingers as schematic devices stand in, sized for
@@ -24,19 +25,17 @@ XMP pad pgate vdd vdd sg13_lv_pmos w=280u l=0.13u
 XMN pad ngate 0 0 sg13_lv_nmos w=100u l=0.13u
 """
 
-# dr_levelup is not drawn yet: each channel's input stands in as one hv NMOS pull-down gate and one lv
-# inverter for its complement
-LEVEL_SHIFTER = """XLP lsp pgate 0 0 sg13_hv_nmos w=4u l=0.45u
-XLPI lspi pgate vdd vdd sg13_lv_pmos w=1u l=0.13u
-XLPN lspi pgate 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XLN lsn ngate 0 0 sg13_hv_nmos w=4u l=0.45u
-XLNI lsni ngate vdd vdd sg13_lv_pmos w=1u l=0.13u
-XLNN lsni ngate 0 0 sg13_lv_nmos w=0.5u l=0.13u
+# each output and its complement drive one hv NMOS pull-down of dr_levelup, as schematic devices; the
+# extracted dr_levelup with dr_driver_hv is the level-shifter bench's
+LEVEL_SHIFTER = """XLP lsp pgate 0 0 sg13_hv_nmos w=6u l=0.45u
+XLPB lspb pgate_lv_b 0 0 sg13_hv_nmos w=6u l=0.45u
+XLN lsn ngate 0 0 sg13_hv_nmos w=6u l=0.45u
+XLNB lsnb ngate_lv_b 0 0 sg13_hv_nmos w=6u l=0.45u
 """
 
 CELLS = {
     "dr_predriver": Load("pgate", "ngate", DRIVER_LV),
-    "dr_predriver_ls": Load("pgate_lv", "ngate_lv", LEVEL_SHIFTER),
+    "dr_predriver_ls": Load("pgate_lv", "ngate_lv", LEVEL_SHIFTER, ("pgate_lv_b", "ngate_lv_b")),
 }
 
 EDGE = 0.05         # ns, c2p and en edges
@@ -45,7 +44,8 @@ OFF, ON = 0.1, 0.9  # fractions of vdd: an NMOS gate under OFF and a PMOS gate o
 
 def deck(header, netlist, subckt, vdd, load):
     """c2p up at 2 ns and down at 7 ns with en high; then en low at 12 ns and c2p up and down again."""
-    nets = {"c2p": "c2p", "en": "en", load.pgate: "pgate", load.ngate: "ngate", "vdd": "vdd", "vss": "0"}
+    nets = {"c2p": "c2p", "en": "en", load.pgate: "pgate", load.ngate: "ngate", "vdd": "vdd", "vss": "0",
+            **{port: port for port in load.others}}
     low, high = OFF * vdd, ON * vdd
     c2p = (f"PWL(0 0 2n 0 {2 + EDGE}n {vdd} 7n {vdd} {7 + EDGE}n 0 14n 0 {14 + EDGE}n {vdd} "
            f"19n {vdd} {19 + EDGE}n 0)")
@@ -107,7 +107,7 @@ def measure(cell, netlist, header, folder, vdd, kit_root):
     netlist = Path(netlist).resolve()
     load = CELLS[cell]
     subckt = read_subckt(netlist, cell)
-    expected = ("c2p", "en", load.pgate, load.ngate, "vdd", "vss")
+    expected = ("c2p", "en", load.pgate, load.ngate, *load.others, "vdd", "vss")
     if sorted(subckt.ports) != sorted(expected):
         raise BenchError(f"{netlist}: {cell} has ports {subckt.ports}, the bench expects {list(expected)}")
     printed = run(deck(header, netlist, subckt, vdd, load), folder, "predriver", kit_root)

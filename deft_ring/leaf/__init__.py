@@ -2,7 +2,7 @@
 
 from types import SimpleNamespace
 
-from . import clamp, diode_pair, driver_hv, enable_latch, predriver, res_secondary, schmitt_hv
+from . import clamp, diode_pair, driver_hv, enable_latch, levelup, poc, predriver, res_secondary, schmitt_hv
 
 LEAVES = {
     diode_pair.PRIMARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.PRIMARY), esd=True),
@@ -18,4 +18,6 @@ LEAVES = {
     enable_latch.CELL: SimpleNamespace(draw=enable_latch.draw, esd=False),
     predriver.LV.cell: SimpleNamespace(draw=lambda kit: predriver.draw(kit, predriver.LV), esd=False),
     predriver.SPLIT.cell: SimpleNamespace(draw=lambda kit: predriver.draw(kit, predriver.SPLIT), esd=False),
+    levelup.CELL: SimpleNamespace(draw=levelup.draw, esd=False),
+    poc.CELL: SimpleNamespace(draw=poc.draw, esd=False),
 }

@@ -11,11 +11,13 @@ class Flavour:
     pgate: str          # output nets, low and high when the driver is on
     ngate: str
     buffers: tuple      # (p width, n width, fingers) of each buffer stage, first to last; () for none
+    complements: bool = False   # the split's outputs also in the other sense, for the level shifters' pull-downs
 
 
-# the lv driver's gates take two stages tapered by about five; the level shifters take the split itself
+# the lv driver's gates take two stages tapered by about five; the level shifters take the split itself and
+# its complement, each into one hv NMOS pull-down of dr_levelup
 LV = Flavour("dr_predriver", "pgate", "ngate", ((4.0, 2.0, 2), (4.0, 2.0, 10)))
-SPLIT = Flavour("dr_predriver_ls", "pgate_lv", "ngate_lv", ())
+SPLIT = Flavour("dr_predriver_ls", "pgate_lv", "ngate_lv", (), complements=True)
 FLAVOURS = {flavour.cell: flavour for flavour in (LV, SPLIT)}
 
 # the n chain's stages are narrower: the lv driver's NMOS is a third the width of its PMOS
@@ -62,11 +64,24 @@ def slots(flavour):
         Slot(Mos("QC", "pmos", 3.0, 2, "pfb", ("nn_2", n_split, "nn_2")),
              Mos("MC", "nmos", 2.0, 1, "pfb", ("vss", n_split))),
         *chain("n", n_split, flavour.ngate, flavour.buffers, N_SCALE),
+        *(complements(flavour) if flavour.complements else ()),
     )
+
+
+# the complements' inverters: each drives one hv NMOS of 6 um
+COMPLEMENT_P = 2.0
+COMPLEMENT_N = 1.0
+
+
+def complements(flavour):
+    return (inverter("PI", flavour.pgate, f"{flavour.pgate}_b", COMPLEMENT_P, COMPLEMENT_N),
+            inverter("NI", flavour.ngate, f"{flavour.ngate}_b", COMPLEMENT_P, COMPLEMENT_N))
 
 
 def rows(flavour):
     ports = {"c2p": "left", "en": "left", flavour.pgate: "right", flavour.ngate: "right"}
+    if flavour.complements:
+        ports.update({f"{flavour.pgate}_b": "right", f"{flavour.ngate}_b": "right"})
     return Rows(cell=flavour.cell, slots=slots(flavour), ports=ports)
 
 

@@ -1,4 +1,8 @@
-"""Two-row lv logic leaves drawn from a device list: tap rails, a p row and an n row about a routing channel."""
+"""Two-row logic leaves drawn from a device list: tap rails, a p row and an n row about a routing channel.
+
+A leaf is all lv or all hv. An hv leaf lies under one ThickGateOx region and keeps the thick-oxide
+variants of the well and implant rules (NW.c1, NW.d1, NW.e1, pSD.i1, pSD.j1).
+"""
 
 import math
 from dataclasses import dataclass
@@ -10,10 +14,12 @@ from ..layout import Canvas
 from . import mos
 
 # the row of each device
-ROW = {"pmos": "p", "nmos": "n"}
+ROW = {"pmos": "p", "nmos": "n", "pmosHV": "p", "nmosHV": "n"}
+THICK = ("pmosHV", "nmosHV")
 
 # design values
 RAIL = 0.36         # tap strips under the rails: one contact row
+HV_LENGTH = 0.45    # hv inverters: the NMOS's least length, so that both gates line up
 
 
 @dataclass(frozen=True)
@@ -64,12 +70,25 @@ class Rows:
     n_height: float = None
 
 
-def inverter(name, gate, out, p_width, n_width, fingers=1, supply="vdd", ground="vss"):
-    """A complementary pair of one finger count in one slot, named P<name> and N<name>, gates lined up."""
+def inverter(name, gate, out, p_width, n_width, fingers=1, supply="vdd", ground="vss", thick=False):
+    """A complementary pair of one finger count in one slot, named P<name> and N<name>.
+
+    The gates line up where both devices have one length: always in lv, and in hv when the PMOS is drawn
+    at the NMOS's 0.45 um.
+    """
     p_stripes = tuple(supply if k % 2 == 0 else out for k in range(fingers + 1))
     n_stripes = tuple(ground if k % 2 == 0 else out for k in range(fingers + 1))
+    if thick:
+        return Slot(Mos(f"P{name}", "pmosHV", p_width, fingers, gate, p_stripes, HV_LENGTH),
+                    Mos(f"N{name}", "nmosHV", n_width, fingers, gate, n_stripes, HV_LENGTH))
     return Slot(Mos(f"P{name}", "pmos", p_width, fingers, gate, p_stripes),
                 Mos(f"N{name}", "nmos", n_width, fingers, gate, n_stripes))
+
+
+def thick(rows):
+    """True for an hv leaf, False for an lv one."""
+    return any(isinstance(device, Mos) and device.device in THICK
+               for slot in rows.slots for device in (slot.p, slot.n))
 
 
 @dataclass
@@ -112,6 +131,9 @@ def check(rows):
     """Refuse what the generator cannot draw; return the signal nets in order of appearance."""
     rails = (rows.supply, rows.ground)
     signals = []
+    kinds = {device.device in THICK for slot in rows.slots for device in (slot.p, slot.n) if isinstance(device, Mos)}
+    if len(kinds) > 1:
+        raise KitError(f"{rows.cell}: lv and hv devices in one leaf; the rows draw one gate oxide")
 
     def signal(net, where):
         if net in rails:
@@ -130,6 +152,9 @@ def check(rows):
                 raise KitError(f"{rows.cell}: two devices are named {device.name}")
             names.add(device.name)
             if isinstance(device, Resistor):
+                if True in kinds:
+                    raise KitError(f"{rows.cell}: resistor {device.name} in an hv leaf; the rows draw rppd in lv "
+                                   "leaves only")
                 if row != "n":
                     raise KitError(f"{rows.cell}: resistor {device.name} stands in the p row; rppd goes in the n row")
                 if device.segments < 2 or device.segments % 2:
@@ -139,7 +164,7 @@ def check(rows):
                     signal(net, f"an end of {device.name}")
                 continue
             if device.device not in ROW:
-                raise KitError(f"{rows.cell}: {device.name} is a {device.device}; the rows take lv pmos and nmos only")
+                raise KitError(f"{rows.cell}: {device.name} is a {device.device}; the rows take {', '.join(ROW)}")
             if ROW[device.device] != row:
                 raise KitError(f"{rows.cell}: {device.name} ({device.device}) stands in the {row} row")
             if device.fingers < 1 or len(device.stripes) != device.fingers + 1:
@@ -171,7 +196,7 @@ def spice(rows):
     for slot in rows.slots:
         for device in (slot.p, slot.n):
             if isinstance(device, Mos):
-                bulk = rows.supply if device.device == "pmos" else rows.ground
+                bulk = rows.supply if ROW[device.device] == "p" else rows.ground
                 source, drain = device.stripes[:2]
                 if drain == bulk:
                     source, drain = drain, source
@@ -188,8 +213,12 @@ def spice(rows):
 class Geometry:
     """Sizes of the channel's wires and the rows' clearances, all from the kit's rule table."""
 
-    def __init__(self, kit):
+    def __init__(self, kit, hv=False):
         rule = kit.rule
+        variant = "1" if hv else ""
+        self.hv = hv
+        self.well = {key: rule(f"NW_{key}{variant}") for key in "cde"}
+        self.p_enclosure = rule(f"pSD_i{variant}")
         self.grid = rule("grid")
         self.cut = rule("Cnt_a")
         self.via = rule("V1_a")
@@ -221,10 +250,13 @@ class Geometry:
                                       rule("M1_d") / (rule("V1_a") + 2 * rule("V1_c"))))
 
         # rows to the rails' taps
-        self.n_gap = rule("pSD_c") + max(rule("pSD_j"), rule("pSD_d"))
-        self.p_gap = max(rule("pSD_i") + max(rule("pSD_d1"), rule("Cnt_g1") - rule("Cnt_c")),
+        self.n_gap = rule("pSD_c") + max(rule(f"pSD_j{variant}"), rule("pSD_d"))
+        self.p_gap = max(self.p_enclosure + max(rule("pSD_d1"), rule("Cnt_g1") - rule("Cnt_c")),
                          rule("Gat_c") + rule("Gat_d"), rule("Act_b"))
-        self.edge = max(rule("NW_c"), rule("pSD_c"))
+        self.edge = max(self.well["c"], rule("pSD_c"))
+
+        # hv: the rail taps' Activ inside the ThickGateOx region, which ends on the cell's side edges
+        self.tap_inset = max(rule("pSD_c"), rule("TGO_a")) if hv else rule("pSD_c")
 
         # side clearances in a row, between the layers at the footprints' edges
         self.clear = {
@@ -240,11 +272,24 @@ class Geometry:
     def up(self, value):
         return round(math.ceil(value / self.grid - 1e-6) * self.grid, 6)
 
+    def half(self, column):
+        """Half the width of a column or of its landing on the track, whichever is wider."""
+        landing = self.pad if column.layer == "GatPoly" else self.column
+        return max(column.width, landing) / 2
+
+    def apart(self, a, b):
+        """Least centre distance of two columns on one layer that may not overlap in y.
+
+        A long gate's column is wider than its pad, so that the layer's pitch alone would let it touch its
+        neighbour.
+        """
+        return max(self.pitch[a.layer], self.half(a) + self.half(b) + self.space[a.layer])
+
 
 def draw(kit, rows):
     check(rows)
     canvas = Canvas(kit, rows.cell)
-    size = Geometry(kit)
+    size = Geometry(kit, thick(rows))
     rails = {"p": rows.supply, "n": rows.ground}
 
     parts = footprints(kit, canvas, size, rows)
@@ -271,7 +316,7 @@ def draw(kit, rows):
             if upper is lower or upper.layer != lower.layer or upper.net == lower.net:
                 continue
             if upper.row in ("p", "both") and lower.row in ("n", "both") and \
-                    abs(upper.x - lower.x) < size.pitch[upper.layer] - 1e-9:
+                    abs(upper.x - lower.x) < size.apart(upper, lower) - 1e-9:
                 constraints.setdefault((upper.net, lower.net), set()).update({upper.slot, lower.slot})
 
     # track assignment
@@ -295,7 +340,7 @@ def draw(kit, rows):
     n_top = canvas.snap(n_top)
     track_y = [n_top + size.margin + k * size.track_pitch for k in range(count)]
     p_bottom = (track_y[-1] if count else n_top) + size.margin
-    p_bottom = max(p_bottom, n_top + kit.rule("NW_c") + kit.rule("NW_d"))
+    p_bottom = max(p_bottom, n_top + size.well["c"] + size.well["d"])
     p_top = p_bottom + heights["p"]
     vdd_y0 = p_top + size.p_gap
     vdd_y1 = vdd_y0 + RAIL
@@ -322,13 +367,17 @@ def draw(kit, rows):
     vss = (x0, 0.0, x1, RAIL)
     vdd = (x0, vdd_y0, x1, vdd_y1)
     grow = kit.rule("pSD_c")
-    canvas.box("Activ", x0 + grow, 0.0, x1 - grow, RAIL)
-    canvas.contacts(x0 + grow, 0.0, x1 - grow, RAIL)
+    inset = size.tap_inset
+    canvas.box("Activ", x0 + inset, 0.0, x1 - inset, RAIL)
+    canvas.contacts(x0 + inset, 0.0, x1 - inset, RAIL)
     canvas.box("pSD", x0, -grow, x1, RAIL + grow)
-    well = kit.rule("NW_e")
-    canvas.box("Activ", x0 + well, vdd_y0, x1 - well, vdd_y1)
-    canvas.contacts(x0 + well, vdd_y0, x1 - well, vdd_y1)
-    canvas.box("NWell", x0, p_bottom - kit.rule("NW_c"), x1, vdd_y1 + well)
+    well = size.well["e"]
+    inset = max(well, size.tap_inset)
+    canvas.box("Activ", x0 + inset, vdd_y0, x1 - inset, vdd_y1)
+    canvas.contacts(x0 + inset, vdd_y0, x1 - inset, vdd_y1)
+    canvas.box("NWell", x0, p_bottom - size.well["c"], x1, vdd_y1 + well)
+    if size.hv:
+        canvas.box("ThickGateOx", x0, -kit.rule("TGO_a"), x1, vdd_y1 + max(well, kit.rule("TGO_a")))
     for rail in (vss, vdd):
         canvas.box("Metal1", *rail)
 
@@ -336,7 +385,7 @@ def draw(kit, rows):
     if mos_parts["p"]:
         left = min(part.x for part in mos_parts["p"]) - kit.rule("pSD_c")
         right = max(part.x + width(part) for part in mos_parts["p"]) + kit.rule("pSD_c")
-        canvas.box("pSD", left, p_bottom - kit.rule("pSD_i"), right, p_top + kit.rule("pSD_i"))
+        canvas.box("pSD", left, p_bottom - size.p_enclosure, right, p_top + size.p_enclosure)
 
     # stripes to their rail or onto Metal2
     for part in parts:
@@ -543,7 +592,7 @@ def clusters(size, found, layer):
     """Columns of one net and layer on its track, grouped where they stand closer than the layer's pitch."""
     groups = []
     for column in sorted((c for c in found if c.layer == layer), key=lambda c: c.x):
-        if groups and column.x - groups[-1][-1].x < size.pitch[layer] - 1e-9:
+        if groups and column.x - groups[-1][-1].x < size.apart(groups[-1][-1], column) - 1e-9:
             groups[-1].append(column)
         else:
             groups.append([column])
@@ -555,9 +604,10 @@ def landing(size, found, side, x0, x1):
     metal2 = []
     for group in clusters(size, found, "Metal2"):
         metal2.append((group[0].x - size.column / 2, group[-1].x + size.column / 2, group[0].x))
-    poly = []
+    poly, columns = [], []
     for group in clusters(size, found, "GatPoly"):
         poly.append((group[0].x - size.pad / 2, group[-1].x + size.pad / 2, group[0].x))
+        columns.append((group[0].x - size.half(group[0]), group[-1].x + size.half(group[-1])))
     cuts = [(x - size.via / 2, x + size.via / 2) for _, _, x in metal2] + \
            [(x - size.cut / 2, x + size.cut / 2) for _, _, x in poly]
     left = min(cut[0] for cut in cuts) - size.metal1_end
@@ -575,7 +625,7 @@ def landing(size, found, side, x0, x1):
 
     spans = [(left, right, size.space["Metal1"])]
     spans += [(a, b, size.space["Metal2"]) for a, b, _ in metal2]
-    spans += [(a, b, size.space["GatPoly"]) for a, b, _ in poly]
+    spans += [(a, b, size.space["GatPoly"]) for a, b in columns]
     if pin is not None:
         spans.append((pin[0], pin[1], size.space["Metal2"]))
     span = (min(a - space / 2 for a, _, space in spans), max(b + space / 2 for _, b, space in spans))
