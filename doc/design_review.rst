@@ -50,15 +50,19 @@ First review
      - serious
      - Control pins follow the slice's rails in the bench, dr_poc holds the 3.3 V driver off, and a
        gate-drive row below 0.3 V catches the fault on dr_bidir_1v2.
-     - pending ``deft_ring:spec:hbm_gate_drive``, ``plan:faults:not_en_inverted``,
-       ``leaf:spec:poc_*``
+     - pending ``deft_ring:spec:hbm_gate_drive``, ``plan:faults:not_en_inverted``; dr_poc's rows
+       ``poc_power_up`` and ``poc_off_time`` in signoff/leaf.toml (see R5)
    * - R5
      - Powering iovdd before vdd leaves the level shifter in a state set by mismatch, so an off pad
        can drive.
      - serious
      - New leaf dr_poc forces the shifter outputs and driver gates off while vdd is low; rst_n forces
        the filter and predriver off.
-     - pending ``leaf:spec:poc_off_time``, ``leaf:spec:poc_power_up``
+     - ``dr_poc`` and ``dr_levelup`` with the poc bench of signoff/leaf.toml on the extracted latch,
+       split, level shifters, power-on control and driver gates: row ``poc_power_up`` (no pad current
+       above 1 uA with iovdd first, vdd first and vdd lost, each at 10 us and 1 ms ramps), row
+       ``poc_off_time`` (gates off within 100 ns of vdd falling through the static trip point, the pad
+       driving either way) and row ``poc_static_current`` (under 1 uA at typ); doc/leaves.rst, dr_poc
    * - R6
      - The SEU bench holds the 1.2 V pad at iovdd/2, so the off lv PMOS conducts over the upset mark
        with no charge.
@@ -70,7 +74,8 @@ First review
      - The 3.3 V stdcell reference cannot turn the hv PMOS off, so it is upset at zero charge.
      - serious
      - The reference drives the driver through dr_levelup, and the report says so.
-     - pending ``deft_ring:spec:seu_critical_charge``
+     - pending ``deft_ring:spec:seu_critical_charge``; ``dr_levelup`` is drawn, and a probe of its
+       nodes is in doc/leaves.rst
    * - R8
      - The filter-bypass fault may leave the least critical charge unchanged.
      - serious
@@ -121,7 +126,8 @@ First review
      - A level-shifter bench at vdd 1.08 V, iovdd 3.6 V, sf, -40 C; a 10 us ramp the clamp must
        ignore; solver options in the HBM deck.
      - ramp: rows ``clamp_hv_ramp``, ``clamp_lv_ramp``, ``rail_iovdd_ramp`` and ``rail_vdd_ramp``;
-       level shifter: pending ``leaf:spec:levelup_switches``; HBM deck: pending
+       level shifter: row ``levelup_switches`` of the levelup bench, which runs the extracted chain at
+       that point in its typical run, with ``levelup_gap_r15`` reported beside it; HBM deck: pending
        ``deft_ring:spec:hbm_peak_current``
    * - R16
      - Primary diodes sized for 79 Ohm give 2.7 pF of pad capacitance and still carry under 20% of the

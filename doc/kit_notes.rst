@@ -328,3 +328,24 @@ dr_predriver_ls at typ) stopped with "Timestep too small; time = 2.4e-08, timest
 stop time itself, after every measure had its value. The same runs with no maximum step, or with a
 maximum of 25, 40 or 50 ps, ran through. The predriver bench gives no maximum step; the filter bench
 runs ``tran 20p ... 0 50p``, whose widths and delays agree within 2 ps with a run at 10 ps steps.
+
+The hv devices at the level shifter's and the detector's points
+----------------------------------------------------------------
+
+DC probes on the kit's models, one um of width, drain at iovdd / 2 (scripts outside the project, run
+while dr_levelup and dr_poc were sized). sg13_hv_nmos at L = 0.45 um with its gate at 1.08 V gives
+39 uA at sf and -40 C, 56 uA at 1.2 V and typ, 22 uA at slow and 116 uA at fast. sg13_hv_pmos with its
+gate at iovss gives 314, 130 and 64 uA at L = 0.4, 1 and 2 um at sf, -40 C and 3.6 V, and 216, 87 and
+43 uA at typ. The hv NMOS turns on near 0.6 V: at typ 0.49 uA with its gate at 0.6 V, 2.8 uA at 0.7 V
+and 37 nA at 0.5 V. The hv PMOS turns on later, near 1 V: three of them in series, two diode-connected
+over one gated by vdd, carry 0.7 nA at typ (W = 0.5, L = 1 um) with vdd up and 64 nA with vdd at 0,
+and with W = 4, L = 0.5 um 21 nA and 1.4 uA.
+
+Trapezoidal integration on slow supply ramps
+--------------------------------------------
+
+On the extracted latch, split, level shifters, power-on control and driver at typ, with iovdd up and
+vdd rising over 10 us, ngspice's default trapezoidal integration read 1.9 uA out of the ideal source
+that holds the pad at iovdd / 2 and 45 uA out of iovdd, steady while vdd ramped and gone once it
+stopped, with both driver gates within 0.3 mV of their rails. The same deck with ``method=gear`` read
+12 pA and 0.2 uA. The poc bench therefore integrates with gear.

@@ -400,9 +400,13 @@ and stripes is not in these figures.
 Two-row logic leaves
 --------------------
 
-The lv logic of the enable path is drawn by one generator, deft_ring/leaf/rows.py, from a device
+The logic of the enable path is drawn by one generator, deft_ring/leaf/rows.py, from a device
 list: a p row of SG13_dev pmos PCells in one NWell under a vdd rail, an n row of nmos PCells and rppd
-chains over a vss rail, and a routing channel between them. Each rail is a Metal1 strip over a tap
+chains over a vss rail, and a routing channel between them. The same generator draws the iovdd-domain
+leaves from pmosHV and nmosHV PCells between iovdd and iovss rails: a leaf is all lv or all hv, and an
+hv leaf lies under one ThickGateOx region that runs to its side edges and keeps TGO.a over every Activ,
+with the thick-oxide variants of the well and implant rules (NW.c1, NW.d1 and NW.e1 of 0.62 um,
+pSD.i1 and pSD.j1 of 0.4 um). rppd chains are drawn in lv leaves only. Each rail is a Metal1 strip over a tap
 strip with a full contact row, labelled as the port of its net. A device is placed in a slot, and the
 p and n devices of a slot share their left Activ edge, so a complementary pair of one finger count has
 its gates lined up on one poly line across the channel. Stripes on the row's rail run straight to it in
@@ -411,7 +415,10 @@ gate net one poly column, and each net has one Metal1 track there, reached by a 
 its columns end. Tracks are given to nets by the left-edge algorithm under the vertical constraints of
 the two rows: where a p-row column and an n-row column of different nets and the same layer stand
 closer than that layer's pitch, the p net's track lies above the n net's, and a cycle of such
-constraints is refused with the nets and slots that make it. The track pitch, 0.5 um, keeps Metal2
+constraints is refused with the nets and slots that make it. A poly column is as wide as its gate is
+long, so a long gate's column (the 1 um PMOS of the level shifters, the MOS capacitors) counts its own
+width and the poly space against its neighbour's; the first hv leaf shorted two such columns before
+the generator did. The track pitch, 0.5 um, keeps Metal2
 and poly spacing between a p column ending on one track and an n column ending on the track below.
 Signal ports are Metal2 pins at the left or right edge, on their nets' tracks. An rppd chain stands in
 the n row with its segments side by side and joined alternately at their two heads, so that both ends
@@ -529,7 +536,9 @@ of pgate's rise is slow. en low holds pgate high and ngate low whatever c2p is.
 dr_predriver drives the gates of the 1.2 V slice's lv driver through two inverter stages on each side,
 tapered by about five (pgate side 8 / 4 then 40 / 20 um, ngate side 4.8 / 2.4 then 24 / 12 um). dr_predriver_ls is the same split without
 the buffers, for the level shifters of the 3.3 V slice: its outputs pgate_lv and ngate_lv have the
-senses of the hv driver's pgate and ngate, and the gap at the hv gates is dr_levelup's to keep.
+senses of the hv driver's pgate and ngate, and the gap at the hv gates is dr_levelup's to keep. It
+also puts out their complements, pgate_lv_b and ngate_lv_b, from two inverters of 2 / 1 um, so that
+each shifter of dr_levelup is pulled down from the vdd domain in both senses.
 
 .. list-table::
    :header-rows: 1
@@ -543,6 +552,9 @@ senses of the hv driver's pgate and ngate, and the gap at the hv gates is dr_lev
    * - pgate, ngate (dr_predriver_ls: pgate_lv, ngate_lv)
      - Metal2, right edge
      - gate drive, labelled in the top cell
+   * - pgate_lv_b, ngate_lv_b (dr_predriver_ls only)
+     - Metal2, right edge
+     - complements of pgate_lv and ngate_lv
    * - vdd, vss
      - Metal1 rails
      - supply and ground
@@ -574,15 +586,149 @@ senses of the hv driver's pgate and ngate, and the gap at the hv gates is dr_lev
    * - XPN1, XNN1; XPN2, XNN2
      - 4.8 / 2.4; 24 / 12
      - ngate buffers (dr_predriver only)
+   * - XPPI, XNPI; XPNI, XNNI
+     - 2 / 1; 2 / 1
+     - pgate_lv_b and ngate_lv_b (dr_predriver_ls only)
 
-dr_predriver is 28.64 by 12.73 um (365 um2) and dr_predriver_ls 14.36 by 12.73 um (183 um2).
+dr_predriver is 28.64 by 12.73 um (365 um2) and dr_predriver_ls, with its complements, 16.40 by 12.73 um
+(209 um2).
 
 The lv driver (dr_driver_lv) is not drawn yet, so the predriver bench loads pgate and ngate with that
 driver's fingers as schematic devices: sg13_lv_pmos 280 um and sg13_lv_nmos 100 um, L = 0.13 um, with
 their drains on a pad held at vdd / 2. At the slow corner one finger gives 0.072 mA/um (PMOS) and
-0.20 mA/um (NMOS) at 0.3 V from its rail, so those widths carry 16 mA with a quarter to spare. The
-split's outputs are loaded with one hv NMOS gate of 4 / 0.45 um and one lv inverter of 1 / 0.5 um each,
-standing in for a channel's input of dr_levelup, which is not drawn yet either.
+0.20 mA/um (NMOS) at 0.3 V from its rail, so those widths carry 16 mA with a quarter to spare. Each of
+the split's four outputs is loaded with one hv NMOS gate of 6 / 0.45 um, as a pull-down of dr_levelup;
+the extracted dr_levelup itself is the level-shifter bench's load (below).
+
+dr_levelup
+----------
+
+The two level shifters of the 3.3 V slice, in the iovdd domain, from the split of dr_predriver_ls to
+the gates of dr_driver_hv. Each channel is a cross-coupled pair of hv PMOS, 1 / 1 um, over two hv NMOS
+pull-downs of 6 / 0.45 um, one driven by the split output and one by its complement, so that the vdd
+domain pulls one side down in each sense. pgate_lv high pulls xbp low and lifts xp; three hv inverters
+tapered by about four take xbp to pgate, so pgate follows pgate_lv. ngate_lv high pulls xbn low and
+lifts xn; two inverters take xn to ngate, so ngate follows ngate_lv. Every hv inverter is drawn at
+L = 0.45 um for both devices, so that their gates line up.
+
+The pull-downs are sized for design review R15: at vdd 1.08 V, iovdd 3.6 V, sf and -40 C one um of hv
+NMOS gives 39 uA with its gate at 1.08 V and one um of hv PMOS 130 uA at L = 1 um (a DC probe with
+the drain at iovdd / 2), so 6 um beat 1 um by 1.8 there, and by 2.7 at the slow corner. The weak
+PMOS makes each shifter's rising node slow, and the chains are taken from the node that falls when
+their gate turns off: xbp falls when pgate_lv rises, and xn when ngate_lv falls. Each gate therefore
+turns off about a nanosecond before it can turn on, which keeps the break-before-make gap at the hv
+gates whatever the two channels' loads (the driver's PMOS of 420 um against its NMOS of 120 um).
+
+off high and off_b low, from dr_poc, force the off state: HP pulls xbp and HN pulls xn low, which
+turns both shifters to the off state, and HG pulls ngate to iovss and HPG pgate to iovdd directly,
+which holds the driver's gates while iovdd is still too low for the chains to switch. MOS capacitors
+sit on the nodes that hold the off state: NMOS capacitors on xbp, i2 and xn, which keep them at iovss
+while iovdd rises, and PMOS capacitors on i1 and j1, which carry them up with iovdd. Without them and
+without HG and HPG, a schematic probe at fast (trapezoidal integration) with iovdd rising first over
+10 us put 2.6 uA into the pad at iovdd near 0.65 V, as the chains settled; with them it stayed under
+0.3 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Role
+   * - pgate_lv, pgate_lv_b, ngate_lv, ngate_lv_b
+     - Metal2, left edge
+     - the split of dr_predriver_ls and its complements, vdd levels
+   * - off, off_b
+     - Metal2, left edge
+     - force from dr_poc, iovdd levels: off high and off_b low hold the driver off
+   * - pgate, ngate
+     - Metal2, right edge
+     - gates of dr_driver_hv, labelled in the top cell
+   * - iovdd, iovss
+     - Metal1 rails
+     - supply and ground
+
+.. list-table:: Devices, W / L in um (all hv)
+   :header-rows: 1
+
+   * - Devices
+     - Sizes
+     - Role
+   * - XP1P, XP2P; XN1P, XN2P
+     - 1 / 1; 6 / 0.45 each
+     - pgate shifter: xbp, xp
+   * - XPA, XNA; XPB, XNB; XPC, XNC
+     - 2 / 1; 8 / 3; 48 / 10 (L 0.45)
+     - xbp to i1, i2 and pgate
+   * - XP1N, XP2N; XN1N, XN2N
+     - 1 / 1; 6 / 0.45 each
+     - ngate shifter: xbn, xn
+   * - XPD, XND; XPE, XNE
+     - 4 / 2; 16 / 40 (L 0.45)
+     - xn to j1 and ngate
+   * - XHP, XHN; XHG; XHPG
+     - 2 / 0.45 each; 10 / 0.45; 10 / 0.45
+     - the off force on xbp, xn, ngate (gate off) and pgate (gate off_b)
+   * - XCXBP, XCI2, XCXN; XKI1, XKJ1
+     - NMOS 4, 8, 4; PMOS 4, 4 (L 1)
+     - capacitors on the nodes that hold the off state
+
+dr_levelup is 53.78 by 15.40 um (828 um2).
+
+dr_poc
+------
+
+The power-on control of the 3.3 V slice, in the iovdd domain. vdd enters at gates only, of SG and ND.
+The detector node d is pulled down by ND, 10 / 0.45 um, and pulled up by two diode-connected hv PMOS
+over SG, whose gate is vdd, each 8 / 0.5 um. With vdd up each of the three takes about a third of
+iovdd - vdd, under the hv PMOS threshold, so the stack carries tens of nA; with vdd at 0 its current
+is a few uA. d drives off_b and off_b drives off through hv inverters. While off_b is low, PF (0.5 / 1 um)
+adds to d's pull-up, so vdd must rise further to clear the detector than it falls to set it: that is
+the hysteresis. A PMOS capacitor on d (1 / 1 um), an NMOS capacitor on off_b and a PMOS capacitor on off
+(4 / 1 um each) bring the detector up with off high when iovdd comes up while vdd is 0, before any
+device conducts. d's capacitor is small because d's capacitance sets how far vdd falls below the trip
+point before off rises: with 4 um there, a schematic probe at slow took 130 ns from the falling trip
+point to the gates on a 10 us ramp, and 56 ns with 1 um and the stack doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Role
+   * - vdd
+     - Metal2, left edge
+     - the sensed core supply, at gates only
+   * - off, off_b
+     - Metal2, right edge
+     - to dr_levelup: off high and off_b low while vdd is low
+   * - iovdd, iovss
+     - Metal1 rails
+     - supply and ground
+
+.. list-table:: Devices, W / L in um (all hv)
+   :header-rows: 1
+
+   * - Devices
+     - Sizes
+     - Role
+   * - XS1, XS2, XSG
+     - 8 / 0.5 each
+     - d's pull-up: two diodes over the PMOS gated by vdd
+   * - XND
+     - 10 / 0.45
+     - d's pull-down, gated by vdd
+   * - XPF
+     - 0.5 / 1
+     - hysteresis: more pull-up while off_b is low
+   * - XPH, XNH; XPO, XNO
+     - 1 / 1; 2 / 1 (L 0.45)
+     - d to off_b, off_b to off
+   * - XCD; XCH; XKO
+     - PMOS 1 / 1; NMOS 4 / 1; PMOS 4 / 1
+     - capacitors on d, off_b and off
+
+dr_poc is 18.37 by 13.90 um (255 um2). An upset of a dr_poc node can only raise off or lower off_b,
+which forces the driver off, so dr_poc cannot turn an off pad on.
 
 Figures of the enable path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -642,7 +788,7 @@ falling pad from pgate rising through 90% to ngate rising through 10%, so each i
 neither gate is within a tenth of vdd of its on state. The row takes the lesser. With en low, pgate must
 stay above 90% and ngate below 10% of vdd while c2p toggles.
 
-.. list-table:: Predriver bench on the extracted leaves (the same run), times in ps
+.. list-table:: Predriver bench on the extracted leaves (dr_predriver: the same run; dr_predriver_ls with its complements: ``signoff run signoff/leaf.toml -j 5`` on 11abb65, where dr_predriver's figures were the same to 0.01 ps), times in ps
    :header-rows: 1
 
    * - Leaf, corner
@@ -666,23 +812,130 @@ stay above 90% and ngate below 10% of vdd while c2p toggles.
      - 322
      - 1
    * - dr_predriver_ls, typ
-     - 116 (lesser)
-     - 263
-     - 251
+     - 117 (lesser)
+     - 280
+     - 266
      - 1
    * - dr_predriver_ls, slow
-     - 216 (lesser)
-     - 413
-     - 424
+     - 219 (lesser)
+     - 439
+     - 448
      - 1
    * - dr_predriver_ls, fast
      - 70 (lesser)
-     - 180
-     - 164
+     - 192
+     - 173
      - 1
 
 The predriver_gap row (50 ps or more) is met with 158 ps at fast. The gap of the split is reported only;
-the row that matters for the 3.3 V slice is at the hv gates, after dr_levelup.
+the row that matters for the 3.3 V slice is at the hv gates, after dr_levelup (below).
+
+The level-shifter bench (deft_ring/bench/levelup.py) chains the extracted dr_predriver_ls, dr_levelup,
+dr_poc with vdd up, and the extracted dr_driver_hv with its pad held at iovdd / 2, and raises c2p at
+5 ns and lowers it at 25 ns with en high. It reads the gaps at the hv gates as the predriver bench does
+at the lv ones, against iovdd: a rising pad from ngate falling through 10% to pgate falling through
+90%, a falling pad from pgate rising through 90% to ngate rising through 10%. Each channel's delay runs
+from its input at vdd / 2 to its gate at iovdd / 2, and the duty distortion is c2p rising to pgate at
+iovdd / 2 (the pad's rise) less c2p falling to ngate at iovdd / 2 (its fall). A channel switches when
+both gates stand within 10% of iovdd of the rail that each half period asks for. In its typical run
+the bench also runs the chain at vdd 1.08 V, iovdd 3.6 V, the sf MOS sections and -40 C, the point of
+design review R15, from the typical run's model lines.
+
+.. list-table:: Level-shifter bench on the extracted chain (``signoff run signoff/leaf.toml -j 5`` on 11abb65), times in ps
+   :header-rows: 1
+
+   * - Corner
+     - Gap, pad rising / falling
+     - pgate on / off
+     - ngate on / off
+     - c2p to pgate / to ngate
+     - Duty distortion
+     - Switches
+   * - typ
+     - 967 / 771
+     - 1,727 / 961
+     - 1,758 / 765
+     - 2,019 / 2,043
+     - -24
+     - 1
+   * - slow
+     - 1,290 / 1,064
+     - 2,778 / 1,778
+     - 2,824 / 1,534
+     - 3,235 / 3,301
+     - -66
+     - 1
+   * - fast
+     - 739 / 567
+     - 1,222 / 622
+     - 1,233 / 456
+     - 1,421 / 1,419
+     - 2
+     - 1
+   * - R15 point
+     - 396 (lesser)
+     -
+     -
+     - 1,926 / 1,876
+     -
+     - 1
+
+The levelup_gap row (50 ps or more at the hv gates) is met with 567 ps at fast, and the chain switches
+both ways at the R15 point, where the gap is 396 ps. The price is delay: each gate turns on about 1.7 ns
+after its input at typ and 2.8 ns at slow, because the shifter's rising node is pulled up by a 1 um PMOS
+into the MOS capacitors of the off state. The gaps and pgate's delay were compared once at typ with
+crossings that numpy reads from the bench's waveform, within 2 ps (tests/test_levelup_bench.py).
+
+The poc bench (deft_ring/bench/poc.py) chains the extracted dr_enable_latch, dr_predriver_ls,
+dr_levelup, dr_poc and dr_driver_hv with its pad held at iovdd / 2 by an ideal source, whose current is
+the driver current, the displacement of the pad's own capacitance included. With the pad meant to be
+off, the latch is in reset (rst_n and le low, not_en high) and c2p is high, each pin following vdd as
+the core would drive it. It runs iovdd first (iovdd up over the ramp, then vdd), vdd first, and vdd
+lost with iovdd up, each with 10 us and 1 ms ramps, and takes the largest pad current of the six. It
+finds the static trip points by a DC sweep of dr_poc alone, down from vdd and up from 0, each first at
+1 mV and then at 10 uV over 3 mV each side. It then loads en high (rst_n and le high, not_en low) and
+lets vdd fall over each ramp, with c2p high and low, and times the gate that was on from vdd falling
+through the falling trip point until it is off for good (pgate above 90%, ngate below 10% of iovdd);
+a gate already off when vdd crosses counts 0. Static currents come from an operating point with both
+supplies up and the pad off: dr_levelup and dr_poc together, and the off driver apart. The bench
+integrates with gear (doc/kit_notes.rst).
+
+.. list-table:: poc bench on the extracted chain (the same run)
+   :header-rows: 1
+
+   * - Corner
+     - Largest pad current (uA), run
+     - Trip rising / falling (V)
+     - Off time (ns), worst run
+     - Static iovdd current (uA)
+     - Driver leakage (uA)
+   * - typ
+     - 0.112, iovdd first over 10 us
+     - 0.734 / 0.557
+     - 29.3, pgate, 10 us
+     - 0.042
+     - 0.00002
+   * - slow
+     - 0.029, vdd first over 10 us
+     - 0.723 / 0.527
+     - 57.0, pgate, 10 us
+     - 0.124
+     - 0.0054
+   * - fast
+     - 0.405, vdd lost over 10 us
+     - 0.703 / 0.571
+     - 24.3, pgate, 1 ms
+     - 0.095
+     - 0.000001
+
+Every row is met at every corner: no pad current over 1 uA in any order, the gates off within 57 ns of
+the trip point, and 0.042 uA of static current at typ against 1 uA. With the 1 ms ramps the gate was
+already off as vdd crossed the falling trip point in three of the six runs (0 ns), because the
+detector in the transient trips a fraction of a millivolt above the static point. The trip points of
+the 1 ms transients, where off crosses iovdd / 2, agree with the DC sweep within 0.3 mV at every corner
+(0.7336 / 0.5570 V against 0.7335 / 0.5568 V at typ), and the static current, 42.4 nA at typ, is twice
+the 21.2 nA that a DC probe gave for the detector's stack alone at half its width (three hv PMOS of
+4 / 0.5 um, doc/kit_notes.rst), as the stack's width was doubled. The hysteresis is 0.13 V (fast) to 0.20 V (slow).
 
 Each kind of figure was compared once at typ with a second method. The filter delay element's and the
 predriver's crossings, read by numpy from the waveform that the deck wrote, agree with the benches'
@@ -753,6 +1006,35 @@ others (devices and wiring of the leaf; the predriver's load is not in it).
      - vdd, 0
      - 43.7, 35.1
 
+dr_levelup and dr_poc, from their fixtures of 11abb65 by the same command, at typ with vdd 1.2 V and
+iovdd 3.3 V: dr_levelup with the split off (pgate_lv and ngate_lv_b at vdd, the others at 0) and dr_poc
+idle (off at 0, off_b at iovdd), dr_poc with vdd up. The driver's gates are not in pgate and ngate.
+
+.. list-table:: dr_levelup and dr_poc, held off, typ
+   :header-rows: 1
+
+   * - Nodes
+     - Level
+     - C (fF)
+   * - xbp, xn (low side of each shifter)
+     - 0
+     - 32.0, 34.9
+   * - xp, xbn (high side, held by the 1 um PMOS)
+     - iovdd
+     - 10.3, 9.7
+   * - i1, i2, pgate
+     - iovdd, 0, iovdd
+     - 27.0, 114.7, 64.9
+   * - j1, ngate
+     - iovdd, 0
+     - 122.2, 59.3
+   * - d, off_b, off (dr_poc)
+     - 0, iovdd, 0
+     - 24.1, 29.4, 19.9
+   * - s1, s2 (dr_poc's stack)
+     - 2.82 V, 2.13 V
+     - 14.1, 13.4
+
 The node capacitance measurement was checked against a network of known capacitors, 15 and 25 fF by
 hand, within 1% (tests/test_nodes.py).
 
@@ -795,7 +1077,45 @@ on the leaves of 70376a2 gave the least charges below.
      - over 1,000
      - not run
 
-Every node therefore holds 150 fC at typ; at slow cb is the weakest at 140 fC. The DICE nodes, the le
+Every node therefore holds 150 fC at typ; at slow cb is the weakest at 140 fC.
+
+On the 3.3 V slice every node of dr_levelup and dr_poc is part of the enable path. A second probe of
+the same kind, outside the project's benches, struck each named node of the extracted dr_levelup of
+11abb65 with its inputs held off by ideal sources and dr_poc idle, into the extracted gates of
+dr_driver_hv on a pad at iovdd / 2, and bisected the charge on a log scale to 3%:
+
+.. list-table:: Least upsetting charge of dr_levelup's nodes, pad off (the probe above)
+   :header-rows: 1
+
+   * - Node
+     - typ (fC)
+     - slow (fC)
+   * - xbp
+     - 267
+     - 164
+   * - i1
+     - 281
+     - 211
+   * - xn
+     - 302
+     - 189
+   * - j1
+     - 692
+     - 519
+   * - i2
+     - 956
+     - 730
+   * - xp, xbn, pgate, ngate
+     - over 1,000
+     - over 1,000
+
+The weak high side of each shifter (xp, xbn) is not in its chain: a strike there turns on the other
+side's PMOS against a 6 um pull-down that its input holds on, and the chain's node stays low. The chain
+is taken from the side that the input holds, and each capacitor of the off state adds to the charge. A
+strike on a dr_poc node can only raise off or lower off_b, which forces the driver off, so dr_poc's
+nodes were not struck. dr_levelup's least charge, 164 fC at slow, is above the enable latch's cb
+(140 fC). The study's reference path drives the hv driver through this same dr_levelup (design review
+R7), so these charges bound the reference's least charge from above. The DICE nodes, the le
 buffers and every node before the filter's C-element did not move the pad current at 150 fC, because a
 glitch there is either restored by the DICE cell or shorter than the filter passes. The study's own
 bench, with the reference path and the node distances, is still to come (pending

@@ -116,3 +116,41 @@ def test_a_netlist_without_a_chain_cell_fails(tmp_path):
     netlist.write_text(".subckt dr_levelup a b\nR1 a b 1k\n.ends\n")
     with pytest.raises(BenchError, match="dr_predriver_ls"):
         bench.read_chain(netlist)
+
+
+FIXTURES = ROOT / "tests" / "fixtures"
+
+
+def numpy_crossing(time, wave, level, rising, after):
+    """The first crossing of level in the given sense after a time, read from the waveform by numpy."""
+    above = wave > level
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        if time[index + 1] > after and above[index + 1] == rising:
+            t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError("no crossing")
+
+
+def test_gaps_and_delays_against_the_waveform(tmp_path):
+    """The bench's figures on the extracted chain at typ against crossings that numpy reads from its waveform."""
+    from corners import CORNERS, header
+    from deft_ring import kit
+
+    cells_path = tmp_path / "cells.spice"
+    cells_path.write_text("".join((FIXTURES / f"{cell}.extracted.spice").read_text() for cell in bench.CHAIN))
+    cells = bench.read_chain(cells_path)
+    vdd, vddio = CORNERS["typ"][3], CORNERS["typ"][4]
+    result = bench.simulate(header(tmp_path, "typ").resolve(), bench.netlist(cells), cells, tmp_path / "chain",
+                            vdd, vddio, kit.kit_root())
+    data = np.loadtxt(tmp_path / "chain" / "chain.txt")
+    time, pgate_lv, pgate, ngate = data[:, 0], data[:, 3], data[:, 7], data[:, 9]
+    rise, fall = bench.RISE * 1e-9, bench.FALL * 1e-9
+    gap_rise = (numpy_crossing(time, pgate, 0.9 * vddio, False, rise)
+                - numpy_crossing(time, ngate, 0.1 * vddio, False, rise))
+    gap_fall = (numpy_crossing(time, ngate, 0.1 * vddio, True, fall)
+                - numpy_crossing(time, pgate, 0.9 * vddio, True, fall))
+    delay = numpy_crossing(time, pgate, vddio / 2, False, rise) - numpy_crossing(time, pgate_lv, vdd / 2, False, rise)
+    assert result["gap_rise_ps"] == pytest.approx(gap_rise * 1e12, abs=2)
+    assert result["gap_fall_ps"] == pytest.approx(gap_fall * 1e12, abs=2)
+    assert result["delay_pgate_fall_ps"] == pytest.approx(delay * 1e12, abs=2)
+    assert result["switches"] == 1 and result["bbm_gap_ps"] >= bench.GAP_MIN_PS
