@@ -66,8 +66,9 @@ def test_ports_are_labelled(drawn, cell):
     assert {text for text, _ in labels(drawn[cell])} == set(definition.ports) | {definition.supply, definition.ground}
 
 
-def test_predriver_gate_outputs_on_the_right(drawn):
-    canvas = drawn["dr_predriver"]
+@pytest.mark.parametrize("cell", ["dr_predriver", "dr_levelup"])
+def test_gate_outputs_on_the_right(drawn, cell):
+    canvas = drawn[cell]
     right = canvas.bbox().right
     for net in ("pgate", "ngate"):
         (metal, pin), = canvas.ports[net]
@@ -88,13 +89,6 @@ def test_split_puts_out_each_sense_for_the_level_shifters():
     assert {"pgate_lv_b", "ngate_lv_b"} <= set(ports)
     assert ("sg13_lv_nmos", ("l=0.13u", "w=1u"), frozenset(("pgate_lv_b", "vss")), "pgate_lv", "vss") in found
 
-
-def test_level_shifter_outputs_on_the_right(drawn):
-    canvas = drawn["dr_levelup"]
-    right = canvas.bbox().right
-    for net in ("pgate", "ngate"):
-        (metal, pin), = canvas.ports[net]
-        assert metal == "Metal2" and pin.right == pytest.approx(right)
 
 
 def test_poc_senses_vdd_at_gates_only():

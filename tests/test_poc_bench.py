@@ -61,7 +61,7 @@ def test_every_order_at_each_ramp_and_both_senses_of_the_driven_pad():
 
 
 def test_figures_of_a_good_run():
-    result = bench.figures(results(), VDDIO, VDD, TRIPS)
+    result = bench.figures(results(), VDDIO, TRIPS)
     assert result["pad_off_both_orders"] == 1
     assert result["pad_current_ua"] == pytest.approx(0.2)
     assert result["trip_rise_v"] == pytest.approx(TRIP_RISE, abs=2e-3)
@@ -71,39 +71,39 @@ def test_figures_of_a_good_run():
 
 @pytest.mark.parametrize("peak, flag", [(0.999e-6, 1), (1.001e-6, 0)])
 def test_current_just_past_the_limit_fails(peak, flag):
-    result = bench.figures(results({"vdd_first_1ms": peak}), VDDIO, VDD, TRIPS)
+    result = bench.figures(results({"vdd_first_1ms": peak}), VDDIO, TRIPS)
     assert result["pad_off_both_orders"] == flag
 
 
 @pytest.mark.parametrize("first, second", [("iovdd_first_10us", "vdd_lost_1ms"),
                                            ("vdd_lost_1ms", "iovdd_first_10us")])
 def test_the_worst_current_in_both_orders(first, second):
-    result = bench.figures(results({first: 0.7e-6, second: 0.4e-6}), VDDIO, VDD, TRIPS)
+    result = bench.figures(results({first: 0.7e-6, second: 0.4e-6}), VDDIO, TRIPS)
     assert result["pad_current_ua"] == pytest.approx(0.7)
     assert result["worst_run"] == [item.name for item in bench.runs()].index(first)
 
 
 @pytest.mark.parametrize("slow, fast", [("on1_10us", "on0_1ms"), ("on0_1ms", "on1_10us")])
 def test_the_slowest_off_time_in_both_orders(slow, fast):
-    result = bench.figures(results(delays={slow: 90e-9, fast: 30e-9}), VDDIO, VDD, TRIPS)
+    result = bench.figures(results(delays={slow: 90e-9, fast: 30e-9}), VDDIO, TRIPS)
     assert result["off_ns"] == pytest.approx(90, abs=0.5)
 
 
 def test_a_gate_left_on_fails():
     with pytest.raises(BenchError, match="not off"):
-        bench.figures(results(gate_off=False), VDDIO, VDD, TRIPS)
+        bench.figures(results(gate_off=False), VDDIO, TRIPS)
 
 
 def test_a_vdd_that_never_falls_through_the_trip_point_fails():
     with pytest.raises(BenchError, match="no fall"):
-        bench.figures(results(), VDDIO, VDD, (TRIP_RISE, -0.1))
+        bench.figures(results(), VDDIO, (TRIP_RISE, -0.1))
 
 
 def test_a_missing_run_fails():
     runs = results()
     del runs["iovdd_first_1ms"]
     with pytest.raises(BenchError, match="iovdd_first_1ms"):
-        bench.figures(runs, VDDIO, VDD, TRIPS)
+        bench.figures(runs, VDDIO, TRIPS)
 
 
 def test_a_missing_waveform_fails(tmp_path):

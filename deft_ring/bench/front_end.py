@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import kit as kitreader
 from .. import liberty
 from .diode import metres
-from .spice import BenchError, bench_main, element_line, need, read_subckt, run
+from .spice import BenchError, bench_main, element_line, need, read_cells, run
 
 CHAIN = (
     ("dr_diode_pn", {"pad": "pad", "iovdd": "iovdd", "iovss": "0"}),
@@ -43,13 +43,7 @@ def esd_diode(element):
 
 def read_chain(cells_path):
     """The chain's extracted cells, each checked for the ports the bench connects."""
-    cells = {}
-    for cell, nets in CHAIN:
-        subckt = read_subckt(cells_path, cell)
-        if sorted(subckt.ports) != sorted(nets):
-            raise BenchError(f"{cells_path}: {cell} has ports {subckt.ports}, the bench expects {sorted(nets)}")
-        cells[cell] = subckt
-    return cells
+    return read_cells(cells_path, dict(CHAIN))
 
 
 def with_esd_cards(subckt):

@@ -14,7 +14,7 @@ from pathlib import Path
 from .. import kit as kitreader
 from . import waves
 from .front_end import corner_header
-from .spice import BenchError, bench_main, element_line, read_subckt, run
+from .spice import BenchError, bench_main, element_line, read_cells, run
 
 CHAIN = {
     "dr_predriver_ls": ("c2p", "en", "pgate_lv", "ngate_lv", "pgate_lv_b", "ngate_lv_b", "vdd", "vss"),
@@ -36,13 +36,7 @@ R15 = {"process": "sf", "vdd": 1.08, "vddio": 3.6, "temp": -40.0}
 
 
 def read_chain(cells_path):
-    cells = {}
-    for cell, ports in CHAIN.items():
-        subckt = read_subckt(cells_path, cell)
-        if sorted(subckt.ports) != sorted(ports):
-            raise BenchError(f"{cells_path}: {cell} has ports {subckt.ports}, the bench expects {sorted(ports)}")
-        cells[cell] = subckt
-    return cells
+    return read_cells(cells_path, CHAIN)
 
 
 def netlist(cells):

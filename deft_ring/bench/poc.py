@@ -16,7 +16,7 @@ from .. import kit as kitreader
 from . import waves
 from .front_end import corner_header
 from .levelup import netlist
-from .spice import BenchError, bench_main, need, read_subckt, run
+from .spice import BenchError, bench_main, need, read_cells, run
 
 CHAIN = {
     "dr_enable_latch": ("not_en", "le", "rst_n", "en", "vdd", "vss"),
@@ -67,25 +67,16 @@ def supplies(order, ramp, vdd, vddio):
 
 
 def read_chain(cells_path):
-    cells = {}
-    for cell, ports in CHAIN.items():
-        subckt = read_subckt(cells_path, cell)
-        if sorted(subckt.ports) != sorted(ports):
-            raise BenchError(f"{cells_path}: {cell} has ports {subckt.ports}, the bench expects {sorted(ports)}")
-        cells[cell] = subckt
-    return cells
+    return read_cells(cells_path, CHAIN)
 
 
 def deck(header, cells_text, cells, item, vdd, vddio):
     vdd_wave, vddio_wave, end = supplies(item.order, item.ramp, vdd, vddio)
-    # pins that follow vdd, as the core drives them
-    high = "Evddcopy {net} 0 vdd 0 1"
+    # pins high follow vdd, as the core drives them
     pins = {"not_en": 0 if item.pad_on else 1, "le": int(item.pad_on), "rst_n": int(item.pad_on),
             "c2p": item.c2p}
-    sources = [high.format(net=net).replace("Evddcopy", f"E{net}") if level else f"V{net} {net} 0 0"
-               for net, level in pins.items()]
-    nets = {**GROUND}
-    lines = [f"X{index} {' '.join(nets.get(p, p) for p in cells[cell].ports)} {cell}"
+    sources = [f"E{net} {net} 0 vdd 0 1" if level else f"V{net} {net} 0 0" for net, level in pins.items()]
+    lines = [f"X{index} {' '.join(GROUND.get(p, p) for p in cells[cell].ports)} {cell}"
              for index, cell in enumerate(CHAIN, 1)]
     return f"""power-on control: {item.name}
 .include {header}
@@ -151,7 +142,7 @@ def off_time(columns, vddio, trip_fall, c2p, start):
     return max(0.0, found[-1] - crossed)
 
 
-def figures(results, vddio, vdd, trips):
+def figures(results, vddio, trips):
     """The row's flag, the worst current and run, and the off time from every run's waveforms.
 
     trips holds the static trip points, vdd rising and falling (V).
@@ -194,7 +185,7 @@ def measure(cells_path, header, folder, vdd, vddio, kit_root):
     for item in runs():
         run(deck(header, cells_text, cells, item, vdd, vddio), folder, item.name, kit_root)
         results[item.name] = waves.read(folder / f"{item.name}.txt", WAVES)
-    return figures(results, vddio, vdd, tuple(trips))
+    return figures(results, vddio, tuple(trips))
 
 
 def main(argv=None):

@@ -72,6 +72,20 @@ def read_subckt(path, cell):
     raise BenchError(f"{path}: no complete .subckt {cell}")
 
 
+def read_cells(path, expected):
+    """The named subcircuits of a netlist, each checked for the ports a bench connects.
+
+    expected maps each cell to its ports, in any order.
+    """
+    cells = {}
+    for cell, ports in expected.items():
+        subckt = read_subckt(path, cell)
+        if sorted(subckt.ports) != sorted(ports):
+            raise BenchError(f"{path}: {cell} has ports {subckt.ports}, the bench expects {sorted(ports)}")
+        cells[cell] = subckt
+    return cells
+
+
 def parse_element(line, path):
     words = line.split()
     name = words[0]
