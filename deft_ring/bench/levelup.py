@@ -49,8 +49,9 @@ def netlist(cells):
 
 
 def instances(cells):
-    return "\n".join(f"X{index} {' '.join(GROUND.get(p, p) for p in cells[cell].ports)} {cell}"
-                     for index, cell in enumerate(CHAIN, 1))
+    """One instance of each cell, in the chain's order, its grounds on node 0."""
+    return "\n".join(f"X{index} {' '.join(GROUND.get(p, p) for p in subckt.ports)} {subckt.name}"
+                     for index, subckt in enumerate(cells.values(), 1))
 
 
 def deck(header, cells_text, cells, vdd, vddio):

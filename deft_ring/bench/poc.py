@@ -15,18 +15,12 @@ from pathlib import Path
 from .. import kit as kitreader
 from . import waves
 from .front_end import corner_header
-from .levelup import netlist
+from . import levelup
+from .levelup import GROUND, instances, netlist
 from .spice import BenchError, bench_main, need, read_cells, run
 
-CHAIN = {
-    "dr_enable_latch": ("not_en", "le", "rst_n", "en", "vdd", "vss"),
-    "dr_predriver_ls": ("c2p", "en", "pgate_lv", "ngate_lv", "pgate_lv_b", "ngate_lv_b", "vdd", "vss"),
-    "dr_levelup": ("pgate_lv", "pgate_lv_b", "ngate_lv", "ngate_lv_b", "off", "off_b", "pgate", "ngate",
-                   "iovdd", "iovss"),
-    "dr_poc": ("vdd", "off", "off_b", "iovdd", "iovss"),
-    "dr_driver_hv": ("pad", "ngate", "pgate", "iovdd", "iovss"),
-}
-GROUND = {"vss": "0", "iovss": "0"}
+# the level-shifter bench's chain behind the enable latch
+CHAIN = {"dr_enable_latch": ("not_en", "le", "rst_n", "en", "vdd", "vss"), **levelup.CHAIN}
 
 RAMPS = {"10us": 10e-6, "1ms": 1e-3}
 ORDERS = ("iovdd_first", "vdd_first", "vdd_lost")
@@ -34,8 +28,6 @@ CURRENT_LIMIT = 1e-6    # A into the pad while it is meant to be off (design rev
 COARSE, FINE, WINDOW = 1e-3, 10e-6, 3e-3   # V: the trip sweeps' steps, and the fine sweep's reach each side
 OFF, ON = 0.1, 0.9      # fractions of iovdd: ngate under OFF and pgate over ON are off
 STEPS = 2000            # time steps a ramp, at most
-# trapezoidal integration rings on the supplies' large capacitances while vdd ramps: on the extracted chain
-# at typ it read 1.9 uA into a pad whose gates sat within 0.3 mV of their rails, and 12 pA with gear
 WAVES = ("vdd", "iovdd", "off", "pgate", "ngate", "ipad")
 
 
@@ -76,12 +68,12 @@ def deck(header, cells_text, cells, item, vdd, vddio):
     pins = {"not_en": 0 if item.pad_on else 1, "le": int(item.pad_on), "rst_n": int(item.pad_on),
             "c2p": item.c2p}
     sources = [f"E{net} {net} 0 vdd 0 1" if level else f"V{net} {net} 0 0" for net, level in pins.items()]
-    lines = [f"X{index} {' '.join(GROUND.get(p, p) for p in cells[cell].ports)} {cell}"
-             for index, cell in enumerate(CHAIN, 1)]
+    # trapezoidal integration rings on the supplies' large capacitances while vdd ramps: on the extracted
+    # chain at typ it read 1.9 uA into a pad whose gates sat within 0.3 mV of their rails, and 12 pA with gear
     return f"""power-on control: {item.name}
 .include {header}
 {cells_text}
-{chr(10).join(lines)}
+{instances(cells)}
 Epad pad 0 iovdd 0 0.5
 Vvdd vdd 0 {vdd_wave}
 Viovdd iovdd 0 {vddio_wave}
@@ -153,12 +145,9 @@ def figures(results, vddio, trips):
     currents = {name: waves.peak(columns["ipad"]) for name, columns in results.items() if not name.startswith("on")}
     worst, current = waves.greatest(currents)
     trip_rise, trip_fall = trips
-    times = {}
-    for name, columns in results.items():
-        if name.startswith("on"):
-            item = next(r for r in runs() if r.name == name)
-            times[name] = off_time(columns, vddio, trip_fall, item.c2p, 0.2 * item.ramp)
-    slowest, off = waves.greatest(times)
+    times = {item.name: off_time(results[item.name], vddio, trip_fall, item.c2p, 0.2 * item.ramp)
+             for item in runs() if item.pad_on}
+    _, off = waves.greatest(times)
     return {
         "pad_off_both_orders": int(current < CURRENT_LIMIT),
         "pad_current_ua": current * 1e6,
