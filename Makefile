@@ -3,9 +3,13 @@ VENV := .venv
 BIN := $(VENV)/bin
 PITCH ?=
 JOBS ?= 2
+KPEX_VENV := .kpex
+KPEX_VERSION := 0.6.12
+KPEX_PYTHONS ?= /root/.pyenv/versions/3.12*/bin/python3.12
+KPEX_CELLS ?= dr_diode_pn dr_diode_secondary dr_input_3v3 dr_abut
 
-.PHONY: all build esd-drc edge-check extract characterise datasheet test signoff-leaf signoff-slices \
-	signoff-abut-kit clean
+.PHONY: all build esd-drc edge-check kpex-venv kpex extract characterise datasheet test signoff-leaf \
+	signoff-slices signoff-abut-kit clean
 
 all: build
 
@@ -27,6 +31,28 @@ esd-drc: build
 # the edge rule on every slice, each measured at the width of its prBoundary; reports in build/edge-check
 edge-check: build
 	$(BIN)/deft-ring edge-check
+
+# klayout-pex needs Python 3.12. pyenv's shims are not on PATH in CI, and a shim on PATH fails where pyenv
+# has selected another version, so each candidate must run before it is taken.
+kpex-venv: $(KPEX_VENV)/bin/kpex
+
+$(KPEX_VENV)/bin/kpex:
+	@python=; \
+	for candidate in python3.12 $$(ls -d $(KPEX_PYTHONS) 2>/dev/null | sort -rV); do \
+		if $$candidate -c "import venv" >/dev/null 2>&1; then python=$$candidate; break; fi; \
+	done; \
+	if [ -z "$$python" ]; then \
+		echo "kpex-venv: klayout-pex needs Python 3.12; no python3.12 on PATH and none of" \
+			"$(KPEX_PYTHONS) runs" >&2; \
+		exit 1; \
+	fi; \
+	echo "kpex-venv: klayout-pex $(KPEX_VERSION) into $(KPEX_VENV) with $$python"; \
+	$$python -m venv $(KPEX_VENV) && \
+	$(KPEX_VENV)/bin/pip install --quiet --disable-pip-version-check klayout-pex==$(KPEX_VERSION)
+
+# the cells that hold the kit's ESD devices, from the GDS of the last build; KPEX names another kpex
+kpex: $(BIN)/deft-ring $(if $(KPEX),,$(KPEX_VENV)/bin/kpex)
+	$(BIN)/deft-ring kpex $(addprefix --cell ,$(KPEX_CELLS))
 
 # the characteriser simulates the very netlist that signoff's own checks extract
 extract: build

@@ -158,6 +158,7 @@ def draw(kit, recipe, pitch, canvases, footprints, placement, wires, bar):
         if part.name in recipe.substrate:
             x0, y0, x1, y1 = moved(db.DBox(0, 0, fp.width, fp.height), placed, fp.width)
             canvas.box(DIGITAL_MARKER, x0, y0, x1, y1)
+            canvas.box(guard.DIGITAL_SUBSTRATE, x0, y0, x1, y1)
 
     for wire in wires:
         for rect in wire.rects:

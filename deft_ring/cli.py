@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kitreader
-from . import abut, assemble, datasheet, guard, kit_edge, lef, prove, slices
+from . import abut, assemble, datasheet, guard, kit_edge, kpex, lef, prove, slices
 from .bench.spice import BenchError
 from .characterise import corners as cornerfile
 from .characterise import run as characteriser
@@ -182,6 +182,23 @@ def abut_array(args):
     return 0
 
 
+def kpex_cells(args):
+    runs, failed = [], []
+    for cell in args.cell:
+        try:
+            runs.append(kpex.run(cell, args.gds, args.cells, args.out, say=lambda line: print(line, flush=True)))
+        except kpex.KpexError as error:
+            print(f"deft-ring kpex: {error}", file=sys.stderr, flush=True)
+            failed.append(cell)
+        except OSError as error:
+            print(f"deft-ring kpex: {cell}: {error}", file=sys.stderr, flush=True)
+            failed.append(cell)
+    times = ", ".join(f"{run.cell} {run.seconds:.1f} s" for run in runs)
+    print(f"kpex: {len(runs)} of {len(args.cell)} cells extracted" + (f" ({times})" if runs else "")
+          + (f"; failed: {' '.join(failed)}" if failed else ""))
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="deft-ring", description="pad banks for IHP SG13G2")
     parser.add_argument("--kit", default=kitreader.KIT_NAME, help="process kit under PDK_ROOT")
@@ -242,6 +259,14 @@ def main(argv=None):
                        help="write dr_abut_kit instead: every slice, drawn and mirrored, beside the kit's fillers, "
                             "supply pads and corner")
 
+    extraction = commands.add_parser("kpex", help="klayout-pex in CC mode (wiring capacitance only) on cells that "
+                                                   "hold the kit's ESD devices, each against its schematic")
+    extraction.add_argument("--cell", action="append", required=True, help="leaf or slice (repeatable)")
+    extraction.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the built GDS files")
+    extraction.add_argument("--cells", type=Path, default=Path("cells"), help="folder of the schematics")
+    extraction.add_argument("--out", type=Path, default=Path("build/kpex"),
+                            help="folder for kpex's runs, one a cell, and the netlists CELL.spice")
+
     args = parser.parse_args(argv)
     if args.command == "esd-drc":
         return esd_drc(args)
@@ -251,6 +276,8 @@ def main(argv=None):
         return edge_check(args)
     if args.command == "characterise":
         return characterise(args, argv)
+    if args.command == "kpex":
+        return kpex_cells(args)
     if args.command == "datasheet":
         try:
             for path in datasheet.write(args.figures, args.out, kitreader.kit_root(args.kit)):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import liberty
 from .characterise.run import AGREE, CHECK_CORNER, DATASHEET_LOAD_PF, DATASHEET_SLEW_NS
-from .characterise.sim import AC_HZ, CELL, CHARGE_STEP, PAD_LOW, PORTS
+from .characterise.sim import AC_HZ, CELL, CHARGE_STEP, PORTS
 from .characterise.tables import TIMING
 
 FIGURES = Path("build/characterise") / f"{CELL}.json"
@@ -179,9 +179,9 @@ def our_corner(figures, name, source):
     up = transfer(figures, f"{base}.transfer.up", source)
     down = transfer(figures, f"{base}.transfer.down", source)
     for direction, start in (("up", up[0][0]), ("down", down[-1][0])):
-        if abs(start - PAD_LOW) > 1e-6:
+        if abs(start) > 1e-6:
             raise DatasheetError(f"{source}: {base}.transfer.{direction} reaches down to {start:g} V, not to the "
-                                 f"pad's low level of {PAD_LOW:g} V that the characteriser drives")
+                                 "pad's low level of 0 V that the characteriser drives")
     return Corner(name, word(figures, f"{base}.process", source), number(figures, f"{base}.vdd", source), number(figures, f"{base}.vddio", source),
                   number(figures, f"{base}.temp", source), number(figures, f"{base}.ngspice_seconds", source),
                   values, up, down)
@@ -424,12 +424,11 @@ def document(figures, source, corners, kits, budget, image):
     lines += list_table("Corners", ["Corner", "Process", "vdd", "vddio (iovdd)", "Temperature"],
                         [[c.name, c.process, f"{c.vdd:g} V", f"{c.vddio:g} V", f"{c.temp:g} C"] for c in corners])
     lines += paragraph(
-        f"In every run the pad is driven between {PAD_LOW:g} V and iovdd with straight-ramp edges, whose 10 to 90% "
-        f"time is the input slew. The low level is {PAD_LOW:g} V and not 0 V because at 125 C ngspice stalls on "
-        "the secondary diode's dantenna card below it (doc/kit_notes.rst). Delays are taken from the pad's "
-        "crossing of 50% of its driven swing to p2c's crossing of vdd/2, and transitions between 10 and 90% of "
-        "p2c's swing. Figures quoted at one point of the timing and energy tables are interpolated at an input "
-        f"slew of {DATASHEET_SLEW_NS:g} ns and a p2c load of {DATASHEET_LOAD_PF:g} pF.")
+        "In every run the pad is driven between 0 V and iovdd with straight-ramp edges, whose 10 to 90% time is "
+        "the input slew. Delays are taken from the pad's crossing of 50% of its driven swing to p2c's crossing of "
+        "vdd/2, and transitions between 10 and 90% of p2c's swing. Figures quoted at one point of the timing and "
+        f"energy tables are interpolated at an input slew of {DATASHEET_SLEW_NS:g} ns and a p2c load of "
+        f"{DATASHEET_LOAD_PF:g} pF.")
 
     # sources and figures
     lines += section("Figures", "-")
@@ -452,10 +451,10 @@ def document(figures, source, corners, kits, budget, image):
         f"{join_words(f'{slew:g} ns and {load:g} pF' for slew, load in toggles)}. It is bracketed by bisection, "
         "and the passing end is quoted, rounded down.")
     power = (
-        f"Leakage is the power from every source, the pad's included, with the pad held at iovdd (high) or at "
-        f"{PAD_LOW:g} V (low). The kit's leakage is the sum of its leakage_power groups of that state, which count "
-        "the supplies only. Internal energy is the energy drawn from iovdd and vdd over one edge, with the leakage "
-        "and the energy of the p2c load (its capacitance times vdd squared) taken off.")
+        "Leakage is the power from every source, the pad's included, with the pad held at iovdd (high) or at 0 V "
+        "(low). The kit's leakage is the sum of its leakage_power groups of that state, which count the supplies "
+        "only. Internal energy is the energy drawn from iovdd and vdd over one edge, with the leakage and the "
+        "energy of the p2c load (its capacitance times vdd squared) taken off.")
     if any(c.values["energy_rise"] < 0 for c in corners):
         power += (
             " On a rising pad edge the pad source drives charge through the pad's capacitance to iovdd back into "

@@ -18,6 +18,9 @@ from .kit_edge import PAIRS
 
 SUBSTRATE_RAIL = "iovss"       # the rail that the substrate outside the digital marker belongs to
 DIGITAL_MARKER = "DigiBnd.drawing"
+# the same region for the kit's KLayout deck, which extracts cells that hold ESD devices: its pwell is cut at
+# the DigiSub outline, as Magic's is at DigiBnd
+DIGITAL_SUBSTRATE = "DigiSub.drawing"
 WELLS = ("NWell.drawing",)
 IMPLANTS = ("pSD.drawing",)
 
@@ -130,6 +133,7 @@ def left_edge(kit):
                 shapes.append(Shape(layer, 0.0, p_low, depth, p_high, net))
                 if net != SUBSTRATE_RAIL and not any(w in band.spans for w in WELLS):
                     shapes.append(Shape(DIGITAL_MARKER, 0.0, p_low, depth, p_high, net))
+                    shapes.append(Shape(DIGITAL_SUBSTRATE, 0.0, p_low, depth, p_high, net))
     return shapes
 
 

@@ -51,6 +51,16 @@ class Canvas:
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell.dbbox().transformed(trans)
 
+    def pcell_trans(self, device, params, trans):
+        """Place an SG13_dev PCell under a full transformation (rotation, mirror) in micrometres."""
+        library = sg13_dev(self.kit)
+        cell = self.layout.create_cell(device, library.name(), {k: str(v) for k, v in params.items()})
+        if cell is None:
+            raise KitError(f"SG13_dev has no PCell {device}")
+        trans = db.DCplxTrans(1.0, trans.angle, trans.is_mirror(), self.snap(trans.disp.x), self.snap(trans.disp.y))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return cell.dbbox().transformed(trans)
+
     def cut_array(self, cut, x0, y0, x1, y1, enclosure, size, space, space_big=None, big_count=None):
         """Fill the box with a centred array of square cuts; return the array's bounding box."""
         def count(extent, pitch_space):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from .kit import KitError
-from .slices import Above, InBand, NearCore, NearPad, Strap, strap_corridor
+from .slices import Above, InBand, NearCore, NearPad, Strap, strap_corridor, tie_ways
 
 UNIT = 0.005          # um a model step: the manufacturing grid
 SEED = 1
@@ -54,7 +54,7 @@ def constraints(kit, recipe, footprints, pitch):
 
     Each row is (label, kind, data). Kinds: "left" (x >= a), "right" (x <= a), "bottom" (y >= a),
     "top" (y <= a), "above" (y_upper - y_lower >= a), "strap" (a Corridor that no other part's box may
-    overlap). Boxes grown by their halos must not overlap.
+    overlap), "tie" (a TieWay that no part's box may overlap). Boxes grown by their halos must not overlap.
     """
     height = kit.slice_height
     floor = kit.pad_pin.y1
@@ -82,6 +82,8 @@ def constraints(kit, recipe, footprints, pitch):
             rows.append((rule.label + ":top", "top", (rule.part, high - fp.height)))
         else:
             raise KitError(f"recipe {recipe.name}: unknown intent {rule!r}")
+    for way in tie_ways(kit):
+        rows.append((way.label, "tie", way))
     return rows
 
 
@@ -116,10 +118,14 @@ def place(kit, recipe, footprints, pitch, conflict_limit=CONFLICT_LIMIT):
             x_box, y_box = corridor_boxes(model, data, x, y, mirror, span_x, literal(label), label)
             x_boxes.append(x_box)
             y_boxes.append(y_box)
+        elif kind == "tie":
+            x_box, y_box = tie_boxes(model, data, pitch, span_x, literal(label), label)
+            x_boxes.append(x_box)
+            y_boxes.append(y_box)
     model.AddNoOverlap2D(x_boxes, y_boxes)
 
     for label, kind, data in rows:
-        if kind == "strap":
+        if kind in ("strap", "tie"):
             continue
         if kind == "above":
             lower, upper, gap = data
@@ -196,6 +202,19 @@ def corridor_boxes(model, corridor, x, y, mirror, span, present, label):
     length = model.NewIntVar(0, steps(corridor.end), f"length_{label}")
     y_box = model.NewOptionalIntervalVar(y[part] + steps(corridor.start), length, steps(corridor.end), present,
                                          f"iy_{label}")
+    return x_box, y_box
+
+
+def tie_boxes(model, way, pitch, span, present, label):
+    """A tie's way as optional intervals: anywhere across between the side clearances, fixed along."""
+    across = model.NewIntVar(-span, 2 * span, f"x_{label}")
+    model.Add(across >= steps(way.edge)).OnlyEnforceIf(present)
+    model.Add(across + steps(way.width) <= steps(pitch - way.edge)).OnlyEnforceIf(present)
+    clear = steps(way.clear)
+    x_box = model.NewOptionalFixedSizeIntervalVar(across - clear, steps(way.width) + 2 * clear, present,
+                                                  f"ix_{label}")
+    y_box = model.NewOptionalFixedSizeIntervalVar(steps(way.y0) - clear, steps(way.y1 - way.y0) + 2 * clear,
+                                                  present, f"iy_{label}")
     return x_box, y_box
 
 

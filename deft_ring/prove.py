@@ -83,7 +83,14 @@ def problem(kit, recipe, footprints, pitch):
     mirror = {part.name: z3.Int(f"mirror_{part.name}") for part in recipe.parts}
     rows = []
     ways = []
+    ties = []
     for label, kind, data in constraints(kit, recipe, footprints, um(pitch)):
+        if kind == "tie":
+            across = z3.Int(f"x_{label}")
+            rows.append((label, z3.And(across >= steps(data.edge),
+                                       across + steps(data.width) <= pitch - steps(data.edge))))
+            ties.append((label, data, across))
+            continue
         if kind == "strap":
             way, across = data, z3.Int(f"x_{label}")
             part = way.part
@@ -137,6 +144,32 @@ def problem(kit, recipe, footprints, pitch):
                 steps(way.end) <= y[other] - reach,
                 y[other] + steps(fp.height) + reach <= y[way.part] + steps(way.start),
             )))
+    # a tie's way is kept clear of every part, of every strap's way and of every other tie beside it
+    for label, tie, across in ties:
+        clear = steps(tie.clear)
+        for other in sorted(x):
+            fp = footprints[other]
+            reach = steps(fp.halo)
+            rows.append((f"apart:{label}|{other}", z3.Or(
+                across + steps(tie.width) + clear <= x[other] - reach,
+                x[other] + steps(fp.width) + reach <= across - clear,
+                steps(tie.y1) + clear <= y[other] - reach,
+                y[other] + steps(fp.height) + reach <= steps(tie.y0) - clear,
+            )))
+        for strap_label, way, strap_across in ways:
+            rows.append((f"apart:{label}|{strap_label}", z3.Or(
+                across + steps(tie.width) + clear <= strap_across - steps(way.clear),
+                strap_across + steps(way.width) + steps(way.clear) <= across - clear,
+                steps(tie.y1) + clear <= y[way.part] + steps(way.start),
+                steps(way.end) <= steps(tie.y0) - clear,
+            )))
+    for (label, tie, across), (other_label, other, other_across) in combinations(ties, 2):
+        if tie.y1 + tie.clear <= other.y0 - other.clear or other.y1 + other.clear <= tie.y0 - tie.clear:
+            continue
+        rows.append((f"apart:{label}|{other_label}", z3.Or(
+            across + steps(tie.width) + steps(tie.clear) <= other_across - steps(other.clear),
+            other_across + steps(other.width) + steps(other.clear) <= across - steps(tie.clear),
+        )))
     return rows, x, y
 
 

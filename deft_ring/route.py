@@ -10,13 +10,13 @@ from ortools.sat.python import cp_model
 from . import guard
 from .kit import KitError
 from .place import sat_solver
-from .slices import STRAP_RUN, STRAP_STEP
+from .slices import STRAP_RUN, STRAP_STEP, tie_ways
 
 CONFLICT_LIMIT = 100_000
 BUCKET = 5.0            # um, spatial hash cell
 CHUNK = 4.0             # um of rail band covered by one supply via stack
+TIE_STEP = 0.1          # um between the positions tried for a tie strap, finer than the gap beside a wide leaf
 WINDOW = 12.0           # um beyond a net's pins that its trunk may stray
-TIE = 1.0               # um, width of a strap that joins two bands of one rail
 ROUTED = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
 
@@ -357,12 +357,20 @@ def branch_candidates(world, pin, x):
 
 
 def tie_candidates(world, net, low, high):
-    """Metal2 straps that join two bands of one rail, which nothing else in the slice may join."""
+    """Metal2 straps that join two bands of one rail, which nothing else in the slice may join.
+
+    They lie where the placer's tie way may (slices.TieWay), at a step fine enough to meet the narrow
+    gaps that the placer leaves beside a wide leaf at the least pitch.
+    """
     grid = world.grid
-    width = TIE
-    y0, y1 = low[1] - grid.landing, high[0] + grid.landing
+    way = next((way for way in tie_ways(world.kit) if way.net == net and way.low == low[0] and way.high == high[0]),
+               None)
+    if way is None:
+        raise RoutingError(f"no tie way of {net} joins its bands at {low[0]:g} and {high[0]:g} um")
+    width = way.width
+    y0, y1 = way.y0, way.y1
     found = []
-    for x in positions(grid.edge + width / 2, world.pitch - grid.edge - width / 2, grid.metal2 * 2):
+    for x in positions(way.edge + width / 2, world.pitch - way.edge - width / 2, TIE_STEP):
         x0, x1 = round(x - width / 2, 6), round(x + width / 2, 6)
         rects = [Rect("Metal2", x0, y0, x1, y1)]
         for end in (y0, y1 - grid.landing):

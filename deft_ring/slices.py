@@ -40,8 +40,8 @@ SPACING_RULES = {
 
 # recognition, pin and text layers carry no spacing rule of their own
 MARKERS = {
-    "Recog.diode", "HeatTrans.drawing", "HeatRes.drawing", "Substrate.drawing", "TEXT.drawing",
-    "DigiBnd.drawing", "prBoundary.boundary", "GatPoly.pin",
+    "Recog.diode", "Recog.esd", "HeatTrans.drawing", "HeatRes.drawing", "Substrate.drawing", "TEXT.drawing",
+    "DigiBnd.drawing", "DigiSub.drawing", "prBoundary.boundary", "GatPoly.pin",
 } | {f"{metal}.{purpose}" for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
      for purpose in ("pin", "text")}
 
@@ -246,6 +246,7 @@ class Strap:
         return f"strap:{self.part}.{self.pin}"
 
 
+TIE = 1.0          # um, width of a Metal2 strap that joins two bands of one rail
 STRAP_RUN = 4.0     # um of a strap that runs on into its band, over its Via2 array
 STRAP_STEP = 1.0    # um between the positions the router tries for a strap along its port
 
@@ -266,6 +267,42 @@ class Corridor:
     start: float
     end: float
     shift: float
+
+
+@dataclass(frozen=True)
+class TieWay:
+    """The way of the Metal2 strap that joins two Metal3 bands of one rail inside the slice.
+
+    Along, it is fixed: from a via landing inside the lower band to one inside the upper. Across, it may
+    lie anywhere that a leaf's metal may, is width wide and keeps clear on either side.
+    """
+    net: str
+    low: float        # bottom of the lower band
+    high: float       # bottom of the upper band
+    y0: float
+    y1: float
+    width: float
+    clear: float
+    edge: float
+
+    @property
+    def label(self):
+        return f"way:tie:{self.net}:{self.low:g}-{self.high:g}"
+
+
+def tie_ways(kit):
+    """Every pair of neighbouring Metal3 bands of a rail, which the router joins by one strap of TIE."""
+    landing = guard.landing(kit)
+    clear = max(kit.rule("M1_f"), kit.rule("Mn_f")) / 2
+    # a tie keeps what a leaf's metal keeps from the side edges, where the guard bands' ties stand
+    sides = guard.keep(kit)
+    edge = ceil_grid(kit, max(sides[f"{layer}.drawing"] for layer in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")))
+    ways = []
+    for rail, layers in kit.bands.items():
+        spans = layers.get("Metal3", [])
+        for (low, top), (high, _) in zip(spans, spans[1:]):
+            ways.append(TieWay(rail, low, high, round(top - landing, 6), round(high + landing, 6), TIE, clear, edge))
+    return ways
 
 
 def strap_corridor(kit, recipe, footprints, strap):
@@ -335,11 +372,10 @@ INPUT_3V3 = Recipe(
     ),
     intent=(
         NearPad("primary", 20.0),
-        Strap("primary", "iovdd", ESD_STRAP),
         Above("primary", "driver"),
         Above("primary", "resistor"),
         Above("driver", "resistor"),
-        Above("resistor", "secondary"),
+        Above("driver", "secondary"),
         InBand("receiver", ("vdd", "vss")),
     ),
     core_pins=("p2c",),

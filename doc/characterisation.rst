@@ -18,10 +18,15 @@ characteriser, and .ci/run does both before the tests.
 Drive and measurement
 ---------------------
 
-The pad is driven between 0.15 V and iovdd with straight ramps, whose 10 to 90% time is the input slew,
-and the input thresholds of the Liberty files are shares of that swing. The low level is 0.15 V and not
-0 V because at 125 C ngspice stalls on the secondary dantenna's card below it (doc/kit_notes.rst). The
-same level drives the pad in signoff's logic check, and a test holds the two equal.
+The pad is driven between 0 V and iovdd with straight ramps, whose 10 to 90% time is the input slew,
+and the input thresholds of the Liberty files are shares of that swing. The same levels drive the pad in
+signoff's logic check, and a test holds the two equal.
+
+The pad-net diodes are the kit's ESD units (diodevdd_2kv and diodevss_2kv), which simulate with the
+cards that cornerDIO.lib loads. The characteriser reads the netlist flattened through any subcircuits
+of its own, as klayout-pex can write it, and refuses it before any run when it holds an antenna diode,
+which marks an extraction from before the ESD units, or a node that only capacitors reach, where
+ngspice finds no operating point.
 
 .. list-table:: Figures of the pad-to-p2c arc
    :header-rows: 1
@@ -37,7 +42,7 @@ same level drives the pad in signoff's logic check, and a test holds the two equ
        rise and fall apart, the mean as ``capacitance``
    * - leakage_power
      - power from every source, the pad's included, at an operating point with the pad at iovdd
-       (``pad``) and at 0.15 V (``!pad``), gmin = 1e-15
+       (``pad``) and at 0 V (``!pad``), gmin = 1e-15
    * - internal_power
      - energy from iovdd and from vdd over one edge, each supply its own group, less the leakage of the
        state before and after the output's crossing, and on a rise less the load's C vdd\ :sup:`2`

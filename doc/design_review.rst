@@ -6,7 +6,9 @@ plan with small ngspice probes on the kit's models. The second (cases S1 to S5) 
 specification without simulating. The third (T1 to T9) read the plan as changed after the second and
 an HBM probe; T9 came from a front-end delay sketch made beside it. The project's ESD rule deck added
 one more case (E1) when it first ran on a slice. A review of the kit-edge rule (V1 to V8) measured
-every macro of sg13g2_io at its edges and ran the kit's DRC on rows of slices and kit cells. The table gives each failing case, its severity, the
+every macro of sg13g2_io at its edges and ran the kit's DRC on rows of slices and kit cells. A review
+of the kit-array gate, power sequencing and the bidirectional characterisation (W1 to W6) ran ngspice
+on the extracted input slice. The table gives each failing case, its severity, the
 fix taken and what now covers it. Where the part is not built yet, the pending row in signoff/pending
 stands until it is, and holds the rule that the part must meet.
 
@@ -366,6 +368,78 @@ describes the rule and the array.
      - tests/test_place.py (``test_edge_halo_keeps_the_kit_need_and_the_guard_bands``),
        tests/test_prove.py; ``deft-ring prove`` in .ci/run
 
+Review of the kit-array gate, power sequencing and the bidirectional characterisation
+-------------------------------------------------------------------------------------
+
+The kit abutment array was judged outside CI because its drc and lvs took half an hour each, and a run
+found dr_input_3v3 drawing 23 uA from vdd at typ with iovdd at 0 V. One reader who had no part in the
+plan worked cases through these changes and through the characterisation plan of the first
+bidirectional slice, with ngspice runs on the extracted dr_input_3v3. The table keeps the findings with
+what covers each; where nothing covers a finding yet, its row in signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 22 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule taken
+     - Covered by
+   * - W1
+     - A driven pad stops ngspice on the antenna cards. The pad of the extracted dr_input_3v3 pulled from
+       iovdd to iovss through 100 Ohm into 5 pF stopped at 3.5 ns at typ and slow ("Timestep too
+       small" at the primary dantenna's internal node), and gear, gmin, rshunt, trtol, itl4 and xmu did
+       not help. The input slice escaped only because its pad's low level was 0.15 V.
+     - serious
+     - the pad-net diodes are the kit's ESD units (diodevss_2kv, diodevdd_2kv), extracted through the
+       kit's KLayout deck and simulated on the klayout-pex netlist named as each cell's ``extracted``;
+       the pad is driven from 0 V everywhere
+     - tests/test_falling_edge.py (the falling edge on the klayout-pex netlist of dr_input_3v3, run to
+       its end at typ and slow); drc, lvs and pex of dr_diode_pn, dr_diode_secondary, dr_input_3v3
+       and dr_abut, and logic, liberty and arcs of dr_input_3v3 with the pad from 0 V, in .ci/run;
+       the diode bench on the ESD cards (doc/leaves.rst); doc/kit_notes.rst (The kit's ESD devices in
+       the pad slices)
+   * - W2
+     - The characterisation line of a bidirectional slice could not hold: 14 edges a point, each held
+       longer by the filter, about 17 CPU minutes over three corners and 23 with constraints, toggle,
+       drive and leakage, against 10; two such slices put CI near 70 minutes on two cores.
+     - serious
+     - c2p keeps the kit's grid; the three-state, le and rst_n arcs use three slews by three loads with
+       points only where the bend test asks, constraints one slew pair; the line is set from counted
+       edges times a measured transient on the first extracted dr_bidir_3v3 and closed again before
+       that characterisation lands
+     - not built: dr_bidir_3v3 is not drawn (signoff/pending, ``deft_ring:goals:dr_bidir_3v3.area_um2``
+       and ``plan:characterise:dr_bidir_3v3``)
+   * - W3
+     - A 1 uA row on vdd with iovdd absent fails dr_bidir_1v2 at slow by itself: its local lv clamp of
+       at least 5,000 um leaks 4.4 uA, and shrinking the clamp to pass would weaken the design.
+     - serious
+     - the row bounds what the missing supply adds, the current with it at 0 V less the current with
+       both up, at most 1 uA at every corner; clamp leakage is reported on its own
+     - not built: the power-sequencing rows stand in signoff/pending
+       (``plan:power_sequencing:rows``)
+   * - W4
+     - The fingerprint gate let an unjudged or failed array land: fingerprints of each cell miss a
+       change of the array itself, and CI never read the verdict.
+     - serious
+     - the report fingerprints the flattened array, its schematic with every include, the
+       configuration, the kit's decks and GDS and signoff's version; CI also fails unless every
+       recorded check passed and every slice type is in the array
+     - not built: the committed report and its CI step (signoff/pending, ``plan:signoff:dr_abut_kit``)
+   * - W5
+     - The array's cost rate was taken from the bounding box.
+     - minor
+     - 47 CPU minutes over 1.11 mm2 drawn is 2,100 CPU s a square millimetre, about 20 CPU minutes of
+       drc and lvs a slice type once the corner islands are cut
+     - the figures of doc/slices.rst (dr_abut_kit) and of ``plan:signoff:dr_abut_kit``
+   * - W6
+     - The input slice's characterisation was 4.4 CPU minutes in one table and 9.0 in the text.
+     - minor
+     - each figure names its run
+     - doc/characterisation.rst, whose times are those that ``deft-ring characterise`` prints in the
+       run it names
+
 Found by the ESD rule deck
 --------------------------
 
@@ -389,14 +463,18 @@ dr_input_3v3. It is kept here as E1.
        runs on a netlist with wire resistance. The router gave supply pins its narrowest drop, and no
        check looked at a rail's width.
      - serious
-     - dr_diode_pn offers its well tie on the top bar of the n+ comb. The recipe's ``Strap`` intent
-       makes it one Metal2 strap of 10 um, with Via1 over the whole bar width and Via2 over its last
-       4 um under the band, and the placer and the least-pitch proof keep every other leaf out of its
-       way. As built at 80 um the strap is 36.1 um long, about 0.32 Ohm by the same hand sum.
-     - the deck's ``straps`` rule in ``make esd-drc`` and .ci/run; tests/test_place.py
+     - dr_diode_pn offered its well tie on the top bar of the n+ comb, and the recipe's ``Strap``
+       intent made it one Metal2 strap of 10 um to the band, 36.1 um long at 80 um, about 0.32 Ohm by
+       the same hand sum. Since the pad-net diodes are the kit's ESD units, the well ties are the
+       diodevdd units' inner rings, whose two Metal2 columns (8.4 um side by side) run up into the
+       iovdd band at 66 um, where the router stacks vias on them; the lower row's share of the current
+       runs about 41 um up them, about 0.43 Ohm by the same hand sum, and the upper row's about 4 um.
+       The strap intent stays for the rail slices' anti-parallel pair.
+     - the deck's ``straps`` rule in ``make esd-drc`` and .ci/run on the pad straps; tests/test_place.py
        (``test_cap_stands_beside_the_strap``, ``test_strap_way_left_no_room``), tests/test_prove.py
        (``test_least_pitch_keeps_a_strap_way``), tests/test_route.py (``test_strap_*``),
-       tests/test_esd_drc.py (``test_strap_width``)
+       tests/test_esd_drc.py (``test_strap_width``); the resistance of the new path is for the HBM bench
+       on the klayout-pex netlist to judge (signoff/pending, ``deft_ring:spec:hbm_bvdss``)
 
 Where a diode area loses its scale
 ----------------------------------

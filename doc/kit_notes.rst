@@ -349,3 +349,108 @@ vdd rising over 10 us, ngspice's default trapezoidal integration read 1.9 uA out
 that holds the pad at iovdd / 2 and 45 uA out of iovdd, steady while vdd ramped and gone once it
 stopped, with both driver gates within 0.3 mV of their rails. The same deck with ``method=gear`` read
 12 pA and 0.2 uA. The poc bench therefore integrates with gear.
+
+The kit's ESD devices in the pad slices
+---------------------------------------
+
+The pad-net diodes are the kit's ESD units (doc/leaves.rst, dr_diode_pn). The runs that decided the
+move were made in the working copy before it was committed, with the leaves and dr_input_3v3 as
+``deft-ring build`` draws them now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Seen
+   * - ``signoff run --only drc,lvs`` on dr_diode_pn and dr_diode_secondary
+     - both pass; lvs notes "extracted by the kit's KLayout deck, for its diodevdd_2kv, diodevss_2kv"
+   * - the same on dr_input_3v3, schematic with ``Xtap vss sub! ptap1`` and ``Xtap iovss sub! ptap1`` as
+       the kit's CDL has them
+     - drc passes; lvs fails: "the ports iovss and vss are shorted in the layout"
+   * - the same with DigiSub drawn over every DigiBnd region and the schematic's grounds apart
+     - drc and lvs pass
+   * - klayout-pex CC on dr_input_3v3, named as its ``extracted``, ``signoff run --only pex``
+     - pass, 1,303 fF of wiring; kpex took 42 s
+   * - klayout-pex CC on dr_abut, hierarchical
+     - 9 min 49 s, one thread; signoff's lvs and pex pass on it
+   * - pad of that dr_input_3v3 netlist pulled from iovdd to iovss through 100 Ohm into 5 pF, 40 ns
+     - runs to its end at slow in 10.6 s and at fast in 12.0 s; at typ the initial operating point
+       fails ("trouble with diodevdd_mod-instance"), which came from kpex's hierarchical netlist
+       (klayout-pex below)
+   * - the same on the netlist of a flat copy of the slice
+     - runs to its end at typ with no solver option, the pad at 0.14 uV after 40 ns
+
+The kit's KLayout deck joins every p+ tap through one substrate net, so vss and iovss meet wherever a
+cell holds both. signoff refuses ports that the layout shorts, even where the schematic joins them
+through ptap1 to ``sub!`` as the kit's own CDL does. The deck cuts its pwell at the outline of DigiSub
+(60/0), as Magic's extraction cuts the substrate at DigiBnd (16/0), so every slice draws DigiSub over
+each DigiBnd region (the receiver's box and the vss guard bands at the side edges). Both extractions
+then keep the receiver's vss apart from the iovss substrate, and the schematics keep their two ground
+ports. klayout-pex runs the same deck and writes vss and iovss apart too. It runs the deck with device
+combination off, so its own comparison reports "Netlists don't match" against a schematic that writes
+a finger block as one device; the netlist it writes is of the layout, and signoff's ``pex`` matches
+that netlist against the schematic.
+
+kpex writes each unit as ``X$1 iovdd pad iovss diodevdd_2kv m=1`` in the leaf's subcircuit and maps
+its substrate node (``VSUBS``) onto iovss. The kit's cornerDIO.lib already defines the ESD
+subcircuits, so a deck that loads the diode corner needs no sg13g2_esd.lib of its own.
+
+klayout-pex
+-----------
+
+klayout-pex 0.6.12 needs Python 3.12, so it lives in a venv of its own at .kpex. ``make kpex-venv``
+makes it with the first python3.12 that runs, on PATH or under /root/.pyenv/versions, which took 35 s
+with pyenv's 3.12.1 and an empty HOME. ``deft-ring kpex`` (deft_ring/kpex.py) flattens each cell into
+build/kpex/CELL/CELL.flat.gds and runs
+
+.. code-block:: text
+
+   kpex extract --pdk ihp_sg13g2 --gds build/kpex/CELL/CELL.flat.gds --schematic cells/CELL.spice
+        --cell CELL --2.5D --mode CC --cache-lvs false --out-dir build/kpex/CELL
+
+kpex first runs the KLayout LVS deck that it carries for the kit and then its 2.5D engine. CC mode
+writes wiring capacitance only. A run in RC mode on dr_input_3v3 had not finished after 900 s. The LVS
+cache is off because a cached LVSDB comes without the LVS log, and that log holds the verdict that
+``deft-ring kpex`` prints ("INFO : Congratulations! Netlists match." or "ERROR : Netlists don't
+match"). kpex writes its netlist and exits with 0 in either case.
+
+On a hierarchical layout kpex writes a subcircuit for every leaf and every wiring capacitor in the top
+subcircuit, under the net's name inside its leaf. In the netlist of dr_input_3v3, 33 capacitors with
+8.5 fF of the 1,295 fF landed on ``\$2``, ``\$3``, ``\$5``, ``\$9`` and ``\$10`` of dr_schmitt_hv, nodes
+of the top subcircuit that no device reaches. ngspice found no operating point on that netlist
+("singular matrix: check node xdut.\$9") in signoff's logic check at all three corners, and in most
+of the characteriser's decks. A flat copy of the GDS puts every capacitor on its net. The leaves'
+labels are dropped from the copy first, because flattened they joined the nets they sit on in names
+such as ``iovdd|pgate``; only the top cell's labels and the kit's TEXT layer (63/0, the esd PCell's
+terminal names) stay. On the flat copy every deck ran at every corner with no solver option, and the
+characteriser and the slice benches refuse a netlist with a node that only capacitors reach.
+
+.. list-table:: Wall time of kpex in CC mode on the flat copies, ``make kpex`` after ``make build``
+   :header-rows: 1
+
+   * - Cell
+     - LVS and extraction
+   * - dr_diode_pn
+     - 12.3 s
+   * - dr_diode_secondary
+     - 7.3 s
+   * - dr_input_3v3
+     - 41.8 s
+   * - dr_abut
+     - 13 min 46 s in a run of kpex alone on a machine loaded with about four other processes; .ci/run
+       runs it beside the characteriser and the tests
+
+The run folder build/kpex/CELL/CELL__CELL holds the netlist CELL_k25d_pex_netlist.spice, the LVS
+netlist CELL_extracted.cir, the LVSDB, the LVS log and kpex.log. The netlist holds ``.SUBCKT CELL``
+with every device as an X line, one for each drawn unit or finger (``X$1 p2c \$5 vss vss sg13_lv_nmos
+w=7.5e-07 l=1.3e-07 ...``), and every wiring capacitor named by its nets (``Cext_1 iovdd iovss
+18.2675f``). The ports follow kpex's own LVS, in another order than the schematic's where the netlists
+do not match, so the project's readers and signoff take the ports by name.
+
+kpex's own comparison reports "Netlists don't match" on every cell here. It runs the kit's deck with
+device combination off, so a schematic that writes six units as ``m=6`` or a finger block as one device
+does not match the layout's separate devices. Its schematic reader also takes an ESD unit only as a D
+element (``DDN iovdd rxin iovss diodevss_2kv m=1``): written as an X line, as signoff's lvs wants it,
+the unit is a call of a subcircuit that the schematic does not define, and a copy of dr_diode_secondary's
+schematic with D lines matched. The netlist kpex writes is of the layout either way, and signoff's
+``pex`` matches it against the schematic.

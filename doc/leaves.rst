@@ -6,22 +6,53 @@ drawn by the generators in deft_ring/leaf/ from SG13_dev PCells and the kit's dr
 schematic in cells/ and a LEF in lef/, and every port is labelled on metal in the top cell. The leaf
 configuration, signoff/leaf.toml, is of kind analog, which has drc, lvs, pex, lef and rebuilt but no
 ``original`` check; the leaves meet that check inside the slices that hold them, in
-signoff/deft_ring.toml (doc/slices.rst). The figures of
-dr_diode_pn and dr_res_secondary come from ``signoff run signoff/leaf.toml`` on commit 2e46b47, and
-those of the other leaves from the same command on commit 5fff6e3, each in ``.ci/run`` on a clean clone,
-at the corner named. The enable-path leaves' figures come from ``signoff run signoff/leaf.toml -j 2``
-on commit 70376a2, run in the working copy, not in ``.ci/run``.
+signoff/deft_ring.toml (doc/slices.rst). The figures of dr_diode_pn and dr_diode_secondary, of the
+diode bench and of the front-end bench come from ``signoff run signoff/leaf.toml -j 4`` in the working
+copy that became the commit that moved the pad-net diodes to the kit's ESD units, before it was
+committed. Those of dr_res_secondary come from the same command on commit 2e46b47, and those of the
+other leaves on commit 5fff6e3, each in ``.ci/run`` on a clean clone, at the corner named. The
+enable-path leaves' figures come from ``signoff run signoff/leaf.toml -j 2`` on commit 70376a2, run in
+the working copy, not in ``.ci/run``.
 
 dr_diode_pn
 -----------
 
-The primary diode pair of a pad. The n+/substrate diode (dantenna) is six stripes of 1.26 um by
-26.5 um, each in a window of a p+ comb that joins the outer p+ guard ring. The p+/NWell diode
-(dpantenna) is six stripes of the same size in the windows of an n+ comb, which is the NWell's guard
-ring and cathode contact, inside the same outer p+ ring. Each diode is 200.3 um2 with 333.1 um of
-perimeter. Every stripe carries a full contact array and its own Metal1, and one Metal2 plate over
-both diodes, joined to each stripe by a Via1 array, is the pad net. The plate is 26.5 um tall, under
-the 30 um that the kit's slit rule (Slt.c.M2) allows without slits.
+The primary diode pair of a pad, drawn from the kit's ESD units (SG13_dev ``esd`` PCell, generator
+deft_ring/leaf/esd_pair.py). The n+/substrate diode is six diodevss_2kv units and the p+/NWell diode six
+diodevdd_2kv units. Each unit is one stripe of 1.26 um by 27.78 um in its own two guard rings, 9.72 um by
+37.05 um, and the kit's subcircuit gives it 35 um2 of junction with 58.08 um of perimeter (``DEV_A``,
+``DEV_P``), so each diode is 210 um2 with 348.5 um of perimeter. The cards (diodevss_mod and diodevdd_mod
+of sg13g2_esd.lib) are fitted for forward current, where the antenna cards of the first slices are not,
+and a driven pad simulates on them at every corner (doc/kit_notes.rst).
+
+Each unit has three terminals. The PCell brings the stripe (PAD) and the inner ring out on Metal2 spines
+that reach 2.1 um past its left and right sides, and the outer ring on Metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Stripe (PAD)
+     - Inner ring
+     - Outer ring
+   * - diodevss_2kv
+     - n+, cathode on pad
+     - p+, anode on iovss
+     - n+ in NWell, on iovdd
+   * - diodevdd_2kv
+     - p+ in NWell, anode on pad
+     - n+ (the well tie), cathode on iovdd
+     - p+, on iovss
+
+The diodevss units fill the left half of the cell and the diodevdd units the right half, three units a
+row and two rows each. In a row every second unit is mirrored, so that neighbours share a spine, and the
+units stand 0.72 um apart, which keeps a mirrored neighbour's spine 0.46 um from the unit's own Metal2
+comb, as the PCell keeps it inside. The gaps between units are filled on the outer ring's layers (NWell
+or pSD, and Metal1), so each half's outer rings are one ring. The spines run on as Metal2 columns
+through both rows. The PAD columns join a Metal2 bar under the cell and another over it. Over the cell a
+Metal1 bar carries iovss (the diodevdd half's outer ring, and the diodevss half's inner columns through
+Via1) and a second Metal1 bar above it carries iovdd (the diodevdd half's inner columns through Via1, and
+the diodevss half's outer ring through Metal2 drops between that half's columns).
 
 .. list-table::
    :header-rows: 1
@@ -30,44 +61,47 @@ the 30 um that the kit's slit rule (Slt.c.M2) allows without slits.
      - Layer
      - Net
    * - pad
-     - Metal2
-     - dpantenna anode, dantenna cathode
-   * - iovdd
-     - Metal1 (top bar of the n+ ring)
-     - dpantenna cathode (NWell)
+     - Metal2 (bar under the cell, and the bar over it that the driver's and the resistor's pad straps
+       land on)
+     - every stripe
    * - iovss
-     - Metal1 (outer p+ ring)
-     - dantenna anode (substrate)
+     - Metal1 (bar over the cell), and the diodevss half's inner columns on Metal2
+     - diodevss anodes, diodevdd outer rings
+   * - iovdd
+     - Metal1 (top bar), and the diodevdd half's inner columns on Metal2
+     - diodevdd cathodes, diodevss outer rings
 
-The cell is 44.18 um by 33.78 um (1,492 um2) with 83.4 fF of extracted wiring capacitance.
-
-The iovdd port is the n+ ring's bar on the core side, 0.6 um above the pad plate (Mn.f), so that a slice
-can take the well tie up to its iovdd band in one strap of 10 um that crosses the outer p+ ring on
-Metal2 (doc/slices.rst). The iovss port is the outer ring's bar on the pad side; a slice ties that ring
-to the iovss bands overhead through via stacks.
+The inner columns are ports on Metal2 as well, so that a slice stacks its vias from them to the iovss
+bands (the diodevss half lies under the iovss bands at 7 to 60 um) and to the iovdd band (the upper
+part of the diodevdd half). The cell is 68.48 um by 86.90 um (5,951 um2) with 341 fF of wiring in its
+klayout-pex netlist; the antenna pair it replaces was 44.18 um by 33.78 um (1,492 um2) for 200.3 um2
+of junction a diode, with 83.4 fF of Magic's wiring. The architecture's estimate of
+about 4,300 um2 for six 2 kV units a diode counted the units alone.
 
 dr_diode_secondary
 ------------------
 
-The same generator with one stripe a diode (33.4 um2 and 55.5 um of perimeter each) on the receiver
-side of the series resistor. Its signal port is ``rxin``. The cell is 11.78 um by 33.78 um (398 um2)
-with 18.1 fF of wiring.
+The same generator with one unit a diode (35 um2 and 58.08 um of perimeter each) on the receiver side of
+the series resistor. Its signal port is ``rxin``. The cell is 26.72 um by 49.85 um (1,332 um2) with
+75 fF of wiring, against 11.78 um by 33.78 um (398 um2) and 18.1 fF for the one-stripe antenna pair
+before.
 
-One stripe holds the receiver gate near its rail at the few milliamperes that the 2.1 kOhm resistor
-lets through, once the HBM bench judges that gate on the kit's ESD cards. Each further stripe adds
-about 30 fF of junction at zero bias to rxin behind the resistor (the cards' cj0 at the stripe's area
-and perimeter), and nine stripes cost the receiver about 0.6 ns in a schematic sketch of the front end
-(design review, finding T9).
+One unit holds the receiver gate near its rail at the few milliamperes that the 2.1 kOhm resistor lets
+through. Each further unit adds about 32 fF of junction at zero bias to rxin behind the resistor (the
+cards' cj0 at the unit's area), and nine antenna stripes cost the receiver about 0.6 ns in a schematic
+sketch of the front end (design review, finding T9).
 
 dr_diode_ap
 -----------
 
-The anti-parallel pair between the two grounds of a supply slice, from the same generator with three
-stripes a diode (100.2 um2 each): the dantenna stripes from iovss to vss, and the dpantenna stripes from
-vss to an NWell on iovss. The n+ ring of the well is joined to the outer p+ ring by Metal1, so both
-rings are iovss and the cell has two ports, vss (the Metal2 plate) and iovss. It is 24.74 um by
-33.78 um (836 um2). It passes drc, lvs, pex and lef in signoff/leaf.toml and has no bench of its own:
-its diodes are the same stripes as the primary pair's, whose diode bench holds their cards.
+The anti-parallel pair between the two grounds of a supply slice, from the antenna-stripe generator
+(deft_ring/leaf/diode_pair.py) with three stripes a diode (100.2 um2 each): the dantenna stripes from
+iovss to vss, and the dpantenna stripes from vss to an NWell on iovss. The n+ ring of the well is joined
+to the outer p+ ring by Metal1, so both rings are iovss and the cell has two ports, vss (the Metal2
+plate) and iovss. It is 24.74 um by 33.78 um (836 um2). It keeps the antenna devices: no driver moves
+its nodes, the two grounds stay within a few millivolts of each other in operation, and only a zap
+drives them apart, so the stop that a falling pad edge meets on the dantenna card (design review, W1)
+never arises there. It passes drc, lvs, pex and lef in signoff/leaf.toml and has no bench of its own.
 
 dr_res_secondary
 ----------------
@@ -1132,7 +1166,7 @@ The delay runs from the pad at iovdd / 2 to p2c at vdd / 2. Beside it stands the
 cell_rise and cell_fall from pad to p2c at the same corner, slew and load, read from the kit's Liberty
 file of that corner.
 
-.. list-table:: Pad to p2c delay in ps, 0.12 ns pad slew, 24 fF on p2c
+.. list-table:: Pad to p2c delay in ps, 0.12 ns pad slew, 24 fF on p2c, ``signoff run signoff/leaf.toml`` on the ESD units
    :header-rows: 1
 
    * - Corner
@@ -1141,34 +1175,33 @@ file of that corner.
      - sg13g2_IOPadIn rising
      - sg13g2_IOPadIn falling
    * - typ
-     - 401
-     - 443
+     - 473
+     - 525
      - 83
      - 450
    * - slow
-     - 549
-     - 602
+     - 639
+     - 696
      - 128
      - 678
    * - fast
-     - 312
-     - 349
+     - 371
+     - 420
      - 52
      - 300
 
-The falling delay lies within 16% of the kit's, below it at typ and slow and above it at fast. The
-rising delay is four to six times the kit's. Here rxin rises through 2.1 kOhm into a Schmitt trigger
-that switches at 55% of iovdd. The kit's input has 2 squares of rppd, about 5 um2 of secondary diode
-and no Schmitt trigger, and its first inverter runs on vdd, so it switches near vdd / 2: early on a
-rising pad and late on a falling one. The comparison is reported, not judged.
+The falling delay lies 3% (slow) to 40% (fast) above the kit's, and the rising delay is five to seven
+times the kit's. Here rxin rises through 2.1 kOhm into a Schmitt trigger that switches at 55% of iovdd.
+The kit's input has 2 squares of rppd, about 5 um2 of secondary diode and no Schmitt trigger, and its
+first inverter runs on vdd, so it switches near vdd / 2: early on a rising pad and late on a falling
+one. The comparison is reported, not judged. On the antenna stripes with Magic's wiring the bench gave
+401 and 443 ps at typ (d1e0689). The secondary pair's klayout-pex netlist now carries 75 fF of wiring,
+against 18 fF of Magic's on the one-stripe pair, behind the 2.1 kOhm resistor.
 
-The diodes of the bench carry the kit's ESD cards (diodevss_mod, diodevdd_mod) at their extracted area
-and perimeter. With the antenna cards ngspice stops or crawls on a dantenna whose reverse bias passes
-through about 0.1 V (kit notes), and in this bench it did so at typ and at slow. The two cards give the
-same delay within
-4% at typ when the primary pair, which no card choice can move here, is left out
-(tests/test_front_end.py: 376 and 436 ps with the antenna cards, 388 and 440 ps with the ESD cards, on
-the hand-written schematics).
+The diodes of the bench are the kit's ESD units as klayout-pex extracts them, which simulate on their
+own cards at every corner. The antenna cards of the first leaves stopped or crawled in ngspice on a
+dantenna whose reverse bias passed through about 0.1 V (kit notes), at typ and at slow, so the bench
+then gave the antenna devices the ESD cards.
 
 The bench's delays were checked once against a second simulation at typ (tests/test_front_end.py): the
 same deck read from its written waveform agrees within 2 ps, and the hand-written schematics without
@@ -1177,52 +1210,62 @@ wiring, with the same cards, agree within 10%.
 Benches
 -------
 
-The diode bench (deft_ring/bench/diode.py) takes the extracted leaf, keeps one kind of diode with the
-wiring, forces the test current into the anode with every other port grounded, and reads the DC
-forward voltage and the peak of a current pulse of 10 ns rise and 100 ns width. The model-card value
-is computed by deft_ring/bench/modelcard.py from the kit's diodes.lib at the drawn stripe size. Magic
-extracts no wire resistance here, so the extracted diode and the model card agree to about 1e-5; the
-row exists to catch a diode whose size was lost or mis-scaled on the way to the simulator.
+The diode bench (deft_ring/bench/diode.py) takes the extracted leaf and keeps the units of one kind of
+the kit's ESD units with the wiring: diodevss_2kv (dn, forward from iovss into the signal net) or
+diodevdd_2kv (dp, forward from the signal net into iovdd). Each unit is written with its junction area
+and perimeter (DEV_A and DEV_P) explicit, taken from the extracted instance or else from the kit's
+subcircuit in sg13g2_esd.lib. The test current is forced into the anode and the cathode is grounded.
+The unit's third terminal is tied to the junction's own rail (iovdd to iovss for dn, iovss to iovdd for
+dp), so the unit's substrate diode from VSS to VDD sits at zero bias and carries none of the current.
+The bench reads the DC forward voltage and the peak of a current pulse of 10 ns rise and 100 ns width.
+deft_ring/bench/modelcard.py computes the card's value for the same junction from diodevss_mod or
+diodevdd_mod of the corner's section of cornerDIO.lib (is, isr, ikf and rs scaled by the area, is and
+isr by the temperature from tnom). klayout-pex extracts no wire resistance here, so the simulated
+junction and the card agree to about 1e-4. The row exists to catch a unit whose size was lost or
+mis-scaled on the way to the simulator.
 
 .. list-table:: Diode bench, forward voltage in V
    :header-rows: 1
 
-   * - Leaf, diode
+   * - Leaf, units
      - Current
      - Corner
      - DC
      - Model card
      - Pulse peak
-   * - dr_diode_pn, dantenna
+   * - dr_diode_pn, 6 diodevss_2kv
      - 100 mA
      - typ / slow / fast
-     - 87.31 / 87.27 / 87.33
-     - 87.31 / 87.27 / 87.33
-     - 87.21 / 87.14 / 87.25
-   * - dr_diode_pn, dpantenna
+     - 1.0405 / 0.9353 / 1.1043
+     - 1.0404 / 0.9352 / 1.1043
+     - 1.0404 / 0.9352 / 1.1043
+   * - dr_diode_pn, 6 diodevdd_2kv
      - 100 mA
      - typ / slow / fast
-     - 71.49 / 71.45 / 71.50
-     - 71.49 / 71.45 / 71.50
-     - 71.52 / 71.48 / 71.54
-   * - dr_diode_secondary, dantenna
+     - 1.0739 / 0.9758 / 1.1316
+     - 1.0739 / 0.9758 / 1.1316
+     - 1.0739 / 0.9758 / 1.1316
+   * - dr_diode_secondary, 1 diodevss_2kv
      - 10 mA
      - typ / slow / fast
-     - 52.81 / 52.76 / 52.84
-     - 52.81 / 52.76 / 52.84
-     - 52.71 / 52.63 / 52.76
-   * - dr_diode_secondary, dpantenna
+     - 0.9809 / 0.8686 / 1.0494
+     - 0.9809 / 0.8685 / 1.0494
+     - 0.9809 / 0.8685 / 1.0494
+   * - dr_diode_secondary, 1 diodevdd_2kv
      - 10 mA
      - typ / slow / fast
-     - 43.32 / 43.27 / 43.34
-     - 43.32 / 43.27 / 43.34
-     - 43.34 / 43.29 / 43.36
+     - 1.0038 / 0.9007 / 1.0647
+     - 1.0037 / 0.9006 / 1.0647
+     - 1.0037 / 0.9006 / 1.0647
 
-Nearly all of the forward voltage is the models' series resistance (2.193e5 Ohm um2 over the area for
-dantenna). The model card computation was compared with a separate ngspice run on the kit's
-subcircuit at twelve points (both devices, six and nine stripes, three corners) and agreed within 1e-7; a hand
-sum of the three branch resistances in parallel plus about 1 V of junction gives the dantenna DC value
-within 2% (tests/test_diode_bench.py).
+Every DC and pulse ratio lies between 0.99993 and 1.00007. Of the 1.04 V of the primary dn units at typ,
+about 0.095 V is the series resistance (200 Ohm um2 over 210 um2), and the rest is the junction past
+the knee (ikf of 0.1754 mA/um2). The card computation agrees with an ngspice operating point of the
+kit's subcircuit within 1e-4 at ss, 125 C (six diodevss_2kv units, 100 mA) and at ff, -40 C (one
+diodevdd_2kv unit, 10 mA) (tests/test_modelcard.py), and a hand calculation of the dn units at typ,
+without isr, gives the card's value within 1e-4 (tests/test_diode_bench.py). With the area that the
+bench writes for diodevss_2kv scaled by 1e-12 (the fault diode_area_1e-12) the dn DC ratio of
+dr_diode_pn reads 4.5e10 to 5.2e10 over the three corners, and the row fails.
 
 The resistance bench (deft_ring/bench/resistance.py) runs the RC-extracted resistor at 1 V and compares
 the current's resistance with a hand sum from the drawn shapes: the PolyRes body's squares at
@@ -1245,8 +1288,8 @@ error. The thresholds agree within 10 mV with those of DC sweeps up and down at 
 
 The front-end bench is a deck, deft_ring/bench/front_end.sp, which checks that p2c is low with the pad
 at iovss and high with the pad at iovdd, and a script run after it, deft_ring/bench/front_end.py,
-which takes the cells that signoff extracted for the deck, gives their diodes the ESD cards, runs the
-transient and reads the kit's Liberty (deft_ring/liberty.py).
+which takes the cells that signoff extracted for the deck, runs the transient on them as extracted and
+reads the kit's Liberty (deft_ring/liberty.py). It refuses a cell that still holds an antenna diode.
 
 The clamp bench (deft_ring/bench/clamp.py) runs four decks on the clamp, alone or in its rail slice
 (dr_rail_iovdd, dr_rail_vdd), with the domain's rails as supply and ground and every other rail

@@ -280,18 +280,26 @@ dr_input_3v3
 ------------
 
 The 3.3 V input-only slice. Its recipe places the primary diode pair within 20 um of the pad edge,
-the hv driver with its gates tied off and the secondary resistor above it, the secondary diodes above
-the resistor, and the Schmitt receiver under the vdd and vss bands. The primary pair's well tie, the
-cathode of its p+/NWell diode, goes up to the iovdd band at 66 um as one strap of 10 um
-(``strap:primary.iovdd``), so that the zap current from the pad to iovdd does not pass a thin wire
-(design review, finding E1); the pad straps are 10 um as well, and the ESD rule deck checks both
-(doc/esd_rules.rst). Under a pitch of about 69 um the driver no longer fits beside that strap's way and
-goes above the band's end, and there it stood between the resistor and the secondary diodes, whose
-rxin trunk could not cross its Metal2: builds at 60 to 70 um failed in the router. The row
-``above:resistor>driver`` keeps the resistor above the driver at every pitch, as the slice's order from
-the pad edge has it, and tests/test_slice.py builds the slice at its least pitch. The receiver's box
-carries the kit's DigiBnd marker, so that Magic keeps its vss apart from the iovss substrate
-(doc/kit_notes.rst); the schematic therefore has vss and iovss as separate ports.
+the hv driver with its gates tied off above it, and the secondary resistor and the secondary diodes
+side by side above the driver, with the Schmitt receiver under the vdd and vss bands. The primary pair
+is the kit's ESD units (doc/leaves.rst, dr_diode_pn), 68.48 um wide and 86.90 um tall, so the secondary
+diodes no longer fit above the resistor in 180 um: the row ``above:driver>secondary`` stands where
+``above:resistor>secondary`` stood, and the rxin trunk runs across from the resistor's head. The pair
+lies under the iovss bands with its diodevss half's inner columns, and under the iovdd band with the top
+of its diodevdd half's inner columns, so the router stacks vias from those Metal2 columns to the bands
+and no strap of its own leaves the pair (the ``strap:primary.iovdd`` of the antenna pair is gone). The
+pad straps are 10 um, and the ESD rule deck checks them (doc/esd_rules.rst). The receiver's box
+carries the kit's DigiBnd marker, so that Magic keeps its vss apart from the iovss substrate, and the
+DigiSub marker over the same box, so that the kit's KLayout deck, which extracts the slice because it
+holds ESD devices, keeps it apart too (doc/kit_notes.rst); the schematic therefore has vss and iovss
+as separate ports.
+
+Every rail's neighbouring Metal3 bands are joined inside the slice by a Metal2 strap of 1 um (iovss at
+32.5 to 34.5 um and from 60 to 126 um, iovdd at 91.5 to 93.5 um). The placer and the least-pitch proof
+keep a way for each such tie (``way:tie:NET:LOW-HIGH``), free of every leaf's box, between the leaves'
+side clearances, so that a pitch the proof accepts can be wired; the router tries the ties at 0.1 um
+steps along the same span. Under 74 um the primary pair leaves no way beside it for the tie between the
+two lower iovss bands, and the proof names ``way:tie:iovss:7-34.5`` with the pair's edge rows.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +325,7 @@ carries the kit's DigiBnd marker, so that Magic keeps its vss apart from the iov
      - Metal3 to TopMetal1 on the kit's bands
      - 1.2 V domain
 
-.. list-table:: Leaves as placed at 80 um (bottom-left corner of each box), ``deft-ring build`` on 5b43a4a
+.. list-table:: Leaves as placed at 80 um (bottom-left corner of each box), ``deft-ring build`` in the working copy of 1ab1aa7 with the ESD units
    :header-rows: 1
 
    * - Part
@@ -326,38 +334,37 @@ carries the kit's DigiBnd marker, so that Magic keeps its vss apart from the iov
      - Mirrored
    * - primary
      - dr_diode_pn
-     - 28.14, 3.155
+     - 1.78, 3.30
      - no
    * - driver
      - dr_driver_hv (ngate on iovss, pgate on iovdd)
-     - 1.78, 37.39
-     - yes
+     - 8.82, 90.80
+     - no
    * - resistor
      - dr_res_secondary
-     - 46.03, 56.95
+     - 32.86, 110.36
      - no
    * - secondary
      - dr_diode_secondary
-     - 44.34, 80.185
+     - 5.54, 129.85
      - no
    * - receiver
      - dr_schmitt_hv
-     - 48.8, 140.0
+     - 32.86, 140.00
      - no
 
-The pad current reaches the driver through the primary pair's Metal2 plate: a 10 um strap joins the
-bond-pad pin to the plate, a second joins the plate to the driver's drain strap, and a third the drain
-strap to the resistor. The primary pair's well tie leaves the n+ comb's top bar at x 59.84 to 69.84 um
-and runs on Metal2 up to 4 um into the iovdd band at 66 um, beside the driver, which the placer keeps
-out of its way. The receiver's input and output are one trunk each (rxin at x = 49 um from the
-resistor's head through the secondary plate, p2c at x = 63.5 um to the core edge). The router picks 72
-wires that draw shapes, CP-SAT proving the choice optimal; 66 of them are supply via stacks, most on the
-guard rings of the primary pair and the driver under the iovss bands. The placement and these counts
-are those of ``deft-ring build`` on commit 5b43a4a, where the kit's edge rule (Edge rule above) moved
-every leaf in from the side edges.
+The pad current reaches the primary pair's lower Metal2 bar from the bond-pad pin through a 10 um strap,
+and the driver's drain strap and the resistor's head land their 10 um straps on the pair's upper bar,
+which the pair's PAD columns join to the lower one. The receiver's input and output are one trunk each.
+The router picks 80 wires that draw shapes, 75 of them supply via stacks, most on the primary pair's
+inner columns and the driver's guard rings under the iovss bands, with three band ties and two trunks;
+CP-SAT stops at its conflict limit with a feasible choice. Placement and wiring took 6.3 s and 43 s in
+that build.
 
-The figures below come from ``.ci/run`` on a clean clone of commit d1e0689, which runs ``deft-ring
-build``, ``signoff run signoff/deft_ring.toml`` and ``deft-ring prove --slice dr_input_3v3``.
+The figures below come from ``signoff run signoff/deft_ring.toml -j 6`` and ``deft-ring prove --slice
+dr_input_3v3`` in the working copy that became the commit moving the pad-net diodes to the kit's ESD
+units, before it was committed; the checks ran for the four cells of the configuration side by side,
+so their times are those of the whole configuration.
 
 .. list-table::
    :header-rows: 1
@@ -366,22 +373,20 @@ build``, ``signoff run signoff/deft_ring.toml`` and ``deft-ring prove --slice dr
      - Value
    * - Area
      - 14,400 um2 (80 by 180 um, the kit's pad size)
-   * - Extracted wiring capacitance (signoff ``pex``)
-     - 794.8 fF
+   * - Extracted wiring capacitance (signoff ``pex`` on the klayout-pex netlist)
+     - 1,293 fF; 794.8 fF on Magic's netlist with the antenna stripes (d1e0689)
    * - Least pitch
-     - 61 um on 5b43a4a (``deft-ring prove``), unsat at 60 um on ``edge:left:driver`` and
-       ``edge:right:driver``: the driver is 56.68 um wide and keeps 1.78 um from each side edge, its
-       Metal2 from the guard bands' ties. Before the kit's edge rule, 58 um (d1e0689 and 7e74829), with
-       0.3 um from each edge
-   * - Placement and wiring time
-     - 1.3 s and 9.8 s
-   * - p2c after each 6 ns pad step, ESD cards on the diodes (input_toggle)
+     - 74 um (``deft-ring prove``), unsat at 73 um on the primary pair's edge rows, its floor and
+       near-pad rows and the way of the tie between the two lower iovss bands: the pair is 68.48 um wide
+       and keeps 1.78 um from each side edge, and the tie's way of 1 um keeps 1.78 um from the edge and
+       0.3 um from the pair's halo. With the antenna stripes 61 um (5b43a4a), set by the driver
+   * - p2c after each 6 ns pad step (input_toggle)
      - under 1 uV low and at vdd high at every corner
 
 Sign-off
 ~~~~~~~~
 
-.. list-table:: Time of each check on the slice in the same run
+.. list-table:: Checks of signoff/deft_ring.toml in the same run
    :header-rows: 1
 
    * - Check
@@ -389,37 +394,35 @@ Sign-off
      - Time
    * - drc
      - pass
-     - 18.0 s
+     - 125 s
    * - lvs
-     - pass
-     - 5.3 s
+     - pass, through the kit's KLayout deck for dr_input_3v3 and dr_abut
+     - 61 s
    * - pex
      - pass
-     - 4.8 s
-   * - lef
-     - pass
-     - 1.0 s
-   * - original
-     - pass
-     - 0.3 s
+     - 126 s
    * - logic
+     - pass, the pad from 0 V
+     - 194 s
+   * - liberty, arcs
      - pass
-     - 10.7 s
-   * - rebuilt
-     - fail in that run, because lib/ still held the Liberty files of the layout before it; its own
-       files are committed since
-     - 0.3 s
+     - 20 s, 70 s
+   * - lef, original, rebuilt
+     - pass
+     - 19 s, 3 s, 19 s
    * - spec
-     - open (rows of benches not built yet)
-     - 33.6 s
+     - open (the pad capacitance over its budget, and rows of benches not built yet)
+     - 194 s
 
-In signoff/deft_ring.toml the slice passes ``drc``, ``lvs``, ``pex``, ``lef``, ``original`` and
-``rebuilt``, and ``logic`` at the typical, slow and fast corners with the pad driven between 0.15 V and
-vddio and p2c judged against vdd. The low level is 0.15 V and not 0 V because at 125 C ngspice stops on
-the secondary dantenna's card as its reverse bias passes 0.105 V (doc/kit_notes.rst). The
-input_toggle bench drives the pad from 0 V on the same extracted slice with the kit's ESD cards on its
-diodes, and its rows ``input_follows`` and ``input_dc_low`` pass at every corner. tests/test_slice_input.py
-compares its levels at the typical corner with an operating point on the antenna cards.
+In signoff/deft_ring.toml the slice is extracted through the kit's KLayout deck, because it holds
+the kit's ESD units, and its simulated netlist is the klayout-pex netlist that ``make kpex`` writes
+(``extracted``). ``logic`` runs at the typical, slow and fast corners with the pad driven between 0 V and
+vddio and p2c judged against vdd. The low level was 0.15 V while the pad-net diodes were antenna
+devices, whose card stopped ngspice at 125 C as the secondary diode's reverse bias passed 0.105 V
+(doc/kit_notes.rst); on the ESD units the pad runs from 0 V. The input_toggle bench drives the pad on
+the same netlist, and its rows ``input_follows`` and ``input_dc_low`` are judged at every corner.
+tests/test_slice_input.py compares its levels at the typical corner with signoff's operating point on
+the same netlist.
 
 The slice's Liberty files, its datasheet and the pad capacitance bench are described in
 doc/characterisation.rst. Not built yet, and standing in signoff/pending: the pad resistance bench
@@ -614,7 +617,9 @@ Sign-off
 ~~~~~~~~
 
 signoff/deft_ring.toml lists dr_abut as a cell with ``row = false``, so it is judged as a block with
-no Liberty, and with ``verilog = ""``, as it has no Verilog model. ``drc``, ``lvs``, ``pex``, ``lef``
+no Liberty, and with ``verilog = ""``, as it has no Verilog model. Its input slices hold the kit's ESD
+units, so signoff extracts it with the kit's KLayout deck, and its simulated netlist is the klayout-pex
+netlist of its flat copy (``make kpex``, about ten minutes on one thread). ``drc``, ``lvs``, ``pex``, ``lef``
 and ``original`` judge it, and ``rebuilt`` compares the committed schematic and LEF with those just
 built. With no row cell, ``abutment`` does not apply. The array has no logic of its own, so it names
 the clamp bench as its stated bench, which runs on the whole extracted row in its vdd domain: a
@@ -700,6 +705,14 @@ keeps the row ``plan:signoff:dr_abut_kit`` until the array can stand in the slic
    * - ``signoff run signoff/abut_kit.toml --only drawn -j 4`` on 86464e1 (the same GDS)
      - drc, lvs and pex pass, SIGNOFF PARTIAL
      - 2,190 s, the three checks side by side
+
+Since the input slice holds the kit's ESD units, signoff extracts the array with the kit's KLayout deck
+instead of Magic. ``signoff run signoff/abut_kit.toml --only drc,lvs -j 2`` in the working copy of
+that change passed drc in 1,644 s and failed lvs in 1,452 s. On that route the rail pieces that the
+configuration names as joined are reported open ("the port iovdd is open: its labels ... are not
+connected"), as on a two-port test cell before (kit notes), and the vss and iovss that the kit's fillers
+and pads tie to the substrate are refused as two ports on one substrate. Both stand in signoff/pending
+with the reason "tool:", and the array has no klayout-pex netlist for its pex yet.
 
 A shorter row drawn by hand before the array existed (doc/kit_notes.rst, The kit's IO cells at their
 side edges) and the slices with their guard bands passed the kit's DRC alone as well.

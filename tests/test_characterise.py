@@ -1,15 +1,17 @@
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from deft_ring import liberty
-from deft_ring.bench.spice import BenchError
+from deft_ring.bench.spice import ESD_UNITS, BenchError, element_line, esd_units, flatten
 from deft_ring.characterise import corners, libfile, run, sim, tables
 
 ROOT = Path(__file__).parent.parent
 NETLIST = Path(__file__).parent / "fixtures" / "dr_input_3v3.extracted.spice"
 LOCKED = ROOT / "signoff" / "deft_ring.limits.toml"
+LEAVES = ["dr_diode_pn", "dr_driver_hv", "dr_res_secondary", "dr_diode_secondary", "dr_schmitt_hv"]
 
 
 # locked corners
@@ -60,10 +62,14 @@ def test_a_file_without_corners_fails(tmp_path):
         corners.read(path)
 
 
-def test_pad_low_level_is_the_one_the_logic_check_drives():
+def test_the_pad_swings_from_0_v_as_the_logic_check_drives_it():
     config = tomllib.loads((ROOT / "signoff" / "deft_ring.toml").read_text())
     cell = next(c for c in config["cell"] if c["name"] == sim.CELL)
-    assert cell["levels"]["pad"][0] == sim.PAD_LOW
+    assert cell.get("levels", {}).get("pad", [0])[0] == 0
+    deck = sim.edge_deck(typical_slice(), 0.2e-9, [0.01])
+    (points,) = re.findall(r"^Vpad pad 0 PWL\(([^)]*)\)$", deck, re.M)
+    levels = [float(value) for value in points.split()[1::2]]
+    assert min(levels) == 0 and max(levels) == typical_slice().corner.vddio
 
 
 # bends
@@ -328,8 +334,62 @@ def test_wrong_ports_are_refused(tmp_path):
         sim.Slice(netlist, corners.read(LOCKED)[0], Path("/nowhere")).check()
 
 
+def test_an_antenna_diode_on_the_pad_is_refused(tmp_path):
+    typical_slice().check()
+    netlist = tmp_path / "antenna.spice"
+    netlist.write_text(NETLIST.read_text().replace("X$81 iovdd pad iovss diodevss_2kv m=1",
+                                                   "X$81 iovss pad dantenna l=26.5u w=1.26u"))
+    with pytest.raises(BenchError, match=r"antenna diodes \(X\$81 dantenna on iovss pad\)"):
+        sim.Slice(netlist, corners.read(LOCKED)[0], Path("/nowhere")).check()
+
+
+def test_a_node_that_only_capacitors_reach_is_refused(tmp_path):
+    netlist = tmp_path / "floating.spice"
+    netlist.write_text(NETLIST.read_text().replace(".ends dr_input_3v3",
+                                                   "Cext_90 \\$90 iovss 0.5f\n.ends dr_input_3v3"))
+    with pytest.raises(BenchError, match="reached by capacitors alone"):
+        sim.Slice(netlist, corners.read(LOCKED)[0], Path("/nowhere")).check()
+
+
+def test_every_part_of_the_pad_net_is_found():
+    elements = flatten(NETLIST, sim.CELL).elements
+    found = {part: [e for e in elements if picks(e)] for part, picks in sim.PAD_PARTS.items()}
+    assert all(found.values()), found
+    assert len(found["primary diodes"]) == 12
+    assert {e.model for e in found["primary diodes"]} == {"diodevdd_2kv", "diodevss_2kv"}
+    secondary = [e for e in elements if e.model in ESD_UNITS and "pad" not in e.nodes]
+    assert len(secondary) == 2
+
+
+def schematic_hierarchy(path):
+    """dr_input_3v3 and its leaves as the hand-written schematics give them, in one file."""
+    lines = []
+    for cell in (sim.CELL, *LEAVES):
+        text = (ROOT / "cells" / f"{cell}.spice").read_text()
+        lines += [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_flattened_slice_simulates_as_its_hierarchy(tmp_path, pdk_root):
+    hierarchy = schematic_hierarchy(tmp_path / "hierarchy.spice")
+    flat = flatten(hierarchy, sim.CELL)
+    assert esd_units(flat.elements) == 6 + 6 + 1 + 1
+    assert "dr_diode_pn" not in {e.model for e in flat.elements}
+    written = tmp_path / "flat.spice"
+    written.write_text("\n".join([f".subckt {sim.CELL} {' '.join(flat.ports)}", *map(element_line, flat.elements),
+                                  f".ends {sim.CELL}", ""]))
+    typ, kit_root = corners.read(LOCKED)[0], pdk_root / "ihp-sg13g2"
+    whole = sim.pad_capacitance(sim.Slice(hierarchy, typ, kit_root), tmp_path / "hierarchy", charge=False)
+    flattened = sim.pad_capacitance(sim.Slice(written, typ, kit_root), tmp_path / "flat", charge=False)
+    assert flattened["small_signal"] == pytest.approx(whole["small_signal"], rel=1e-6)
+
+
 def test_thresholds_on_the_extracted_slice(tmp_path, pdk_root):
     typ = corners.read(LOCKED)[0]
-    found = sim.thresholds_dc(sim.Slice(NETLIST, typ, pdk_root / "ihp-sg13g2"), tmp_path, step=0.02)
+    slice_ = sim.Slice(NETLIST, typ, pdk_root / "ihp-sg13g2")
+    slice_.check()
+    found = sim.thresholds_dc(slice_, tmp_path, step=0.02)
     assert 1.0 < found["falling"] < found["rising"] < 2.3
-    assert found["transfer_up"][0][1] < 0.1 and found["transfer_up"][-1][1] > 1.1
+    assert found["transfer_up"][0] == (0.0, pytest.approx(0.0, abs=0.1))
+    assert found["transfer_up"][-1][1] > 1.1

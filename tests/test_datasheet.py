@@ -149,7 +149,8 @@ def test_runs_conditions_and_second_methods(kit_root, tmp_path):
                                "12.5 s"]
     assert set(runs) == {"run-typ", "run-slow", "run-fast"}
     assert by_figure(found["Corners"])["fast"] == ["ff", "1.32 V", "3.6 V", "-40 C"]
-    assert "driven between 0.15 V and iovdd" in text and "not 0 V" in text
+    assert "driven between 0 V and iovdd" in text and "dantenna" not in text and "0.15 V" not in text
+    assert "held at iovdd (high) or at 0 V (low)" in " ".join(text.split())
     methods = by_figure(found["Second methods at typ"])
     assert methods["Input threshold, pad rising"] == ["1,817.5 mV (DC sweep)", "1,828.0 mV (slow triangle)",
                                                      "0.994", "0.95 to 1.05", "run-typ"]
@@ -313,7 +314,7 @@ def test_a_missing_key_fails_and_names_it(kit_root, tmp_path, path):
     ("corners.fast.thresholds_v.hysteresis", "", "not a number"),
     ("corners.fast.tables_ns.cell_rise", [[0.3, 0.34]], "needs 2 rows"),
     ("corners.slow.energy_pj.iovdd.rise", [[1.0], [2.0]], "needs 2 columns"),
-    ("corners.fast.transfer.up", [[0.3, 0.0], [3.6, 1.32]], "not to the pad's low level of 0.15 V"),
+    ("corners.fast.transfer.up", [[0.15, 0.0], [3.6, 1.32]], "reaches down to 0.15 V, not to the pad's low level of 0 V"),
 ])
 def test_a_blank_or_malformed_figure_fails(kit_root, tmp_path, path, value, message):
     figures = case()

@@ -1,60 +1,116 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from deft_ring.bench import diode
+from conftest import pdk_root_path
+from deft_ring.bench import diode, modelcard
 from deft_ring.bench.spice import BenchError, read_subckt
 
 FIXTURE = Path(__file__).parent / "fixtures" / "dr_diode_pn.extracted.spice"
+FIRST_DN = "X$7 iovdd pad iovss diodevss_2kv m=1"
 
 
-def test_instance_is_written_in_metres():
+@pytest.fixture(scope="module")
+def cards():
+    models = pdk_root_path() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    return {device: modelcard.load_esd(models, "tt", device) for _, device, _, _ in diode.DIODES}
+
+
+def edited(tmp_path, old, new):
+    text = FIXTURE.read_text()
+    assert old in text
+    netlist = tmp_path / "edited.spice"
+    netlist.write_text(text.replace(old, new, 1))
+    return read_subckt(netlist, "dr_diode_pn")
+
+
+# instances and the deck a kind keeps
+
+def test_unit_is_written_with_the_kit_junction(cards):
+    card = cards["diodevss_2kv"]
+    unit = diode.units(read_subckt(FIXTURE, "dr_diode_pn"), card, "pad")[0]
+    sizes = modelcard.defaults(card)
+    assert (unit.area, unit.perimeter, unit.multiplier) == (sizes["dev_a"], sizes["dev_p"], 1.0)
+    assert diode.unit_instance(unit) == (f"X$7 iovdd pad iovss diodevss_2kv DEV_A={sizes['dev_a']:.6e} "
+                                         f"DEV_P={sizes['dev_p']:.6e} m=1")
+
+
+def test_unit_keeps_its_own_size(tmp_path, cards):
+    subckt = edited(tmp_path, FIRST_DN, "X$7 iovdd pad iovss diodevss_2kv DEV_A=70 m=2")
+    unit = diode.units(subckt, cards["diodevss_2kv"], "pad")[0]
+    assert (unit.area, unit.multiplier) == (70.0, 2.0)
+    assert diode.unit_instance(unit).endswith("DEV_A=7.000000e+01 DEV_P=5.808000e+01 m=2")
+
+
+@pytest.mark.parametrize("tag, device, other", [("dn", "diodevss_2kv", "diodevdd_2kv"),
+                                                ("dp", "diodevdd_2kv", "diodevss_2kv")])
+def test_deck_keeps_one_kind_and_the_wiring(cards, tag, device, other):
     subckt = read_subckt(FIXTURE, "dr_diode_pn")
-    first = subckt.instances("dantenna")[0]
-    assert diode.diode_instance(first).endswith("dantenna l=2.650000e-05 w=1.260000e-06")
+    kept = diode.units(subckt, cards[device], "pad")
+    text = diode.alone(subckt, kept, f"alone_{device}")
+    assert text.count(f" {device} DEV_A=") == 6 and other not in text
+    assert text.count("\nCext_") == 5
 
 
-def test_other_parameters_are_kept(tmp_path):
-    netlist = tmp_path / "multiplied.spice"
-    netlist.write_text(FIXTURE.read_text().replace("dantenna l=26.5u w=1.26u", "dantenna l=26.5u w=1.26u m=2", 1))
-    first = read_subckt(netlist, "dr_diode_pn").instances("dantenna")[0]
-    assert diode.diode_instance(first).endswith("w=1.260000e-06 m=2")
+def test_third_terminal_holds_the_substrate_diode_at_zero(cards):
+    dn = diode.terminals(cards["diodevss_2kv"], "iovss", "pad", "pad")
+    dp = diode.terminals(cards["diodevdd_2kv"], "pad", "iovdd", "pad")
+    assert dn == {"iovss": "a", "pad": "0", "iovdd": "a"}
+    assert dp == {"pad": "a", "iovdd": "0", "iovss": "0"}
 
 
-def test_alone_keeps_one_device_and_the_wiring():
-    subckt = read_subckt(FIXTURE, "dr_diode_pn")
-    text = diode.alone(subckt, "dpantenna", "alone_dpantenna")
-    assert text.count(" dpantenna ") == 6 and " dantenna " not in text
-    assert text.count("\nCw") == 3
+def test_junction_the_wrong_way_round_is_refused(cards):
+    with pytest.raises(BenchError, match="not from pad to iovss"):
+        diode.terminals(cards["diodevss_2kv"], "pad", "iovss", "pad")
 
 
-def test_unexpected_device_is_refused(tmp_path):
-    netlist = tmp_path / "odd.spice"
-    netlist.write_text(FIXTURE.read_text().replace("dantenna l=26.5u w=1.26u", "sg13_lv_nmos l=0.13u w=1u", 1))
+# netlists the bench refuses
+
+def test_kind_without_units_fails(tmp_path, cards):
+    text = "\n".join(line for line in FIXTURE.read_text().splitlines() if "diodevss_2kv" not in line)
+    netlist = tmp_path / "no_dn.spice"
+    netlist.write_text(text + "\n")
     subckt = read_subckt(netlist, "dr_diode_pn")
+    assert diode.units(subckt, cards["diodevdd_2kv"], "pad")
+    with pytest.raises(BenchError, match="no diodevss_2kv in the extracted netlist"):
+        diode.units(subckt, cards["diodevss_2kv"], "pad")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X$7 iovdd pad diodevss_2kv m=1", "is on iovdd pad"),
+    ("X$7 pad iovdd iovss diodevss_2kv m=1", "is on pad iovdd iovss"),
+    ("X$7 iovdd pad iovss diodevss_2kv m=one", "has m=one"),
+    ("X$7 iovdd pad iovss diodevss_2kv DEV_A=-35", "has DEV_A=-35"),
+    ("X$7 iovdd pad iovss diodevss_2kv w=1.26u", "has parameter w"),
+])
+def test_garbled_instance_fails(tmp_path, cards, line, message):
+    subckt = edited(tmp_path, FIRST_DN, line)
+    with pytest.raises(BenchError, match=message):
+        diode.units(subckt, cards["diodevss_2kv"], "pad")
+
+
+def test_unexpected_device_is_refused(tmp_path, cards):
+    subckt = edited(tmp_path, "X$1 iovdd pad iovss diodevdd_2kv m=1", "X$1 pad iovdd iovss sg13_lv_nmos m=1")
+    kept = diode.units(subckt, cards["diodevss_2kv"], "pad")
     with pytest.raises(BenchError, match="does not expect"):
-        diode.alone(subckt, "dpantenna", "alone")
-
-
-def test_missing_device_is_refused():
-    subckt = read_subckt(FIXTURE, "dr_diode_pn")
-    subckt.elements = [e for e in subckt.elements if e.model != "dantenna"]
-    with pytest.raises(BenchError, match="no dantenna"):
-        diode.alone(subckt, "dantenna", "alone")
+        diode.alone(subckt, kept, "alone")
 
 
 def test_missing_and_garbled_netlists_fail(tmp_path):
     with pytest.raises(BenchError, match="missing"):
         read_subckt(tmp_path / "none.spice", "dr_diode_pn")
     cut = tmp_path / "cut.spice"
-    cut.write_text(FIXTURE.read_text().replace(".ends dr_diode_pn", ""))
+    cut.write_text(FIXTURE.read_text().replace(".ENDS dr_diode_pn", ""))
     with pytest.raises(BenchError, match="no complete"):
         read_subckt(cut, "dr_diode_pn")
     garbled = tmp_path / "garbled.spice"
-    garbled.write_text(FIXTURE.read_text().replace("Cw0 ", "Qw0 ", 1))
+    garbled.write_text(FIXTURE.read_text().replace("Cext_1 ", "Qext_1 ", 1))
     with pytest.raises(BenchError, match="does not know"):
         read_subckt(garbled, "dr_diode_pn")
 
+
+# the bench
 
 def test_bench_on_the_fixture(pdk_root, tmp_path, monkeypatch, capsys):
     models = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -64,14 +120,26 @@ def test_bench_on_the_fixture(pdk_root, tmp_path, monkeypatch, capsys):
                         ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_TEMP", "25")):
         monkeypatch.setenv(name, str(value))
     assert diode.main(["--cell", "dr_diode_pn"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
     for tag in ("dn", "dp"):
-        assert 0.9 <= float(printed[f"{tag}_dc_ratio"]) <= 1.1
-        assert 0.9 <= float(printed[f"{tag}_peak_ratio"]) <= 1.1
-    # hand check at 100 mA: rs of the area, perimeter and corner branches in parallel, plus about 1 V of junction
-    area, perimeter, corners = 6 * 26.5 * 1.26, 6 * (26.5 + 1.26) / 0.5, 6 * 4
-    ohms = 1 / (area / 2.193e5 + perimeter / 1.688e6 + corners / 4.857e5)
-    assert float(printed["dn_vf_dc"]) == pytest.approx(0.1 * ohms + 1.0, rel=0.02)
+        assert 0.9 <= printed[f"{tag}_dc_ratio"] <= 1.1
+        assert 0.9 <= printed[f"{tag}_peak_ratio"] <= 1.1
+
+    # by hand, diodevss_mod of sg13g2_esd.lib at 25 C: six units of 35 um2, is and ikf scaled by the
+    # area, is by the temperature from tnom = 27 C (eg = 1.17, xti = 3, n = 1.03), the knee solved for
+    # 100 mA, and rs = 200 Ohm um2 over the area; isr adds well under 0.1 mV here and is left out
+    area, current = 6 * 35.0, 0.1
+    kelvin, nominal = 298.15, 300.15
+    vt = 1.38064852e-23 * kelvin / 1.6021766208e-19
+    saturation = 9.017e-19 * area * math.exp((kelvin / nominal - 1) * 1.17 / (1.03 * vt)
+                                             + 3 / 1.03 * math.log(kelvin / nominal))
+    knee = 1.754e-4 * area
+    root = (current / knee + math.sqrt((current / knee) ** 2 + 4 * current / knee)) / 2
+    ideal = knee * root ** 2
+    by_hand = 1.03 * vt * math.log(ideal / saturation + 1) + current * 200 / area
+    assert printed["dn_vf_card"] == pytest.approx(by_hand, rel=1e-4)
+    assert printed["dn_vf_dc"] == pytest.approx(by_hand, rel=1e-3)
 
 
 def test_bench_outside_signoff_fails(monkeypatch):

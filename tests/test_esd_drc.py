@@ -1,5 +1,6 @@
 import re
 
+import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
@@ -7,7 +8,7 @@ from conftest import pdk_root_path
 from deft_ring import cli
 from deft_ring import kit as kitreader
 from deft_ring.drc import esd
-from deft_ring.leaf import diode_pair, driver_hv
+from deft_ring.leaf import driver_hv, esd_pair
 from cases import esd_layouts
 
 SPACES = (0.18,) * 4
@@ -26,15 +27,34 @@ def rules(result):
     return [violation.rule for violation in result.violations]
 
 
-def without_one_contact(kit):
-    """The primary diode with the middle contact of one dantenna stripe taken out; returns it and the cut."""
-    canvas = diode_pair.draw(kit, diode_pair.PRIMARY)
-    instance = next(i for i in canvas.top.each_inst() if i.cell.basic_name() == "dantenna")
-    stripe = instance.dbbox()
+def flat_unit(kit, model):
+    """The primary pair with its first unit of one model drawn flat; returns the canvas, that unit's stripe and
+    the outer edge and window of its outer ring."""
+    canvas = esd_pair.draw(kit, esd_pair.PRIMARY)
+    instance = next(i for i in canvas.top.each_inst()
+                    if i.cell.basic_name() == "esd" and i.cell.pcell_parameters_by_name()["model"] == model)
+    unit = instance.dbbox()
     instance.flatten()
+    dbu = canvas.layout.dbu
+    diffusion = list(db.Region(canvas.top.shapes(canvas.layer("Activ"))).merged().each())
+    stripe = next(p.bbox() for p in diffusion if p.holes() == 0).to_dtype(dbu)
+    outer = max((p for p in diffusion if p.holes() == 1), key=lambda p: p.bbox().area())
+    window = db.Polygon(list(outer.each_point_hole(0))).bbox().to_dtype(dbu)
+    assert unit.contains(stripe.center()) and unit.contains(outer.bbox().to_dtype(dbu).center())
+    return canvas, stripe, (outer.bbox().to_dtype(dbu), window)
+
+
+def nearest_contact(canvas, box, point):
     shapes = canvas.top.shapes(canvas.layer("Cont"))
-    inside = [shape for shape in shapes.each() if stripe.contains(shape.dbbox().center())]
-    cut = min(inside, key=lambda shape: shape.dbbox().center().distance(stripe.center()))
+    inside = [shape for shape in shapes.each() if box.contains(shape.dbbox().center())]
+    return shapes, min(inside, key=lambda shape: shape.dbbox().center().distance(point))
+
+
+def without_one_contact(kit):
+    """The primary pair with the contact nearest the centre of one diodevss_2kv stripe taken out; returns it
+    and the cut."""
+    canvas, stripe, _ = flat_unit(kit, "diodevss_2kv")
+    shapes, cut = nearest_contact(canvas, stripe, stripe.center())
     removed = cut.dbbox()
     shapes.erase(cut)
     return canvas, removed
@@ -44,7 +64,7 @@ def without_one_contact(kit):
 def leaves(kit, tmp_path_factory):
     clean = tmp_path_factory.mktemp("clean")
     faulted = tmp_path_factory.mktemp("faulted")
-    diode_pair.draw(kit, diode_pair.PRIMARY).write(clean / "dr_diode_pn.gds")
+    esd_pair.draw(kit, esd_pair.PRIMARY).write(clean / "dr_diode_pn.gds")
     driver_hv.draw(kit).write(clean / "dr_driver_hv.gds")
     canvas, removed = without_one_contact(kit)
     canvas.write(faulted / "dr_diode_pn.gds")
@@ -206,11 +226,73 @@ def test_leaf_is_clean(kit, leaves, cell):
     assert result.checked["rows"] > 0 and result.checked["rings"] > 0
 
 
+def test_every_unit_and_its_rings_are_read(kit, leaves):
+    clean, _, _ = leaves
+    result = check(kit, clean / "dr_diode_pn.gds")
+    units = 2 * esd_pair.PRIMARY.units
+    assert result.checked == {"rows": 3 * units, "rings": units, "straps": None}
+
+
 def test_leaf_without_one_contact(kit, leaves):
     _, faulted, removed = leaves
     result = check(kit, faulted / "dr_diode_pn.gds")
     assert rules(result) == ["rows"]
     assert result.violations[0].where.contains(removed.center())
+    assert "contact gap of 0.560 um along the primary-diode stripe" in result.violations[0].text
+
+
+def moved_contact(kit, path, model, where, shift):
+    """One contact of a unit moved up by shift um, so that the gap below it grows from 0.2 um by as much."""
+    canvas, stripe, (outer, window) = flat_unit(kit, model)
+    if where == "stripe":
+        box = stripe
+    else:
+        # the left side of the unit's outer ring, one column of contacts
+        box = db.DBox(outer.left, window.bottom, window.left, window.top)
+    shapes, cut = nearest_contact(canvas, box, box.center())
+    moved = cut.dbbox().moved(db.DVector(0, shift))
+    shapes.erase(cut)
+    canvas.box("Cont", moved.left, moved.bottom, moved.right, moved.top)
+    canvas.write(path)
+    return path, moved
+
+
+@pytest.mark.parametrize("model", ["diodevss_2kv", "diodevdd_2kv"])
+@pytest.mark.parametrize("where", ["stripe", "ring"])
+@pytest.mark.parametrize("shift, violations", [(0.145, ["rows"]), (0.14, [])])
+def test_unit_contact_gap_at_the_limit(kit, tmp_path, model, where, shift, violations):
+    path, moved = moved_contact(kit, tmp_path / "dr_diode_pn.gds", model, where, shift)
+    result = check(kit, path)
+    assert rules(result) == violations
+    if violations:
+        kind = "primary-diode stripe" if where == "stripe" else "ESD unit ring"
+        assert f"contact gap of 0.345 um along the {kind}" in result.violations[0].text
+        assert result.violations[0].where.bottom == pytest.approx(moved.bottom - 0.345)
+
+
+def test_unit_ring_that_is_not_a_rectangle(kit, tmp_path):
+    canvas, stripe, (outer, _) = flat_unit(kit, "diodevss_2kv")
+    middle = stripe.center().y
+    canvas.box("Activ", outer.left - 0.5, middle - 0.3, outer.left, middle + 0.3)
+    path = tmp_path / "dr_diode_pn.gds"
+    canvas.write(path)
+    result = check(kit, path)
+    assert rules(result) == ["rows"]
+    assert "is not a rectangular ring" in result.violations[0].text
+
+
+@pytest.mark.parametrize("model, kind", [("diodevss_2kv", "n+"), ("diodevdd_2kv", "p+")])
+def test_unit_with_its_outer_ring_open(kit, tmp_path, model, kind):
+    canvas, stripe, (outer, window) = flat_unit(kit, model)
+    middle = stripe.center().y
+    gap = db.DBox(outer.left - 0.1, middle - 0.3, window.left + 0.1, middle + 0.3)
+    esd_layouts.clear(canvas, "Activ", gap)
+    esd_layouts.clear(canvas, "Cont", gap, whole=True)
+    path = tmp_path / "dr_diode_pn.gds"
+    canvas.write(path)
+    result = check(kit, path)
+    assert rules(result) == ["rings"]
+    assert f"closed {kind} guard ring" in result.violations[0].text
 
 
 # command line

@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import numpy
@@ -7,7 +6,7 @@ import pytest
 from corners import CORNERS, header
 from deft_ring import kit
 from deft_ring.bench import front_end
-from deft_ring.bench.spice import BenchError, Element, run
+from deft_ring.bench.spice import BenchError, logical_lines, run
 
 ROOT = Path(__file__).parent.parent
 FIXTURE = Path(__file__).parent / "fixtures" / "front_end.extracted.spice"
@@ -19,24 +18,39 @@ def corner(name):
     return process, vdd, vddio, temp
 
 
-def test_esd_card_keeps_terminals_area_and_perimeter():
-    line = front_end.esd_diode(Element("X3", ["iovss", "pad"], "dantenna", {"l": "26.5u", "w": "1.26u"}))
-    assert line == "DX3 iovss pad diodevss_mod area=33.39 pj=55.52 m=1"
-    line = front_end.esd_diode(Element("X4", ["pad", "iovdd"], "dpantenna", {"l": "26.5u", "w": "1.26u", "m": "6"}))
-    assert line == "DX4 pad iovdd diodevdd_mod area=33.39 pj=55.52 m=6"
+def test_esd_unit_lines_pass_unchanged():
+    text, _ = front_end.netlist(front_end.read_chain(FIXTURE))
+    units = [line for line in logical_lines(FIXTURE.read_text()) if "_2kv" in line]
+    assert len(units) == 12 + 2
+    assert "X$1 iovdd pad iovss diodevdd_2kv m=1" in units
+    written = text.splitlines()
+    for line in units:
+        assert line in written
 
 
-def test_unknown_diode_parameter_and_terminal_count_fail():
-    with pytest.raises(BenchError, match="does not map"):
-        front_end.esd_diode(Element("X1", ["a", "b"], "dantenna", {"l": "1u", "w": "1u", "a": "1p"}))
-    with pytest.raises(BenchError, match="3 terminals"):
-        front_end.esd_diode(Element("X1", ["a", "b", "c"], "dantenna", {"l": "1u", "w": "1u"}))
+def test_every_esd_unit_of_the_chain_is_counted_by_its_m(tmp_path):
+    _, units = front_end.netlist(front_end.read_chain(FIXTURE))
+    assert units == 12 + 2
+    merged = tmp_path / "merged.spice"
+    merged.write_text(FIXTURE.read_text().replace("X$1 iovdd rxin iovss diodevdd_2kv m=1",
+                                                  "X$1 iovdd rxin iovss diodevdd_2kv m=3"))
+    assert front_end.netlist(front_end.read_chain(merged))[1] == 12 + 2 + 2
 
 
-def test_every_antenna_diode_of_the_chain_is_mapped():
-    text, mapped = front_end.netlist(front_end.read_chain(FIXTURE))
-    assert mapped == 12 + 2
-    assert "dantenna" not in text and "dpantenna" not in text
+def test_an_antenna_diode_in_a_diode_leaf_is_refused(tmp_path):
+    antenna = tmp_path / "antenna.spice"
+    antenna.write_text(FIXTURE.read_text().replace("X$7 iovdd pad iovss diodevss_2kv m=1",
+                                               "X$7 iovss pad dantenna l=26.5u w=1.26u"))
+    with pytest.raises(BenchError, match=r"dr_diode_pn: 1 antenna diodes \(X\$7 dantenna on iovss pad\)"):
+        front_end.netlist(front_end.read_chain(antenna))
+
+
+def test_a_chain_without_esd_units_fails_before_any_run(tmp_path):
+    bare = tmp_path / "bare.spice"
+    bare.write_text("\n".join(line for line in FIXTURE.read_text().splitlines() if "_2kv" not in line) + "\n")
+    with pytest.raises(BenchError, match="no ESD unit"):
+        front_end.measure(bare, tmp_path / "header.spice", tmp_path, corner("typ"), kit.kit_root())
+    assert not (tmp_path / "delay").exists()
 
 
 def test_missing_cell_and_wrong_ports_fail(tmp_path):
@@ -93,47 +107,33 @@ def test_delays_against_the_waveform_and_the_schematic(tmp_path):
     assert result["rise_ps"] < result["fall_ps"]
 
     # the same deck, with the crossings read from its waveform
-    models = kit.kit_root() / "libs.tech" / "ngspice" / "models"
     cells = front_end.read_chain(FIXTURE)
     text, _ = front_end.netlist(cells)
-    deck = front_end.deck(header(tmp_path, "typ"), models, text, front_end.chain(cells), vdd, vddio,
+    deck = front_end.deck(header(tmp_path, "typ"), text, front_end.chain(cells), vdd, vddio,
                           front_end.SLEW, front_end.LOAD)
     rise, fall = waveform_delays(tmp_path / "waves", deck, vdd, vddio)
     assert result["rise_ps"] == pytest.approx(rise * 1e12, abs=2)
     assert result["fall_ps"] == pytest.approx(fall * 1e12, abs=2)
 
-    # a second simulation: the hand-written schematics, without wiring, with the same cards
+    # a second simulation: the hand-written schematics with the same ESD units; the diode leaves' extracted
+    # wiring goes in too, because its 47 fF on rxin behind the resistor moves both delays by about 100 ps
     schematics = tmp_path / "schematics.spice"
     schematics.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in SCHEMATICS))
     cells = front_end.read_chain(schematics)
-    text, mapped = front_end.netlist(cells)
-    assert mapped == 4
-    deck = front_end.deck(header(tmp_path, "typ"), models, text, front_end.chain(cells), vdd, vddio,
+    extracted = front_end.read_chain(FIXTURE)
+    for cell in ("dr_diode_pn", "dr_diode_secondary"):
+        cells[cell].elements += [e for e in extracted[cell].elements if e.name[0] == "C"]
+    text, units = front_end.netlist(cells)
+    assert units == result["esd_diodes"] == 12 + 2
+    deck = front_end.deck(header(tmp_path, "typ"), text, front_end.chain(cells), vdd, vddio,
                           front_end.SLEW, front_end.LOAD)
     rise, fall = waveform_delays(tmp_path / "schematic", deck, vdd, vddio)
     assert result["rise_ps"] == pytest.approx(rise * 1e12, rel=0.1)
     assert result["fall_ps"] == pytest.approx(fall * 1e12, rel=0.1)
 
 
-def test_the_two_diode_cards_give_the_same_delay_at_typ(tmp_path):
-    """The secondary pair with its antenna cards against the ESD cards that the bench gives it.
-
-    The primary pair is left out of both runs: the pad is an ideal source, so it cannot move the delay, and
-    its dantenna stops ngspice on the pad's falling edge even at typ. Both runs end 0.7 ns after the pad
-    falls, before the secondary dantenna's bias decays to where it stops ngspice too.
-    """
-    process, vdd, vddio, temp = corner("typ")
-    models = kit.kit_root() / "libs.tech" / "ngspice" / "models"
-    schematics = tmp_path / "schematics.spice"
-    schematics.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in SCHEMATICS))
-    cells = front_end.read_chain(schematics)
-    chain = "\n".join(line for line in front_end.chain(cells).splitlines() if "dr_diode_pn" not in line)
-    delays = {}
-    for cards in ("antenna", "esd"):
-        text = f".include {schematics}" if cards == "antenna" else front_end.netlist(cells)[0]
-        deck = front_end.deck(header(tmp_path, "typ"), models, text, chain, vdd, vddio, front_end.SLEW, front_end.LOAD)
-        fall_edge = 1e-9 + front_end.SLEW * 1e-9 / 0.8 + front_end.SETTLE
-        deck = re.sub(r"^tran 2p \S+$", f"tran 2p {fall_edge + 0.7e-9:.4g}", deck, flags=re.M)
-        delays[cards] = waveform_delays(tmp_path / cards, deck, vdd, vddio)
-    for antenna, esd in zip(delays["antenna"], delays["esd"]):
-        assert esd == pytest.approx(antenna, rel=0.05)
+def test_both_edges_run_at_the_slow_corner(tmp_path):
+    """The antenna cards stalled ngspice on the pad's falling edge; with the ESD units both edges run at 125 C."""
+    result = front_end.measure(FIXTURE, header(tmp_path, "slow"), tmp_path, corner("slow"), kit.kit_root())
+    typical = front_end.measure(FIXTURE, header(tmp_path, "typ"), tmp_path / "typ", corner("typ"), kit.kit_root())
+    assert result["rise_ps"] > typical["rise_ps"] and result["fall_ps"] > typical["fall_ps"]

@@ -7,7 +7,9 @@ from pathlib import Path
 import pytest
 
 from conftest import NO_KIT
-from deft_ring.bench.modelcard import ModelCardError, forward_voltage, load_diode, ratio
+from deft_ring.bench.modelcard import (ModelCardError, defaults, esd_forward_voltage, forward_voltage, load_diode,
+                                      load_esd, ratio)
+from deft_ring.bench.spice import need, run
 
 CASES = Path(__file__).parent / "cases" / "modelcard"
 
@@ -32,6 +34,60 @@ def test_kit_dantenna_against_ngspice(pdk_root):
 
     computed = forward_voltage(card, l_um=26.5, w_um=1.26, current_a=0.1, temp_c=25.0, m=6)
     assert computed == pytest.approx(simulated, rel=1e-2)
+
+
+@pytest.mark.parametrize("process, temp, device, nodes, units, current", [
+    ("ss", 125.0, "diodevss_2kv", "a 0 a", 6, 0.1),
+    ("ff", -40.0, "diodevdd_2kv", "0 a 0", 1, 0.01),
+])
+def test_kit_esd_unit_against_ngspice(pdk_root, tmp_path, process, temp, device, nodes, units, current):
+    kit_root = pdk_root / "ihp-sg13g2"
+    models = kit_root / "libs.tech" / "ngspice" / "models"
+    card = load_esd(models, process, device)
+    size = defaults(card)
+
+    # the third terminal shares a node with the junction's rail, so the substrate diode sits at zero bias
+    deck = f"""{device} alone
+.lib {models}/cornerDIO.lib dio_{process}
+.temp {temp}
+X1 {nodes} {device} DEV_A={size["dev_a"]} DEV_P={size["dev_p"]} m={units}
+I1 0 a DC {current}
+.control
+op
+let v = v(a)
+echo v = $&v
+.endc
+.end
+"""
+    (simulated,) = need(run(deck, tmp_path, device, kit_root), "v")
+    computed = esd_forward_voltage(card, [(size["dev_a"], size["dev_p"], units)], current, temp)
+    assert computed == pytest.approx(simulated, rel=1e-4)
+
+    # a factor of 2 in area lies far outside that tolerance
+    doubled = esd_forward_voltage(card, [(2 * size["dev_a"], size["dev_p"], units)], current, temp)
+    assert abs(doubled / simulated - 1) > 100e-4
+
+
+def test_esd_unit_is_its_pad_junction():
+    card = load_esd(CASES, "tt", "desd")
+    (junction,) = card.elements
+    assert (junction.name, junction.anode, junction.cathode) == ("D1", "vss", "pad")
+    assert (defaults(card)["dev_a"], defaults(card)["dev_p"]) == (20.0, 40.0)
+
+
+@pytest.mark.parametrize("process, device, names", [
+    ("tt", "dmissing", ("cornerDIO.lib", "dmissing", "not found")),
+    ("ss", "desd", ("cornerDIO.lib", "absent.lib")),
+    ("ff", "desd_garbled", ("garbled.lib", "3.5.0")),
+    ("tt", "dtwice", ("esd.lib", "2 diodes on pad")),
+    ("tt", "dunsized", ("esd.lib", "no parameter dev_a")),
+    ("tt", "dhand", ("diodes.lib", "expected vdd pad vss")),
+])
+def test_broken_esd_cards(process, device, names):
+    with pytest.raises(ModelCardError) as error:
+        load_esd(CASES, process, device)
+    for name in names:
+        assert name in str(error.value)
 
 
 # one test of each file that reads the kit, through the conftest fixture or its helper

@@ -6,7 +6,7 @@ import pytest
 from deft_ring import kit as kitreader
 from deft_ring import prove
 from deft_ring.kit import KitError
-from deft_ring.slices import Above, Footprint, NearPad, Net, Part, Recipe, Strap
+from deft_ring.slices import Above, Footprint, NearPad, Net, Part, Recipe, Strap, tie_ways
 
 # both parts must sit low, by the pad, and are too tall to stack there, so they lie side by side
 WITHIN = 5.0
@@ -105,3 +105,31 @@ def test_least_pitch_keeps_a_strap_way(kit):
 
     assert proof.pitch == math.ceil(0.5 + 11.0 + 0.3 + 0.3 + 10.0 + 0.3) == 23.0
     assert {"strap:base.t", "apart:strap:base.t|cap", "near_pad:cap"} <= set(proof.core)
+
+
+def test_least_pitch_keeps_the_tie_ways_beside_a_tall_part(kit):
+    # the part covers every gap between bands, so both ties that overlap in height (iovss 34.5 to 126 and
+    # iovdd 66 to 93.5) stand side by side at one edge; by hand: edge, tie, clear twice, tie, clear, halo,
+    # the part, its edge
+    ways = {way.label: way for way in tie_ways(kit)}
+    long_tie, short_tie = ways["way:tie:iovss:34.5-126"], ways["way:tie:iovdd:66-93.5"]
+    tall = Footprint("tall", 30.0, 160.0, 0.3, ports={}, metal={})
+    recipe = Recipe(name="tall", pad_class="INPUT", parts=(Part("tall", "tall"),), nets=(),
+                    intent=(NearPad("tall", 5.0),))
+    need = (long_tie.edge + long_tie.width + long_tie.clear + short_tie.clear + short_tie.width
+            + short_tie.clear + tall.halo + tall.width + tall.edge)
+
+    proof = prove.least_pitch(kit, recipe, {"tall": tall})
+
+    assert proof.pitch == math.ceil(need / kit.site_width) * kit.site_width == 36.0
+    assert {"way:tie:iovss:34.5-126", "way:tie:iovdd:66-93.5", "apart:way:tie:iovdd:66-93.5|tall",
+            "apart:way:tie:iovss:34.5-126|tall"} <= set(proof.core)
+
+
+def test_tie_ways_join_each_rails_neighbouring_bands(kit):
+    ways = tie_ways(kit)
+    assert {(way.net, way.low, way.high) for way in ways} == {
+        ("iovss", 7.0, 34.5), ("iovss", 34.5, 126.0), ("iovdd", 66.0, 93.5)}
+    for way in ways:
+        tops = [top for low, top in kit.bands[way.net]["Metal3"] if low == way.low]
+        assert way.y0 < tops[0] and way.y1 > way.high

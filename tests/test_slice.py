@@ -64,18 +64,22 @@ def test_lef_pins_where_the_kit_has_them(kit, built):
 def test_pitch_under_the_proof_is_refused(tmp_path, capsys):
     status = cli.main(["build", "--pitch", "60", "--cell", "dr_input_3v3", "--build", str(tmp_path)])
     assert status == 2
-    assert "least pitch 61 um" in capsys.readouterr().err
+    assert "least pitch 74 um" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
 
 
-def test_least_pitch_is_the_driver_with_its_edge_halo(kit):
-    # by hand: the driver is the widest leaf, and the others stack above it
+def test_least_pitch_is_the_primary_pair_beside_a_tie_way(kit):
+    # by hand: the primary pair is the widest leaf and covers the gap between the two lower iovss bands,
+    # so the tie that joins them runs beside it: edge, tie, clear, halo, the pair, its edge
     _, footprints = assemble.draw_leaves(kit, slices.INPUT_3V3)
-    driver = footprints["driver"]
-    by_hand = -(-(driver.width + 2 * driver.edge) // kit.site_width) * kit.site_width
+    primary = footprints["primary"]
+    tie = next(way for way in slices.tie_ways(kit) if (way.net, way.low) == ("iovss", 7.0))
+    need = tie.edge + tie.width + tie.clear + primary.halo + primary.width + primary.edge
+    by_hand = -(-need // kit.site_width) * kit.site_width
     proof = prove.least_pitch(kit, slices.INPUT_3V3, footprints)
-    assert proof.pitch == by_hand == 61.0
-    assert proof.core == ["edge:left:driver", "edge:right:driver"]
+    assert proof.pitch == by_hand == 74.0
+    assert {"edge:left:primary", "edge:right:primary", "way:tie:iovss:7-34.5",
+            "apart:way:tie:iovss:7-34.5|primary"} <= set(proof.core)
 
 
 def test_core_stub_is_left_out_of_the_obstruction(kit, built):

@@ -11,10 +11,37 @@ ROOT = Path(__file__).parent.parent
 FIXTURE = Path(__file__).parent / "fixtures" / "dr_input_3v3.extracted.spice"
 
 
-def test_every_antenna_diode_is_mapped():
-    text, mapped = slice_input.netlist(FIXTURE)
-    assert mapped == 12 + 2
-    assert "dantenna" not in text and "dpantenna" not in text
+def test_the_netlist_passes_unchanged_and_every_esd_unit_is_counted():
+    text, units = slice_input.netlist(FIXTURE)
+    assert text == FIXTURE.read_text()
+    assert units == 12 + 2
+
+
+def test_a_hierarchical_netlist_is_counted_through_its_leaves(tmp_path):
+    # the slice as instances of its leaves, each leaf's ESD units inside it
+    leaves = ROOT / "cells"
+    netlist = tmp_path / "hierarchy.spice"
+    netlist.write_text((leaves / "dr_diode_pn.spice").read_text() + (leaves / "dr_diode_secondary.spice").read_text()
+                       + ".subckt dr_input_3v3 pad p2c iovdd iovss vdd vss\n"
+                       "X1 pad iovdd iovss dr_diode_pn\nR1 pad rxin 2k\nX2 rxin iovdd iovss dr_diode_secondary\n"
+                       "C1 rxin p2c 1f\n.ends dr_input_3v3\n")
+    assert slice_input.netlist(netlist)[1] == 6 + 6 + 1 + 1
+
+
+def test_an_antenna_diode_on_the_pad_is_refused(tmp_path):
+    antenna = tmp_path / "antenna.spice"
+    antenna.write_text(FIXTURE.read_text().replace("X$81 iovdd pad iovss diodevss_2kv m=1",
+                                                   "X$81 iovss pad dantenna l=26.5u w=1.26u"))
+    with pytest.raises(BenchError, match=r"1 antenna diodes \(X\$81 dantenna on iovss pad\)"):
+        slice_input.netlist(antenna)
+
+
+def test_nodes_that_only_capacitors_reach_are_refused(tmp_path):
+    floating = tmp_path / "floating.spice"
+    floating.write_text(FIXTURE.read_text().replace(".ends dr_input_3v3", "Cext_90 \\$90 iovss 0.5f\n"
+                                                    "Cext_91 \\$90 rxin_wire 0.2f\n.ends dr_input_3v3"))
+    with pytest.raises(BenchError, match=r"2 nodes of dr_input_3v3 .* capacitors alone \(\\\$90, rxin_wire\)"):
+        slice_input.netlist(floating)
 
 
 @pytest.mark.parametrize("levels, follows", [
@@ -43,8 +70,8 @@ def test_missing_or_garbled_netlist_fails(tmp_path):
         slice_input.netlist(renamed)
 
 
-def test_levels_against_an_operating_point_on_the_antenna_cards(tmp_path):
-    # the transient on the ESD cards and a DC run on the extracted antenna cards agree on p2c
+def test_levels_against_an_operating_point(tmp_path):
+    # the bench's transient and signoff's DC deck on the same extracted slice agree on p2c
     process, _, temp, vdd, vddio = CORNERS["typ"]
     figures = slice_input.measure(FIXTURE, header(tmp_path, "typ"), tmp_path, vdd, vddio, kit.kit_root())
     deck = (ROOT / "deft_ring" / "bench" / "slice_input.sp").read_text()

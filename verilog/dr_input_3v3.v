@@ -13,7 +13,7 @@ module dr_input_3v3 (pad, p2c, iovdd, iovss, vdd, vss);
 
     specify
         // typical Liberty at 0.2 ns slew and 0.03 pF, replaced by SDF annotation
-        specparam rise_delay = 0.453, fall_delay = 0.550;
+        specparam rise_delay = 0.665, fall_delay = 0.742;
         (pad => p2c) = (rise_delay, fall_delay);
     endspecify
 endmodule

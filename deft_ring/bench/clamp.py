@@ -47,8 +47,8 @@ def head(title, header, netlist, subckt, domain):
     """Title, models, the clamp, and every other port held at 0 V.
 
     The other domain's rails and an array's pads are unpowered and held at 0 V rather than left to float:
-    a floating vss or pad carries a dantenna whose bias would pass through about 0.1 V, where the kit's
-    card stalls ngspice at 125 C (doc/kit_notes.rst), while at 0 V every such diode stays unbiased.
+    a floating vss carries the anti-parallel pair's dantenna, whose bias would pass through about 0.1 V,
+    where the kit's card stalls ngspice at 125 C (doc/kit_notes.rst), while at 0 V it stays unbiased.
     """
     nets = {domain.supply: "supply", domain.ground: "0"}
     lines = [f"clamp bench: {subckt.name} {title}", f".include {header}", f".include {netlist}",

@@ -1,26 +1,32 @@
-"""Diode bench: each antenna diode of a leaf alone, extracted, in DC and in a current pulse."""
+"""Diode bench: each kind of ESD unit of a leaf alone, extracted, in DC and in a current pulse."""
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit as kitreader
-from ..leaf import diode_pair
+from ..leaf import esd_pair
 from . import modelcard
 from .spice import BenchError, bench_main, element_line, need, read_subckt, run
 
-PAIRS = {pair.cell: pair for pair in (diode_pair.PRIMARY, diode_pair.SECONDARY)}
+PAIRS = {pair.cell: pair for pair in (esd_pair.PRIMARY, esd_pair.SECONDARY)}
 
 # test current of each leaf (A), from the specification's diode bench
 TEST_CURRENT = {"dr_diode_pn": 0.1, "dr_diode_secondary": 0.01}
 RISE = 10e-9
 WIDTH = 100e-9
 
-# tag, device, anode port, cathode port; "signal" is the leaf's pad-side net
+# tag, ESD unit, and the leaf nets that its junction must run between: dn forward from iovss into the
+# signal net, dp from the signal net into iovdd
 DIODES = (
-    ("dn", "dantenna", "iovss", "signal"),
-    ("dp", "dpantenna", "signal", "iovdd"),
+    ("dn", "diodevss_2kv", "iovss", "signal"),
+    ("dp", "diodevdd_2kv", "signal", "iovdd"),
 )
+DEVICES = {device for _, device, _, _ in DIODES}
+
+# leaf net on each port of a unit; the pad port is on the leaf's signal net
+RAILS = {"vdd": "iovdd", "vss": "iovss"}
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -32,39 +38,94 @@ def metres(text):
     return float(text)
 
 
-def diode_instance(element):
-    """The extracted diode as the bench writes it, with l and w in metres and any other parameter as it came."""
-    length = metres(element.params["l"])
-    width = metres(element.params["w"])
-    others = "".join(f" {k}={v}" for k, v in element.params.items() if k not in ("l", "w"))
-    return f"{element.name} {' '.join(element.nodes)} {element.model} l={length:.6e} w={width:.6e}{others}"
+@dataclass(frozen=True)
+class Unit:
+    element: object
+    area: float        # DEV_A, um2
+    perimeter: float   # DEV_P, um
+    multiplier: float
 
 
-def alone(subckt, device, name):
-    """The extracted leaf with every diode but those of one device left out; wiring stays."""
-    lines = [f".subckt {name} {' '.join(subckt.ports)}"]
-    kept = 0
+def units(subckt, card, signal):
+    """The extracted units of one kind, each sized by its own DEV_A and DEV_P or else by the card's defaults."""
+    defaults = modelcard.defaults(card)
+    nets = [RAILS.get(port, signal) for port in card.ports]
+    found = []
     for element in subckt.elements:
-        if element.model == device:
-            lines.append(diode_instance(element))
-            kept += 1
+        if element.model != card.device:
+            continue
+        if element.nodes != nets:
+            raise BenchError(f"{subckt.name}: {element.name} {card.device} is on {' '.join(element.nodes)}, "
+                             f"the unit's ports {' '.join(card.ports)} belong on {' '.join(nets)}")
+        values = {}
+        for key, text in element.params.items():
+            name = key.lower()
+            if name not in defaults:
+                raise BenchError(f"{subckt.name}: {element.name} {card.device} has parameter {key}, "
+                                 f"which the kit's subcircuit does not")
+            value = modelcard.spice_number(text)
+            if value is None or not value > 0:
+                raise BenchError(f"{subckt.name}: {element.name} {card.device} has {key}={text}")
+            values[name] = value
+        found.append(Unit(element, values.get("dev_a", defaults["dev_a"]),
+                          values.get("dev_p", defaults["dev_p"]), values.get("m", 1.0)))
+    if not found:
+        raise BenchError(f"{subckt.name}: no {card.device} in the extracted netlist")
+    return found
+
+
+def unit_instance(unit):
+    """The unit as the bench writes it, with its junction area (um2) and perimeter (um) explicit."""
+    element = unit.element
+    area, perimeter = unit.area, unit.perimeter
+    others = "".join(f" {k}={v}" for k, v in element.params.items() if k.lower() not in ("dev_a", "dev_p"))
+    return (f"{element.name} {' '.join(element.nodes)} {element.model} "
+            f"DEV_A={area:.6e} DEV_P={perimeter:.6e}{others}")
+
+
+def alone(subckt, kept, name):
+    """The extracted leaf with every ESD unit but the kept ones left out; wiring stays."""
+    written = {id(unit.element): unit for unit in kept}
+    lines = [f".subckt {name} {' '.join(subckt.ports)}"]
+    for element in subckt.elements:
+        if id(element) in written:
+            lines.append(unit_instance(written[id(element)]))
         elif element.model is None:
             lines.append(element_line(element))
-        elif element.model not in {d for _, d, _, _ in DIODES}:
+        elif element.model not in DEVICES:
             raise BenchError(f"{subckt.name}: element the diode bench does not expect: {element.name} {element.model}")
-    if not kept:
-        raise BenchError(f"{subckt.name}: no {device} in the extracted netlist")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
-def deck(header, subckt, device, anode, current):
-    """Current forced into the anode, cathode and every other port grounded."""
+def terminals(card, anode, cathode, signal):
+    """Leaf nets of the junction's anode and cathode, and the node that each port of the leaf is tied to.
+
+    The current is forced into the anode (node a) and the cathode is grounded. The unit's third terminal,
+    the rail that is not on the junction, is tied to the junction's own rail: the substrate diode between
+    VSS and VDD then sits at zero bias and shares none of the forced current, so the card's figure for
+    the one junction is the figure of what the bench drives.
+    """
+    junction = card.elements[0]
+    leaf = {port: RAILS.get(port, signal) for port in card.ports}
+    if (leaf[junction.anode], leaf[junction.cathode]) != (anode, cathode):
+        raise BenchError(f"{card.device}: the kit's junction runs from {junction.anode} to {junction.cathode}, "
+                         f"not from {anode} to {cathode} as the bench expects")
+    rail = junction.anode if junction.cathode == modelcard.ESD_PAD else junction.cathode
+    (third,) = [port for port in card.ports if port not in (junction.anode, junction.cathode)]
+    nodes = {anode: "a", cathode: "0"}
+    nodes[leaf[third]] = nodes[leaf[rail]]
+    return nodes
+
+
+def deck(header, subckt, kept, nodes, current):
+    """Current forced into the anode, cathode grounded, the third rail tied as terminals() gives it."""
+    device = kept[0].element.model
     name = f"alone_{device}"
-    ports = [("a" if p == anode else "0") for p in subckt.ports]
+    ports = [nodes[port] for port in subckt.ports]
     return f"""diode bench: {subckt.name} {device} at {current:g} A
 .include {header}
-{alone(subckt, device, name)}
+{alone(subckt, kept, name)}
 X1 {' '.join(ports)} {name}
 Rdc a 0 1e12
 Iforce 0 a DC 0 PULSE(0 {current} 0 {RISE} {RISE} {WIDTH} 1)
@@ -74,7 +135,7 @@ set num_threads=1
 dc Iforce 0 {current} {current / 20}
 let vf = v(a)[length(v(a)) - 1]
 echo vf_dc = $&vf
-tran 0.2n {WIDTH + 2 * RISE + 20e-9}
+tran 0.2n {WIDTH + 2 * RISE + 20e-9:g}
 meas tran vf_peak max v(a)
 echo vf_peak = $&vf_peak
 .endc
@@ -86,18 +147,20 @@ def measure(cell, netlist, header, folder, process, temp, kit_root):
     pair = PAIRS[cell]
     current = TEST_CURRENT[cell]
     subckt = read_subckt(netlist, cell)
-    ports = {"signal": pair.signal, "iovdd": "iovdd", "iovss": "iovss"}
+    models = Path(kit_root) / "libs.tech" / "ngspice" / "models"
+    nets = {"signal": pair.signal, **{net: net for net in RAILS.values()}}
+    for net in nets.values():
+        if net not in subckt.ports:
+            raise BenchError(f"{netlist}: {cell} has no port {net}")
     figures = {}
     for tag, device, anode, cathode in DIODES:
-        anode, cathode = ports[anode], ports[cathode]
-        for port in (anode, cathode):
-            if port not in subckt.ports:
-                raise BenchError(f"{netlist}: {cell} has no port {port}")
-        text = deck(header, subckt, device, anode, current)
-        printed = run(text, folder, f"{tag}_{device}", kit_root)
+        card = modelcard.load_esd(models, process, device)
+        kept = units(subckt, card, pair.signal)
+        nodes = terminals(card, nets[anode], nets[cathode], pair.signal)
+        printed = run(deck(header, subckt, kept, nodes, current), folder, f"{tag}_{device}", kit_root)
         vf_dc, vf_peak = need(printed, "vf_dc", "vf_peak", deck=f"for {device}")
-        card = modelcard.load_diode(Path(kit_root) / "libs.tech" / "ngspice" / "models", process, device)
-        vf_card = modelcard.forward_voltage(card, pair.stripe_length, pair.stripe_width, current, temp, m=pair.stripes)
+        sizes = [(unit.area, unit.perimeter, unit.multiplier) for unit in kept]
+        vf_card = modelcard.esd_forward_voltage(card, sizes, current, temp)
         figures.update({
             f"{tag}_vf_dc": vf_dc,
             f"{tag}_vf_card": vf_card,

@@ -6,8 +6,7 @@ from pathlib import Path
 
 from .. import kit as kitreader
 from .. import liberty
-from .diode import metres
-from .spice import BenchError, bench_main, element_line, need, read_cells, run
+from .spice import BenchError, bench_main, element_line, esd_units, need, read_cells, refuse_antenna_diodes, run
 
 CHAIN = (
     ("dr_diode_pn", {"pad": "pad", "iovdd": "iovdd", "iovss": "0"}),
@@ -15,10 +14,6 @@ CHAIN = (
     ("dr_diode_secondary", {"rxin": "rxin", "iovdd": "iovdd", "iovss": "0"}),
     ("dr_schmitt_hv", {"rxin": "rxin", "p2c": "p2c", "iovdd": "iovdd", "vdd": "vdd", "vss": "0"}),
 )
-# With the antenna cards ngspice 45 stops or crawls wherever a dantenna's reverse bias passes near zero
-# (doc/kit_notes.rst), so every diode of the leaves gets the kit's ESD card at its extracted area and
-# perimeter; the two cards give the same junction capacitance within 6%.
-ESD_CARD = {"dantenna": "diodevss_mod", "dpantenna": "diodevdd_mod"}
 KIT_CELL = "sg13g2_IOPadIn"
 
 # the first point of the kit's table: pad slew 10% to 90% in ns, p2c load in pF
@@ -27,46 +22,22 @@ LOAD = 0.024
 SETTLE = 8e-9
 
 
-def esd_diode(element):
-    """The extracted antenna diode as a junction with the kit's ESD card, at the same area and perimeter."""
-    length, width = metres(element.params["l"]) * 1e6, metres(element.params["w"]) * 1e6
-    multiplier = element.params.get("m", "1")
-    others = set(element.params) - {"l", "w", "m"}
-    if others:
-        raise BenchError(f"{element.name}: {element.model} with parameters the bench does not map: {sorted(others)}")
-    if len(element.nodes) != 2:
-        raise BenchError(f"{element.name}: {element.model} with {len(element.nodes)} terminals")
-    anode, cathode = element.nodes
-    return (f"D{element.name} {anode} {cathode} {ESD_CARD[element.model]} "
-            f"area={length * width:.6g} pj={2 * (length + width):.6g} m={multiplier}")
-
-
 def read_chain(cells_path):
     """The chain's extracted cells, each checked for the ports the bench connects."""
     return read_cells(cells_path, dict(CHAIN))
 
 
-def with_esd_cards(subckt):
-    """One extracted cell's lines with the ESD cards on its diodes, and how many diodes were mapped."""
-    lines, mapped = [f".subckt {subckt.name} {' '.join(subckt.ports)}"], 0
-    for element in subckt.elements:
-        if element.model in ESD_CARD:
-            lines.append(esd_diode(element))
-            mapped += 1
-        else:
-            lines.append(element_line(element))
-    lines.append(f".ends {subckt.name}")
-    return lines, mapped
-
-
 def netlist(cells):
-    """The chain's cells with the ESD cards on their diodes, and how many diodes were mapped."""
-    lines, mapped = [], 0
+    """The chain's cells as extracted, and how many of the kit's ESD units they hold."""
+    lines, units = [], 0
     for cell, _ in CHAIN:
-        cell_lines, cell_mapped = with_esd_cards(cells[cell])
-        lines += cell_lines
-        mapped += cell_mapped
-    return "\n".join(lines) + "\n", mapped
+        subckt = cells[cell]
+        refuse_antenna_diodes(subckt.elements, cell)
+        lines.append(f".subckt {subckt.name} {' '.join(subckt.ports)}")
+        lines += [element_line(element) for element in subckt.elements]
+        lines.append(f".ends {subckt.name}")
+        units += esd_units(subckt.elements)
+    return "\n".join(lines) + "\n", units
 
 
 def chain(cells):
@@ -75,12 +46,11 @@ def chain(cells):
                      for index, (cell, nets) in enumerate(CHAIN, 1))
 
 
-def deck(header, models, cells_text, instances, vdd, vddio, slew, load):
+def deck(header, cells_text, instances, vdd, vddio, slew, load):
     ramp = slew * 1e-9 / 0.8
     period = 2 * (ramp + SETTLE)
-    return f"""front-end delay, ESD cards on the diode leaves
+    return f"""front-end delay through the extracted leaves
 .include {header}
-.include {models / 'sg13g2_esd.lib'}
 {cells_text}
 {instances}
 Viovdd iovdd 0 {vddio}
@@ -130,18 +100,17 @@ def kit_delays(kit_root, process, vdd, vddio, temp, slew, load):
 def measure(cells_path, header, folder, corner, kit_root, slew=SLEW, load=LOAD):
     process, vdd, vddio, temp = corner
     cells = read_chain(cells_path)
-    cells_text, mapped = netlist(cells)
-    if mapped == 0:
-        raise BenchError(f"{cells_path}: no antenna diode in the diode leaves")
-    models = Path(kit_root) / "libs.tech" / "ngspice" / "models"
-    text = deck(corner_header(header, folder), models, cells_text, chain(cells), vdd, vddio, slew, load)
+    cells_text, units = netlist(cells)
+    if units == 0:
+        raise BenchError(f"{cells_path}: no ESD unit of the kit in the diode leaves")
+    text = deck(corner_header(header, folder), cells_text, chain(cells), vdd, vddio, slew, load)
     rise, fall = need(run(text, Path(folder) / "delay", "delay", kit_root), "rise_s", "fall_s")
     for name, value in (("rise", rise), ("fall", fall)):
         if value <= 0:
             raise BenchError(f"{name} delay {value:g} s: p2c moved before the pad")
     kit_rise, kit_fall = kit_delays(kit_root, process, vdd, vddio, temp, slew, load)
     return {
-        "esd_diodes": mapped,
+        "esd_diodes": units,
         "rise_ps": rise * 1e12,
         "fall_ps": fall * 1e12,
         "kit_rise_ps": kit_rise * 1e3,

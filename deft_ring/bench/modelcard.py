@@ -1,10 +1,15 @@
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 CORNER_FILE = "cornerDIO.lib"
 SECTION_PREFIX = "dio_"
+
+# ports of the kit's ESD units, and the parameters that size one unit's junction (um2, um)
+ESD_PORTS = ("vdd", "pad", "vss")
+ESD_PAD = "pad"
+ESD_SIZE = ("dev_a", "dev_p")
 
 # ngspice physical constants and defaults
 BOLTZMANN = 1.38064852e-23
@@ -442,6 +447,9 @@ class DiodeElement:
     area: Expression  # None takes the area of the model
     multiplier: Expression
     line: Line
+    anode: str = ""
+    cathode: str = ""
+    perimeter: Expression = None
 
 
 @dataclass(frozen=True)
@@ -503,6 +511,19 @@ def parse_model(line, library):
 
 
 def parse_subcircuit(block, library, process):
+    """A two-port card: every diode from the anode port to the cathode port."""
+    card = read_subcircuit(block, library, process)
+    if len(card.ports) != 2:
+        raise ModelCardError(f"{card.line.where}: subcircuit {card.device} has ports {' '.join(card.ports)}, "
+                             f"expected anode and cathode")
+    for element in card.elements:
+        if (element.anode, element.cathode) != card.ports:
+            raise ModelCardError(f"{element.line.where}: diode {element.name} runs from {element.anode} to "
+                                 f"{element.cathode}, not from port {card.ports[0]} to port {card.ports[1]}")
+    return card
+
+
+def read_subcircuit(block, library, process):
     header = block[0]
     words = header.text.split()
     device = words[1].lower()
@@ -510,9 +531,8 @@ def parse_subcircuit(block, library, process):
     header_text = re.sub(r"\bparams:", " ", header_text, flags=re.IGNORECASE)
     ports_text, header_pairs = assignments(header_text, header)
     ports = tuple(ports_text.lower().split())
-    if len(ports) != 2:
-        raise ModelCardError(f"{header.where}: subcircuit {device} has ports {' '.join(ports)}, "
-                             f"expected anode and cathode")
+    if not ports:
+        raise ModelCardError(f"{header.where}: subcircuit {device} has no ports")
 
     parameters = [(name, Expression(text, header)) for name, text in header_pairs]
     local_models = {}
@@ -540,9 +560,9 @@ def parse_subcircuit(block, library, process):
         if len(fields) < 4:
             raise ModelCardError(f"{line.where}: cannot read diode line: {line.text}")
         name, anode, cathode, model_name = fields[0], fields[1].lower(), fields[2].lower(), fields[3].lower()
-        if (anode, cathode) != ports:
-            raise ModelCardError(f"{line.where}: diode {name} runs from {anode} to {cathode}, "
-                                 f"not from port {ports[0]} to port {ports[1]}")
+        for node in (anode, cathode):
+            if node not in ports:
+                raise ModelCardError(f"{line.where}: diode {name} reaches {node}, which is no port of {device}")
         leading, pairs = assignments(fields[4] if len(fields) > 4 else "", line)
         instance = dict(pairs)
         if leading:
@@ -550,19 +570,20 @@ def parse_subcircuit(block, library, process):
                 raise ModelCardError(f"{line.where}: cannot read '{leading}' on diode {name}")
             instance["area"] = leading
         for key in instance:
-            if key not in ("area", "m"):
+            if key not in ("area", "pj", "m"):
                 raise ModelCardError(f"{line.where}: instance parameter {key} of diode {name} is not modelled")
 
         model_line = local_models.get(model_name) or library.model(model_name, line)
         model = parse_model(model_line, library)
         area = Expression(instance["area"], line) if "area" in instance else None
+        perimeter = Expression(instance["pj"], line) if "pj" in instance else None
         multiplier = Expression(instance.get("m", "1"), line)
-        elements.append(DiodeElement(name, model, area, multiplier, line))
+        elements.append(DiodeElement(name, model, area, multiplier, line, anode, cathode, perimeter))
 
     return DiodeCard(device, process, ports, tuple(parameters), tuple(elements), header, library)
 
 
-def load_diode(models_dir, process, device):
+def _block(models_dir, process, device):
     folder = Path(models_dir)
     if not folder.is_dir():
         raise ModelCardError(f"{folder}: models folder not found")
@@ -577,14 +598,52 @@ def load_diode(models_dir, process, device):
     if len(blocks) > 1:
         raise ModelCardError(f"{blocks[1][0].where}: subcircuit {device} defined again "
                              f"(first at {blocks[0][0].where})")
-    card = parse_subcircuit(blocks[0], library, process)
+    return blocks[0], library
+
+
+def load_diode(models_dir, process, device):
+    block, library = _block(models_dir, process, device)
+    card = parse_subcircuit(block, library, process)
 
     # evaluate once at the card's own defaults so that a bad expression fails here
     element_areas(card, {})
     return card
 
 
-def element_areas(card, overrides):
+def load_esd(models_dir, process, device):
+    """An ESD unit of the kit (ports VDD PAD VSS) as the one junction between PAD and a rail.
+
+    The unit's other diodes, the substrate diode from VSS to VDD, are left out: the bench holds their
+    terminals at one potential, so they carry none of the forced current.
+    """
+    block, library = _block(models_dir, process, device)
+    card = read_subcircuit(block, library, process)
+    if sorted(card.ports) != sorted(ESD_PORTS):
+        raise ModelCardError(f"{card.line.where}: subcircuit {card.device} has ports {' '.join(card.ports)}, "
+                             f"expected {' '.join(ESD_PORTS)}")
+    junctions = [e for e in card.elements if ESD_PAD in (e.anode, e.cathode)]
+    if len(junctions) != 1:
+        raise ModelCardError(f"{card.line.where}: subcircuit {card.device} has {len(junctions)} diodes on "
+                             f"{ESD_PAD}, expected one")
+    junction = junctions[0]
+    if junction.anode == junction.cathode:
+        raise ModelCardError(f"{junction.line.where}: diode {junction.name} has both ends on {ESD_PAD}")
+    for name in ESD_SIZE:
+        if name not in {parameter for parameter, _ in card.parameters}:
+            raise ModelCardError(f"{card.line.where}: subcircuit {card.device} has no parameter {name}")
+    card = replace(card, elements=(junction,))
+
+    # evaluate once at the card's own defaults so that a bad expression fails here
+    element_areas(card, {})
+    return card
+
+
+def defaults(card):
+    """The card's subcircuit parameters at their own values, by lower-case name."""
+    return _scope(card, {})
+
+
+def _scope(card, overrides):
     names = {name for name, _ in card.parameters}
     for name in overrides:
         if name not in names:
@@ -600,6 +659,16 @@ def element_areas(card, overrides):
     for name, expression in card.parameters:
         if name not in overrides:
             scope[name] = expression.evaluate(lookup)
+    return scope
+
+
+def element_areas(card, overrides):
+    scope = _scope(card, overrides)
+
+    def lookup(name, line):
+        if name in scope:
+            return scope[name]
+        return card.library.value(name, line)
 
     areas = []
     for element in card.elements:
@@ -607,6 +676,9 @@ def element_areas(card, overrides):
         area *= element.multiplier.evaluate(lookup)
         if not area > 0:
             raise ModelCardError(f"{element.line.where}: diode {element.name} has area {area:g}")
+        # the perimeter scales only jsw and the sidewall capacitance, which parse_model refuses or leaves out
+        if element.perimeter is not None and not element.perimeter.evaluate(lookup) >= 0:
+            raise ModelCardError(f"{element.line.where}: diode {element.name} has a negative perimeter")
         areas.append(area)
     return areas
 
@@ -715,27 +787,51 @@ def bisect(function, low, high, tolerance):
     return 0.5 * (low + high)
 
 
-def forward_voltage(card, l_um, w_um, current_a, temp_c, m=1):
-    for label, value in (("l_um", l_um), ("w_um", w_um), ("current_a", current_a), ("m", m)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise ValueError(f"{label} must be a positive finite number, not {value!r}")
+def _positive(label, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise ValueError(f"{label} must be a positive finite number, not {value!r}")
+
+
+def _kelvin(temp_c):
     if not (isinstance(temp_c, (int, float)) and math.isfinite(temp_c) and temp_c > -KELVIN):
         raise ValueError(f"temp_c must be a temperature above absolute zero, not {temp_c!r}")
+    return temp_c + KELVIN
 
-    kelvin = temp_c + KELVIN
+
+def forward_voltage(card, l_um, w_um, current_a, temp_c, m=1):
+    for label, value in (("l_um", l_um), ("w_um", w_um), ("current_a", current_a), ("m", m)):
+        _positive(label, value)
+    kelvin = _kelvin(temp_c)
     areas = element_areas(card, {"l": l_um * 1e-6, "w": w_um * 1e-6})
-    branches = [Branch.build(element.model, area, kelvin) for element, area in zip(card.elements, areas)]
-    target = current_a / m
+    branches = [(Branch.build(element.model, area, kelvin), 1) for element, area in zip(card.elements, areas)]
+    return _solve(card, branches, current_a / m)
 
+
+def esd_forward_voltage(card, units, current_a, temp_c):
+    """Forward voltage of ESD units in parallel, each (DEV_A in um2, DEV_P in um, m), carrying current_a."""
+    _positive("current_a", current_a)
+    kelvin = _kelvin(temp_c)
+    if not units:
+        raise ValueError(f"no {card.device} unit to solve")
+    branches = []
+    for area_um2, perimeter_um, m in units:
+        for label, value in (("DEV_A", area_um2), ("DEV_P", perimeter_um), ("m", m)):
+            _positive(label, value)
+        areas = element_areas(card, {"dev_a": area_um2, "dev_p": perimeter_um})
+        branches += [(Branch.build(element.model, area, kelvin), m) for element, area in zip(card.elements, areas)]
+    return _solve(card, branches, current_a)
+
+
+def _solve(card, branches, target):
     def excess(voltage):
-        return sum(branch.current(voltage) for branch in branches) - target
+        return sum(count * branch.current(voltage) for branch, count in branches) - target
 
     # bracket the terminal voltage, then bisect
     high = 1.0
     while excess(high) < 0:
         high *= 2
         if high > 1e9:
-            raise ValueError(f"{card.device} does not reach {target:g} A per device below {high:g} V")
+            raise ValueError(f"{card.device} does not reach {target:g} A below {high:g} V")
     return bisect(excess, 0.0, high, TOLERANCE)
 
 

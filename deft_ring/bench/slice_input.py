@@ -1,12 +1,13 @@
-"""p2c of the extracted dr_input_3v3 through pad edges, with the kit's ESD cards on its diodes."""
+"""p2c of the extracted dr_input_3v3 through pad edges."""
 
 import argparse
 import sys
 from pathlib import Path
 
 from .. import kit as kitreader
-from .front_end import corner_header, with_esd_cards
-from .spice import BenchError, bench_main, need, read_subckt, run
+from .front_end import corner_header
+from .spice import (BenchError, bench_main, esd_units, flatten, need, refuse_antenna_diodes,
+                    refuse_capacitor_only_nodes, run)
 
 CELL = "dr_input_3v3"
 PORTS = ("pad", "p2c", "iovdd", "iovss", "vdd", "vss")
@@ -17,15 +18,16 @@ SHARE = 0.1        # p2c must settle within this share of vdd from its rail
 
 
 def netlist(cells_path):
-    """The slice with every antenna diode on the ESD card at the same size; the count mapped."""
-    subckt = read_subckt(cells_path, CELL)
+    """The cells file as extracted, and how many of the kit's ESD units the slice holds."""
+    subckt = flatten(cells_path, CELL)
     if tuple(subckt.ports) != PORTS:
         raise BenchError(f"{cells_path}: {CELL} has ports {subckt.ports}, the bench expects {list(PORTS)}")
-    lines, mapped = with_esd_cards(subckt)
-    return "\n".join(lines) + "\n", mapped
+    refuse_antenna_diodes(subckt.elements, cells_path)
+    refuse_capacitor_only_nodes(subckt, cells_path)
+    return Path(cells_path).read_text(), esd_units(subckt.elements)
 
 
-def deck(header, models, cells_text, vdd, vddio):
+def deck(header, cells_text, vdd, vddio):
     points = ["0 0"]
     for step in range(STEPS):
         level = vddio if step % 2 else 0.0
@@ -37,9 +39,8 @@ def deck(header, models, cells_text, vdd, vddio):
         name = f"p2c_{step}"
         measures.append(f"meas tran {name} find v(p2c) at={(step + 1) * STEP - EDGE:.6g}")
         measures.append(f"echo {name}_v = $&{name}")
-    return f"""input slice, ESD cards on the diodes, pad toggled
+    return f"""input slice, pad toggled
 .include {header}
-.include {models / 'sg13g2_esd.lib'}
 {cells_text}
 X1 pad p2c iovdd 0 vdd 0 {CELL}
 Viovdd iovdd 0 {vddio}
@@ -67,13 +68,12 @@ def judge(levels, vdd):
 
 
 def measure(cells_path, header, folder, vdd, vddio, kit_root):
-    cells_text, mapped = netlist(cells_path)
-    if mapped == 0:
-        raise BenchError(f"{cells_path}: no antenna diode in {CELL}")
-    models = Path(kit_root) / "libs.tech" / "ngspice" / "models"
-    text = deck(corner_header(header, folder), models, cells_text, vdd, vddio)
+    cells_text, units = netlist(cells_path)
+    if units == 0:
+        raise BenchError(f"{cells_path}: no ESD unit of the kit in {CELL}")
+    text = deck(corner_header(header, folder), cells_text, vdd, vddio)
     levels = need(run(text, Path(folder) / "toggle", "toggle", kit_root), *[f"p2c_{s}_v" for s in range(STEPS)])
-    figures = {"esd_diodes": mapped, "follows": judge(levels, vdd)}
+    figures = {"esd_diodes": units, "follows": judge(levels, vdd)}
     figures.update({f"p2c_{step}_v": value for step, value in enumerate(levels)})
     return figures
 

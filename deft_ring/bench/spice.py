@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..kit import KitError
@@ -14,6 +14,10 @@ OSDI = ("psp103.osdi", "r3_cmc.osdi")
 # ngspice goes on after these in batch mode, so the log is read for them
 FAILURES = ("Error:", "Error on line", "Fatal error", "Timestep too small", "simulation(s) aborted", "no such vector")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+# the kit's ESD units (sg13g2_esd.lib, which cornerDIO.lib loads) and its antenna diodes
+ESD_UNITS = ("diodevdd_2kv", "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv")
+ANTENNA_DIODES = ("dantenna", "dpantenna")
 
 
 class BenchError(Exception):
@@ -70,6 +74,103 @@ def read_subckt(path, cell):
         elif body is not None:
             body.elements.append(parse_element(line, path))
     raise BenchError(f"{path}: no complete .subckt {cell}")
+
+
+def read_subckts(path):
+    """Every complete subcircuit of a netlist, by its name in lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"extracted netlist missing: {path}")
+    found, body = {}, None
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            body = Subckt(words[1], words[2:], [])
+        elif body is not None and head == ".ends":
+            found[body.name.lower()] = body
+            body = None
+        elif body is not None:
+            body.elements.append(parse_element(line, path))
+    return found
+
+
+def flatten(path, cell):
+    """The cell with every instance of the netlist's own subcircuits expanded, down to the kit's devices.
+
+    An expanded element or inner node is named by its instance path with dots, as ngspice names them, so
+    the cell's own nets keep their names."""
+    subckts = read_subckts(path)
+    top = subckts.get(cell.lower())
+    if top is None:
+        raise BenchError(f"{path}: no complete .subckt {cell}")
+    elements = []
+
+    def expand(subckt, prefix, nets, within):
+        for element in subckt.elements:
+            nodes = [nets.get(node, node if node == "0" or not prefix else f"{prefix}.{node}")
+                     for node in element.nodes]
+            inner = subckts.get((element.model or "").lower())
+            if inner is None:
+                name = f"{element.name[0]}.{prefix}.{element.name}" if prefix else element.name
+                elements.append(replace(element, name=name, nodes=nodes))
+                continue
+            if inner.name.lower() in within:
+                raise BenchError(f"{path}: {inner.name} holds an instance of itself")
+            if element.params:
+                raise BenchError(f"{path}: {element.name} passes {sorted(element.params)} to {inner.name}, "
+                                 "which the reader does not expand")
+            if len(nodes) != len(inner.ports):
+                raise BenchError(f"{path}: {element.name} has {len(nodes)} nodes, {inner.name} has "
+                                 f"{len(inner.ports)} ports")
+            path_name = f"{prefix}.{element.name}" if prefix else element.name
+            expand(inner, path_name, dict(zip(inner.ports, nodes)), within | {inner.name.lower()})
+
+    expand(top, "", {port: port for port in top.ports}, {top.name.lower()})
+    return Subckt(top.name, top.ports, elements)
+
+
+def multiplicity(element):
+    """The element's m, 1 when it has none."""
+    value = element.params.get("m", "1")
+    try:
+        count = float(value)
+    except ValueError:
+        raise BenchError(f"{element.name}: m={value} is not a number") from None
+    if count <= 0 or count != int(count):
+        raise BenchError(f"{element.name}: m={value} is not a whole count")
+    return int(count)
+
+
+def esd_units(elements):
+    """How many of the kit's ESD units the elements hold, each instance counted m times."""
+    return sum(multiplicity(e) for e in elements if e.model in ESD_UNITS)
+
+
+def refuse_antenna_diodes(elements, where):
+    """The pad-net diodes are the kit's ESD units; an antenna diode marks a netlist extracted before them."""
+    found = [e for e in elements if e.model in ANTENNA_DIODES]
+    if found:
+        named = ", ".join(f"{e.name} {e.model} on {' '.join(e.nodes)}" for e in found[:3])
+        raise BenchError(f"{where}: {len(found)} antenna diodes ({named}) where the kit's ESD units belong; "
+                         "the netlist predates them")
+
+
+def refuse_capacitor_only_nodes(subckt, where):
+    """Inner nodes of a flattened subcircuit that only capacitors reach leave its operating point singular."""
+    reached = set(subckt.ports) | {"0"}
+    for element in subckt.elements:
+        if element.name[0].upper() != "C":
+            reached.update(element.nodes)
+    found = []
+    for element in subckt.elements:
+        for node in element.nodes:
+            if node not in reached and node not in found:
+                found.append(node)
+    if found:
+        raise BenchError(f"{where}: {len(found)} nodes of {subckt.name} are reached by capacitors alone "
+                         f"({', '.join(found[:4])}): the extraction hangs wiring capacitance on nets that no device "
+                         "or port is on, where ngspice's operating point is singular")
 
 
 def read_cells(path, expected):

@@ -127,8 +127,7 @@ def characterise_corner(runs, slice_, folder):
 
     results = {name: future.result() for name, future in side.items()}
     edges = [grid[point] for point in itertools.product(slews, loads)]
-    swing = corner.vddio - sim.PAD_LOW
-    capacitance = {sense: sum(abs(e.pad_charge[sense]) for e in edges) / len(edges) / swing * 1e12
+    capacitance = {sense: sum(abs(e.pad_charge[sense]) for e in edges) / len(edges) / corner.vddio * 1e12
                    for sense in ("rise", "fall")}
     capacitance["small_signal"] = results["capacitance"]["small_signal"] * 1e12
     capacitance["charge"] = results["capacitance"]["charge"] * 1e12

@@ -4,14 +4,11 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..bench.spice import BenchError, element_line, need, read_subckt, run
+from ..bench.spice import (ESD_UNITS, BenchError, element_line, flatten, need, refuse_antenna_diodes,
+                           refuse_capacitor_only_nodes, run)
 
 CELL = "dr_input_3v3"
 PORTS = ("pad", "p2c", "iovdd", "iovss", "vdd", "vss")
-
-# The pad's low level is 0.15 V, as in the logic check of signoff/deft_ring.toml: at 125 C ngspice stalls
-# once the secondary dantenna's reverse bias passes three thermal voltages (doc/kit_notes.rst).
-PAD_LOW = 0.15
 
 START = 0.2e-9        # s, first pad edge
 SETTLE = 4e-9         # s, each level held after its ramp; rxin settles through the resistor in about 1 ns
@@ -32,9 +29,11 @@ class Slice:
     header: Path = None   # signoff's corner header; without it the corner's own lines are written
 
     def check(self):
-        subckt = read_subckt(self.netlist, CELL)
+        subckt = flatten(self.netlist, CELL)
         if tuple(subckt.ports) != PORTS:
             raise BenchError(f"{self.netlist}: {CELL} has ports {subckt.ports}, the characteriser expects {list(PORTS)}")
+        refuse_antenna_diodes(subckt.elements, self.netlist)
+        refuse_capacitor_only_nodes(subckt, self.netlist)
 
     def deck(self, title, pad_source, body, options=""):
         corner = self.corner
@@ -69,9 +68,9 @@ def edge_windows(slew):
 
 
 def edge_deck(sim, slew, loads):
-    """The pad falls from iovdd to PAD_LOW and rises again, once for each p2c load (pF)."""
+    """The pad falls from iovdd to 0 V and rises again, once for each p2c load (pF)."""
     corner = sim.corner
-    high, low, vdd, vddio = corner.vddio, PAD_LOW, corner.vdd, corner.vddio
+    high, low, vdd, vddio = corner.vddio, 0.0, corner.vdd, corner.vddio
     fall, rise, end = edge_windows(slew)
     edge = ramp(slew)
     source = (f"Vpad pad 0 PWL(0 {high:g} {fall:.6g} {high:g} {fall + edge:.6g} {low:g} "
@@ -169,7 +168,7 @@ def leakage(sim, folder):
     """Power from every source, the pad's included, with the pad held high and low, in W."""
     corner = sim.corner
     body = []
-    for state, level in (("high", corner.vddio), ("low", PAD_LOW)):
+    for state, level in (("high", corner.vddio), ("low", 0.0)):
         body += [f"alter vpad dc = {level:g}", "op",
                  f"let p_{state} = -{corner.vddio:g}*i(viovdd) - {corner.vdd:g}*i(vvdd) - {level:g}*i(vpad)",
                  f"let out_{state} = v(p2c)",
@@ -212,15 +211,15 @@ def pad_capacitance(sim, folder, charge=True):
 # parts of the slice on the pad net, each found by its extracted elements
 PAD_PARTS = {
     "pad wiring": lambda e: e.name[0].upper() == "C" and "pad" in e.nodes,
-    "primary diodes": lambda e: e.model in ("dantenna", "dpantenna") and "pad" in e.nodes,
+    "primary diodes": lambda e: e.model in ESD_UNITS and "pad" in e.nodes,
     "driver fingers": lambda e: e.model in ("sg13_hv_nmos", "sg13_hv_pmos") and "pad" in e.nodes,
     "resistor and what lies behind it": lambda e: e.model == "rppd" and "pad" in e.nodes,
 }
 
 
 def pad_capacitance_shares(sim, folder):
-    """Small-signal pad capacitance (F) that each part takes off when it alone is left out of the netlist."""
-    subckt = read_subckt(sim.netlist, CELL)
+    """Small-signal pad capacitance (F) that each part takes off when it alone is left out of the flattened netlist."""
+    subckt = flatten(sim.netlist, CELL)
     whole = pad_capacitance(sim, Path(folder) / "whole", charge=False)["small_signal"]
     shares = {}
     for index, (part, found) in enumerate(PAD_PARTS.items()):
@@ -240,15 +239,15 @@ def thresholds_dc(sim, folder, step=0.005):
     """Pad voltages at which p2c crosses vdd/2 on a DC sweep up and one down, and the swept transfer."""
     corner = sim.corner
     half = corner.vdd / 2
-    body = [f"dc vpad {PAD_LOW:g} {corner.vddio:g} {step:g}",
+    body = [f"dc vpad 0 {corner.vddio:g} {step:g}",
             f"meas dc up when v(p2c)={half:g} rise=1",
             "echo up = $&up",
             "wrdata sweep_up.txt v(p2c)",
-            f"dc vpad {corner.vddio:g} {PAD_LOW:g} {-step:g}",
+            f"dc vpad {corner.vddio:g} 0 {-step:g}",
             f"meas dc down when v(p2c)={half:g} fall=1",
             "echo down = $&down",
             "wrdata sweep_down.txt v(p2c)"]
-    figures = run(sim.deck("input thresholds, DC sweeps", f"Vpad pad 0 {PAD_LOW:g}", "\n".join(body)),
+    figures = run(sim.deck("input thresholds, DC sweeps", "Vpad pad 0 0", "\n".join(body)),
                   folder, "thresholds_dc", sim.kit_root)
     up, down = need(figures, "up", "down", deck="(thresholds, DC)")
     return {"rising": up, "falling": down,
@@ -260,7 +259,7 @@ def thresholds_ramp(sim, folder, duration=1e-6):
     """The same thresholds from a slow transient triangle on the pad."""
     corner = sim.corner
     half = corner.vdd / 2
-    source = f"Vpad pad 0 PWL(0 {PAD_LOW:g} {duration:.6g} {corner.vddio:g} {2 * duration:.6g} {PAD_LOW:g})"
+    source = f"Vpad pad 0 PWL(0 0 {duration:.6g} {corner.vddio:g} {2 * duration:.6g} 0)"
     body = [f"tran 1n {2 * duration:.6g} 0 2n",
             f"meas tran t_up when v(p2c)={half:g} rise=1",
             f"meas tran t_down when v(p2c)={half:g} fall=1",
@@ -309,7 +308,7 @@ def toggles(sim, folder, frequency, slew, load, periods=4):
     edge = ramp(slew)
     if edge >= period / 2:
         return False
-    source = (f"Vpad pad 0 PULSE({PAD_LOW:g} {corner.vddio:g} {START:.6g} {edge:.6g} {edge:.6g} "
+    source = (f"Vpad pad 0 PULSE(0 {corner.vddio:g} {START:.6g} {edge:.6g} {edge:.6g} "
               f"{period / 2 - edge:.6g} {period:.6g})\nCtoggle p2c 0 {load:g}p")
     end = START + periods * period
     least, most = swings(sim, folder, f"toggle_{frequency / 1e6:.0f}MHz", source, end, (end - 2 * period, end))
@@ -323,8 +322,8 @@ def passes_pulse(sim, folder, width, slew, load):
     flat = width - edge
     if flat <= 0:
         return False
-    source = (f"Vpad pad 0 PWL(0 {PAD_LOW:g} {START:.6g} {PAD_LOW:g} {START + edge:.6g} {corner.vddio:g} "
-              f"{START + edge + flat:.6g} {corner.vddio:g} {START + 2 * edge + flat:.6g} {PAD_LOW:g})"
+    source = (f"Vpad pad 0 PWL(0 0 {START:.6g} 0 {START + edge:.6g} {corner.vddio:g} "
+              f"{START + edge + flat:.6g} {corner.vddio:g} {START + 2 * edge + flat:.6g} 0)"
               f"\nCtoggle p2c 0 {load:g}p")
     end = START + 2 * edge + flat + 6e-9
     least, most = swings(sim, folder, f"pulse_{width * 1e12:.0f}ps", source, end, (START + width, end))

@@ -24,17 +24,17 @@ def limits(kit):
     pitch = contact_pitch(kit)
     return (
         Limit("rows", f"no gap over the contact pitch, Cnt.a + Cnt.b = {pitch:.2f} um",
-              "every primary-diode stripe and driver finger keeps a full array of contacts along and across "
-              "it, from each Activ edge to the next contact; a missing contact crowds the zap current into "
-              "its neighbours"),
+              "every primary-diode stripe and driver finger, and every side of a kit ESD unit's two rings, "
+              "keeps a full array of contacts along and across it, from each Activ edge to the next contact; "
+              "a missing contact crowds the zap current into its neighbours"),
         Limit("straps", f"{STRAP_WIDTH:g} um across, Metal1 and Metal2 taken together",
               "the routed straps of the pad net and of the primary diodes' rails carry the 1.33 A peak of "
               "a 2 kV HBM zap; metal that lies on its own net's Metal3 (a rail band or the bond-pad bar) "
               "hands the current up to that layer and bounds no strap"),
         Limit("rings", "closed",
               "every primary-diode stripe and driver finger block lies in a window of a closed p+ ring, and "
-              "those in NWell also in a window of a closed n+ ring, so that the carriers that a zap injects "
-              "are collected all round"),
+              "those in NWell, and the stripe of a kit ESD unit, also in a window of a closed n+ ring, so "
+              "that the carriers that a zap injects are collected all round"),
     )
 
 
@@ -54,6 +54,7 @@ LAYERS = {
     "psd": "pSD.drawing",
     "nwell": "NWell.drawing",
     "diode": "Recog.diode",
+    "esd": "Recog.esd",
 }
 LABELS = {"metal1": "Metal1.text", "metal2": "Metal2.text", "metal3": "Metal3.text"}
 
@@ -189,37 +190,50 @@ class Devices:
 def find_devices(cell):
     """The ESD devices, found from the layout alone.
 
-    Primary-diode stripes are Activ under Recog.diode on the pad net. Driver fingers are the source and
-    drain diffusions beside every gate that has a drain on the pad net.
+    Primary-diode stripes are Activ under Recog.diode, or under the Recog.esd of a kit ESD unit, on the pad
+    net. Driver fingers are the source and drain diffusions beside every gate that has a drain on the pad
+    net.
     """
     flat = cell.flat
     pad = cell.pad_net()
     pad_diff = cell.net_shapes(pad, "diff")
-    stripes = pad_diff.overlapping(flat["diode"])
-    drains = pad_diff.not_overlapping(flat["diode"])
+    markers = (flat["diode"] + flat["esd"]).merged()
+    stripes = pad_diff.overlapping(markers)
+    drains = pad_diff.not_overlapping(markers)
     driver_gates = cell.gates.interacting(drains)
-    fingers = cell.diff.not_overlapping(flat["diode"]).interacting(driver_gates)
+    fingers = cell.diff.not_overlapping(markers).interacting(driver_gates)
     blocks = flat["activ"].interacting(driver_gates)
     return Devices(pad, stripes, fingers, blocks)
 
 
-def check_rows(cell, devices, pitch):
-    """Contact gaps along and across every ESD stripe, the Activ edges counted as ends."""
+def check_rows(cell, devices, pitch, unit_rings=()):
+    """Contact gaps along and across every ESD stripe and every side of an ESD unit's rings, the Activ
+    edges counted as ends."""
     limit = round(pitch / cell.dbu)
     found = []
     checked = 0
-    for kind, region in (("primary-diode stripe", devices.stripes), ("driver finger", devices.fingers)):
-        for polygon in region.each():
-            checked += 1
-            box = polygon.bbox()
-            where = cell.um(box)
-            if not polygon.is_box():
-                found.append(Violation("rows", f"{kind} at {where} is not a rectangle, so its rows cannot be "
-                                                "read", where))
+    items = [("primary-diode stripe", polygon) for polygon in devices.stripes.each()]
+    items += [("driver finger", polygon) for polygon in devices.fingers.each()]
+    items += [("ESD unit ring", ring) for ring in unit_rings]
+    for kind, polygon in items:
+        checked += 1
+        where = cell.um(polygon.bbox())
+        if kind == "ESD unit ring":
+            sides = ring_sides(polygon)
+            if sides is None:
+                found.append(Violation("rows", f"{kind} at {where} is not a rectangular ring, so its rows "
+                                                "cannot be read", where))
                 continue
-            cuts = [c.bbox() for c in (cell.flat["cont"] & db.Region(polygon)).each()]
+        elif polygon.is_box():
+            sides = [polygon.bbox()]
+        else:
+            found.append(Violation("rows", f"{kind} at {where} is not a rectangle, so its rows cannot be "
+                                            "read", where))
+            continue
+        for box in sides:
+            cuts = [c.bbox() for c in (cell.flat["cont"] & db.Region(box)).each()]
             if not cuts:
-                found.append(Violation("rows", f"{kind} at {where} has no contact", where))
+                found.append(Violation("rows", f"{kind} at {where} has no contact on {cell.um(box)}", where))
                 continue
             for gap in row_gaps(box, cuts):
                 if gap.size > limit:
@@ -227,6 +241,29 @@ def check_rows(cell, devices, pitch):
                         "rows", f"contact gap of {gap.size * cell.dbu:.3f} um {gap.direction} the {kind} at "
                                 f"{where}, over the {pitch:.2f} um contact pitch", cell.um(gap.box)))
     return checked, found
+
+
+def ring_sides(ring):
+    """The four sides of a rectangular ring, each read as a stripe, or None for any other shape.
+
+    The two shorter sides run over the ring's whole outer length, corners included, and the two longer
+    sides between them, as the kit's ESD units set their contacts.
+    """
+    if ring.holes() != 1 or ring.num_points_hull() != 4 or ring.num_points_hole(0) != 4:
+        return None
+    outer = ring.bbox()
+    inner = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    if (outer & inner) != inner or inner == outer:
+        return None
+    if outer.width() <= outer.height():
+        return [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+                db.Box(outer.left, inner.top, outer.right, outer.top),
+                db.Box(outer.left, inner.bottom, inner.left, inner.top),
+                db.Box(inner.right, inner.bottom, outer.right, inner.top)]
+    return [db.Box(outer.left, outer.bottom, inner.left, outer.top),
+            db.Box(inner.right, outer.bottom, outer.right, outer.top),
+            db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+            db.Box(inner.left, inner.top, inner.right, outer.top)]
 
 
 @dataclass
@@ -275,9 +312,11 @@ def row_gaps(box, cuts):
 
 
 def check_rings(cell, devices):
-    """Each ESD device in a window of a closed p+ ring, and in NWell also of a closed n+ ring.
+    """Each ESD device in a window of a closed p+ ring, and in NWell also of a closed n+ ring; the stripe of
+    a kit ESD unit in a window of both, as the unit is drawn with one of each.
 
-    Returns the items checked, the violations and the rings that enclose a primary-diode stripe.
+    Returns the items checked, the violations, the rings that enclose a primary-diode stripe and those of
+    them that lie in an ESD unit's own Recog.esd.
     """
     flat = cell.flat
     taps = (flat["activ"] - flat["diode"]).not_interacting(cell.gates)
@@ -285,14 +324,16 @@ def check_rings(cell, devices):
     n_taps = with_holes((taps & flat["nwell"]) - flat["psd"])
     found = []
     primary_rings = []
+    unit_rings = []
     checked = 0
     items = [("primary-diode stripe", p) for p in devices.stripes.each()]
     items += [("driver finger block", p) for p in devices.blocks.each()]
     for kind, polygon in items:
         checked += 1
         device = db.Region(polygon)
+        marker = flat["esd"].interacting(device) if kind == "primary-diode stripe" else db.Region()
         needs = [("p+", p_taps)]
-        if not device.overlapping(flat["nwell"]).is_empty():
+        if not device.overlapping(flat["nwell"]).is_empty() or not marker.is_empty():
             needs.append(("n+", n_taps))
         for ring_kind, rings in needs:
             around = [ring for ring, holes in rings if not device.inside(holes).is_empty()]
@@ -302,7 +343,8 @@ def check_rings(cell, devices):
                                                 "guard ring", where))
             elif kind == "primary-diode stripe":
                 primary_rings += around
-    return checked, found, primary_rings
+                unit_rings += [ring for ring in around if not db.Region(ring).inside(marker).is_empty()]
+    return checked, found, primary_rings, unique(unit_rings)
 
 
 def with_holes(region):
@@ -364,10 +406,11 @@ def check(kit, gds, cell, straps):
     if devices.stripes.is_empty() and devices.fingers.is_empty():
         raise DeckError(f"{cell}: no primary-diode stripe or driver finger on the {PAD} net, so the deck has "
                         "nothing to check")
-    result.checked["rows"], found = check_rows(drawn, devices, contact_pitch(kit))
+    rings_checked, rings_found, primary_rings, unit_rings = check_rings(drawn, devices)
+    result.checked["rows"], found = check_rows(drawn, devices, contact_pitch(kit), unit_rings)
     result.violations += found
-    result.checked["rings"], found, primary_rings = check_rings(drawn, devices)
-    result.violations += found
+    result.checked["rings"] = rings_checked
+    result.violations += rings_found
     if straps:
         result.checked["straps"], found = check_straps(drawn, devices, primary_rings)
         result.violations += found

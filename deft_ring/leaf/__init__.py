@@ -2,12 +2,11 @@
 
 from types import SimpleNamespace
 
-from . import clamp, diode_pair, driver_hv, enable_latch, levelup, poc, predriver, res_secondary, schmitt_hv
+from . import clamp, diode_pair, driver_hv, esd_pair, enable_latch, levelup, poc, predriver, res_secondary, schmitt_hv
 
 LEAVES = {
-    diode_pair.PRIMARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.PRIMARY), esd=True),
-    diode_pair.SECONDARY.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.SECONDARY),
-                                                  esd=False),
+    esd_pair.PRIMARY.cell: SimpleNamespace(draw=lambda kit: esd_pair.draw(kit, esd_pair.PRIMARY), esd=True),
+    esd_pair.SECONDARY.cell: SimpleNamespace(draw=lambda kit: esd_pair.draw(kit, esd_pair.SECONDARY), esd=False),
     diode_pair.ANTI_PARALLEL.cell: SimpleNamespace(draw=lambda kit: diode_pair.draw(kit, diode_pair.ANTI_PARALLEL),
                                                     esd=False),
     res_secondary.CELL: SimpleNamespace(draw=res_secondary.draw, esd=False),

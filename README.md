@@ -25,6 +25,7 @@ typed into the project.
 | ihp-sg13g2 under `PDK_ROOT` | LEF, rule table, PCells, ngspice models |
 | ngspice | benches and characterisation |
 | Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and DRC |
+| klayout-pex (kpex) 0.6.12 | extraction of the cells that hold the kit's ESD devices; Python 3.12 in its own venv at .kpex, made by `make kpex-venv` and by .ci/run |
 | OpenSTA, Icarus Verilog | SDF of the slices' Verilog models from their Liberty, in the tests |
 | OR-Tools (CP-SAT), z3 | slice placement and wiring, least-pitch proof; installed by `make` from pyproject.toml |
 | `signoff` | the project's sign-off |
@@ -43,6 +44,17 @@ built slice against that edge rule (see Slices, section Edge rule).
 the zap current and every signal pad slice: complete contact rows on the primary diodes and driver fingers, straps
 of 10 um on the ESD path, and closed guard rings (doc/esd_rules.rst). Its report goes to build/esd-drc/,
 and any violation fails it.
+
+Magic cannot extract the kit's ESD devices, so the netlist that signoff simulates for every cell that
+holds them is klayout-pex's, in CC mode (wiring capacitance only). `make kpex` runs `deft-ring kpex` on
+those cells (KPEX_CELLS in the Makefile: dr_diode_pn, dr_diode_secondary, dr_input_3v3 and dr_abut) from
+the GDS of the last `make`, each cell flattened first (doc/kit_notes.rst, klayout-pex), keeps each run
+in build/kpex/CELL/ and copies its netlist to build/kpex/CELL.spice. A cell fails when kpex is missing,
+exits with an error, runs longer than an hour (TIMEOUT in deft_ring/kpex.py, a guard against a hung
+run), or writes no subcircuit of the cell with a device and every port of its schematic. The verdict of
+kpex's own LVS is printed for every cell. The environment variable KPEX names another kpex than the one
+in .kpex. dr_abut takes about ten minutes, so .ci/run extracts it beside the characteriser and the
+tests.
 
 `make characterise` extracts dr_input_3v3 with `signoff extract` and runs `deft-ring characterise`,
 which writes build/lib/deft_ring_{typ,slow,fast}.lib from ngspice runs at the three locked corners
@@ -68,6 +80,7 @@ the whole flow as CI does.
 | deft_ring/place.py, route.py | CP-SAT placement and wiring of a slice |
 | deft_ring/prove.py | z3 proof of a slice's least pitch |
 | deft_ring/drc/ | the ESD layout rule deck |
+| deft_ring/kpex.py | klayout-pex runs of the cells that hold the kit's ESD devices |
 | deft_ring/assemble.py | a slice drawn from its recipe, with rails, bond-pad pin and core pins |
 | deft_ring/bench/ | the project's own benches, run by `signoff` as commands or as decks with a script after them; nodes.py prints the node capacitances of a leaf held off |
 | deft_ring/characterise/ | characteriser: ngspice decks, table grids and Liberty writer |
