@@ -53,8 +53,8 @@ is limited to 5 ps, without which the output transitions carry a step-size error
 
 The energy from iovdd is negative on a rising pad edge, because the pad source then drives charge
 through the pad's capacitance to iovdd back into that supply, and it is returned on the falling edge.
-Only the sum of a rise and a fall is the energy of a cycle: 683 fJ at the typical corner, at 0.2 ns
-and 0.03 pF (the datasheet, run of .ci/run on d1e0689).
+Only the sum of a rise and a fall is the energy of a cycle: 878 fJ at the typical corner, at 0.2 ns
+and 0.03 pF (the datasheet, run of .ci/run on 88fe049); 683 fJ on the antenna stripes (d1e0689).
 
 Tables and bends
 ----------------
@@ -65,7 +65,7 @@ largest load, and the midpoint of every load interval at the smallest and the la
 interpolation between the grid points misses a midpoint by more than 2% and 2 ps in any of the four
 timing tables, that midpoint joins the grid, at most two on each axis, the worst first, and its row or
 column is simulated. Both bounds are tighter than the 5% and 2 ps to which signoff's arcs check holds a
-table. In the run of .ci/run on d1e0689 no point was added at any corner.
+table. In the run of .ci/run on 88fe049 no point was added at any corner.
 
 Datasheet figures
 -----------------
@@ -126,10 +126,12 @@ Pad capacitance
 
 The ``pad_capacitance`` bench of signoff/deft_ring.toml runs the same small-signal and charge decks on
 the extracted slice at every corner. Its row holds the figure to the plan's budget of 0.5 pF, and a
-second row holds the two methods within 10% of each other. dr_input_3v3 reaches 0.759 pF (fast) to
-0.799 pF (slow) in the run of .ci/run on d1e0689, so the budget row stands in signoff/pending. At the
-typical corner the pad wiring takes 304 fF of the 780 fF, the primary diodes 257 fF, the gate-off driver
-fingers 114 fF and the secondary resistor with all behind it 107 fF (the datasheet). The kit's sg13g2_IOPadIn gives 0.221 pF
-in its Liberty. The primary stripes are still to grow for the HBM rows, so the budget will not be met
-by the diodes alone. The pad wiring is the largest share, and the extracted netlist of the same run
-gives it 216 fF to iovss and 88 fF to iovdd.
+second row holds the two methods within 10% of each other. On the klayout-pex netlist with the kit's
+ESD units dr_input_3v3 reaches 1.090 pF (typ), 1.106 pF (fast) and 1.125 pF (slow) in the run of
+.ci/run on 88fe049, so the budget row stands in signoff/pending. At the typical corner the pad wiring
+takes 503 fF of the 1,090 fF, the primary diodes 257 fF, the gate-off driver fingers 181 fF and the
+secondary resistor with all behind it 148 fF (the datasheet); the same netlist gives the pad wiring
+268 fF to iovss and 236 fF to iovdd. On Magic's netlist with the antenna stripes the slice reached
+0.759 to 0.799 pF (d1e0689), of which the pad wiring was 304 fF. The primary pair's PAD columns now
+run the pair's whole 87 um height under the iovss and iovdd bands. The kit's sg13g2_IOPadIn gives
+0.221 pF in its Liberty.

@@ -437,8 +437,9 @@ what covers each; where nothing covers a finding yet, its row in signoff/pending
      - The input slice's characterisation was 4.4 CPU minutes in one table and 9.0 in the text.
      - minor
      - each figure names its run
-     - doc/characterisation.rst, whose times are those that ``deft-ring characterise`` prints in the
-       run it names
+     - ``deft-ring characterise`` prints each corner's seconds and their sum against the line (9.2 CPU
+       minutes of ngspice runs for dr_input_3v3 in the run of .ci/run on 88fe049), and
+       doc/characterisation.rst names the run of every figure it gives
 
 Found by the ESD rule deck
 --------------------------

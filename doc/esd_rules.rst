@@ -124,8 +124,8 @@ What is not checked
 Cells
 -----
 
-The counts below come from ``deft-ring esd-drc`` on dr_diode_pn, dr_driver_hv and dr_input_3v3 as
-``deft-ring build`` drew them from commit 1ab1aa7 with the ESD-unit pair of deft_ring/leaf/esd_pair.py.
+The counts below come from ``deft-ring esd-drc`` on dr_diode_pn, dr_driver_hv and dr_input_3v3 in
+``.ci/run`` on a clean clone of commit 88fe049.
 The rows of dr_diode_pn are its 12 stripes and the 24 rings of its units.
 
 .. list-table::
@@ -149,7 +149,7 @@ The rows of dr_diode_pn are its 12 stripes and the 24 rings of its units.
    * - dr_input_3v3
      - 92
      - 14
-     - 3
+     - 4
      - 0
 
 The fault ``contact_removed`` of signoff/leaf.toml (tests/faults/contact_removed.patch) draws the first
@@ -158,7 +158,8 @@ build rebuilds dr_diode_pn alone, and ``deft-ring esd-drc --cell dr_diode_pn`` t
 reports a contact gap of 0.560 um along the stripe (two spaces and the missing cut). These figures come
 from the faults check of ``signoff run --only spec,faults`` on a configuration that holds the two diode
 leaves, their diode bench rows and the faults ``contact_removed`` and ``diode_area_1e-12``, which
-passed on the same tree.
+passed on the same tree. The patch was redrawn when the leaf's code around it changed, and on 88fe049
+with the redrawn patch the same build and command again exit with 1 on a gap of 0.560 um.
 
 tests/test_esd_drc.py draws small cases with tests/cases/esd_layouts.py: gaps at the pitch and 5 nm
 over it along a row and at a stripe's end, a missing row across a stripe, two gaps in both orders, a

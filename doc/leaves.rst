@@ -7,9 +7,8 @@ schematic in cells/ and a LEF in lef/, and every port is labelled on metal in th
 configuration, signoff/leaf.toml, is of kind analog, which has drc, lvs, pex, lef and rebuilt but no
 ``original`` check; the leaves meet that check inside the slices that hold them, in
 signoff/deft_ring.toml (doc/slices.rst). The figures of dr_diode_pn and dr_diode_secondary, of the
-diode bench and of the front-end bench come from ``signoff run signoff/leaf.toml -j 4`` in the working
-copy that became the commit that moved the pad-net diodes to the kit's ESD units, before it was
-committed. Those of dr_res_secondary come from the same command on commit 2e46b47, and those of the
+diode bench and of the front-end bench come from ``signoff run signoff/leaf.toml`` in ``.ci/run`` on a
+clean clone of commit 88fe049, which moved the pad-net diodes to the kit's ESD units. Those of dr_res_secondary come from the same command on commit 2e46b47, and those of the
 other leaves on commit 5fff6e3, each in ``.ci/run`` on a clean clone, at the corner named. The
 enable-path leaves' figures come from ``signoff run signoff/leaf.toml -j 2`` on commit 70376a2, run in
 the working copy, not in ``.ci/run``.

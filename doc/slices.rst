@@ -325,7 +325,7 @@ two lower iovss bands, and the proof names ``way:tie:iovss:7-34.5`` with the pai
      - Metal3 to TopMetal1 on the kit's bands
      - 1.2 V domain
 
-.. list-table:: Leaves as placed at 80 um (bottom-left corner of each box), ``deft-ring build`` in the working copy of 1ab1aa7 with the ESD units
+.. list-table:: Leaves as placed at 80 um (bottom-left corner of each box), ``deft-ring build`` on 88fe049
    :header-rows: 1
 
    * - Part
@@ -361,10 +361,10 @@ inner columns and the driver's guard rings under the iovss bands, with three ban
 CP-SAT stops at its conflict limit with a feasible choice. Placement and wiring took 6.3 s and 43 s in
 that build.
 
-The figures below come from ``signoff run signoff/deft_ring.toml -j 6`` and ``deft-ring prove --slice
-dr_input_3v3`` in the working copy that became the commit moving the pad-net diodes to the kit's ESD
-units, before it was committed; the checks ran for the four cells of the configuration side by side,
-so their times are those of the whole configuration.
+The figures below come from ``.ci/run`` on a clean clone of commit 88fe049, which runs ``deft-ring
+build``, ``signoff run signoff/deft_ring.toml`` and ``deft-ring prove --slice dr_input_3v3``; the checks
+ran for the four cells of the configuration side by side, so their times are those of the whole
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -394,25 +394,25 @@ Sign-off
      - Time
    * - drc
      - pass
-     - 125 s
+     - 112 s
    * - lvs
      - pass, through the kit's KLayout deck for dr_input_3v3 and dr_abut
-     - 61 s
+     - 53 s
    * - pex
      - pass
-     - 126 s
+     - 114 s
    * - logic
      - pass, the pad from 0 V
-     - 194 s
+     - 172 s
    * - liberty, arcs
      - pass
-     - 20 s, 70 s
+     - 22 s, 63 s
    * - lef, original, rebuilt
      - pass
-     - 19 s, 3 s, 19 s
+     - 22 s, 14 s, 7 s
    * - spec
      - open (the pad capacitance over its budget, and rows of benches not built yet)
-     - 194 s
+     - 172 s
 
 In signoff/deft_ring.toml the slice is extracted through the kit's KLayout deck, because it holds
 the kit's ESD units, and its simulated netlist is the klayout-pex netlist that ``make kpex`` writes
@@ -707,8 +707,8 @@ keeps the row ``plan:signoff:dr_abut_kit`` until the array can stand in the slic
      - 2,190 s, the three checks side by side
 
 Since the input slice holds the kit's ESD units, signoff extracts the array with the kit's KLayout deck
-instead of Magic. ``signoff run signoff/abut_kit.toml --only drc,lvs -j 2`` in the working copy of
-that change passed drc in 1,644 s and failed lvs in 1,452 s. On that route the rail pieces that the
+instead of Magic. ``signoff run signoff/abut_kit.toml --only drc,lvs -j 2``, run on the array of
+88fe049 in the working copy before that commit, passed drc in 1,644 s and failed lvs in 1,452 s. On that route the rail pieces that the
 configuration names as joined are reported open ("the port iovdd is open: its labels ... are not
 connected"), as on a two-port test cell before (kit notes), and the vss and iovss that the kit's fillers
 and pads tie to the substrate are refused as two ports on one substrate. Both stand in signoff/pending
