@@ -11,7 +11,7 @@ from . import route as router
 from .kit import KitError
 from .layout import Canvas
 from .leaf import LEAVES
-from .slices import Strap, ceil_grid, footprint
+from .slices import Strap, ceil_grid, footprint, tie_ways
 
 # the metal stack of the rails and the pad pin, each with the cut below it:
 # (metal, cut from the metal below, cut size rule, pitch of single cuts, enclosure rules below and above)
@@ -133,9 +133,7 @@ def build(kit, recipe, pitch, leaves=None):
     start = time.perf_counter()
     # every rail's Metal3 bands are joined inside each slice, those of rails that no leaf uses included,
     # because a supply pad's plate cuts the other rails' TopMetal2 bands
-    ties = [(rail, low, high) for rail, layers in kit.bands.items()
-            for low, high in zip(layers["Metal3"], layers["Metal3"][1:])]
-    wires, status = router.route(world, pins, bands, kit.slice_height, specs, ties=ties)
+    wires, status = router.route(world, pins, bands, kit.slice_height, specs, ties=tie_ways(kit))
     seconds["route"] = time.perf_counter() - start
 
     canvas = draw(kit, recipe, pitch, canvases, footprints, placement, wires, bar)

@@ -10,7 +10,7 @@ from ortools.sat.python import cp_model
 from . import guard
 from .kit import KitError
 from .place import sat_solver
-from .slices import STRAP_RUN, STRAP_STEP, tie_ways
+from .slices import STRAP_RUN, STRAP_STEP
 
 CONFLICT_LIMIT = 100_000
 BUCKET = 5.0            # um, spatial hash cell
@@ -356,17 +356,13 @@ def branch_candidates(world, pin, x):
     return found
 
 
-def tie_candidates(world, net, low, high):
+def tie_candidates(world, way):
     """Metal2 straps that join two bands of one rail, which nothing else in the slice may join.
 
     They lie where the placer's tie way may (slices.TieWay), at a step fine enough to meet the narrow
     gaps that the placer leaves beside a wide leaf at the least pitch.
     """
     grid = world.grid
-    way = next((way for way in tie_ways(world.kit) if way.net == net and way.low == low[0] and way.high == high[0]),
-               None)
-    if way is None:
-        raise RoutingError(f"no tie way of {net} joins its bands at {low[0]:g} and {high[0]:g} um")
     width = way.width
     y0, y1 = way.y0, way.y1
     found = []
@@ -375,7 +371,7 @@ def tie_candidates(world, net, low, high):
         rects = [Rect("Metal2", x0, y0, x1, y1)]
         for end in (y0, y1 - grid.landing):
             rects += [Rect("Via2", x0, end, x1, end + grid.landing), Rect("Metal3", x0, end, x1, end + grid.landing)]
-        found.append(Candidate(net, f"tie:{net}:{low[0]:g}-{high[0]:g}", rects, cost=int((y1 - y0) * 10)))
+        found.append(Candidate(way.net, f"tie:{way.net}:{way.low:g}-{way.high:g}", rects, cost=int((y1 - y0) * 10)))
     return found
 
 
@@ -434,6 +430,7 @@ def route(world, pins, bands, core_y, nets, conflict_limit=CONFLICT_LIMIT, trace
     core_y: y of the core edge, where nets named in nets[...]["core"] leave on Metal2.
     nets: net -> {"supply": bool, "pad": bool, "width": float or None, "core": bool, "weight": float,
     "straps": {pin: width} of the supply pins that reach their band as one wide strap}.
+    ties: the TieWays of the rails whose neighbouring bands the slice joins.
     """
     kit, grid = world.kit, world.grid
     candidates = []
@@ -511,12 +508,12 @@ def route(world, pins, bands, core_y, nets, conflict_limit=CONFLICT_LIMIT, trace
                 raise RoutingError(f"no trunk position connects every pin of {net}: "
                                    f"{', '.join(pin.name for pin in members)}")
 
-    for net, low, high in ties:
-        for candidate in tie_candidates(world, net, low, high):
+    for way in ties:
+        for candidate in tie_candidates(world, way):
             if keep(candidate):
-                required[(net, candidate.connection)].append(candidate)
-        if not required[(net, f"tie:{net}:{low[0]:g}-{high[0]:g}")]:
-            raise RoutingError(f"no Metal2 strap joins the {net} bands at y {low[0]:g} and {high[0]:g} um")
+                required[(way.net, candidate.connection)].append(candidate)
+        if not required[(way.net, f"tie:{way.net}:{way.low:g}-{way.high:g}")]:
+            raise RoutingError(f"no Metal2 strap joins the {way.net} bands at y {way.low:g} and {way.high:g} um")
 
     model = cp_model.CpModel()
     pick = [model.NewBoolVar(f"c{c.index}") for c in candidates]

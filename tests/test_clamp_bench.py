@@ -6,7 +6,7 @@ import pytest
 
 from corners import CORNERS, header
 from deft_ring.bench import clamp
-from deft_ring.bench.diode import metres
+from deft_ring.bench.modelcard import spice_number
 from deft_ring.bench.spice import BenchError, element_line, need, read_subckt, run
 
 CELLS = Path(__file__).parent.parent / "cells"
@@ -212,7 +212,7 @@ def chain_resistance(subckt):
     """
     total = 0.0
     for segment in subckt.instances("rhigh"):
-        length, width = metres(segment.params["l"]), metres(segment.params["w"])
+        length, width = spice_number(segment.params["l"]), spice_number(segment.params["w"])
         total += 1360 * length / (width - 0.08e-6) + 2 * 80e-6 / width
     return total
 
@@ -221,7 +221,7 @@ def test_rc_against_r_times_c(pdk_root, hv_typ):
     result, _ = hv_typ
     subckt = read_subckt(HV, "dr_clamp_hv")
     (capacitor,) = [e for e in subckt.instances("sg13_hv_nmos") if e.nodes[1] == "rc" and e.nodes[0] == e.nodes[2]]
-    area = metres(capacitor.params["w"]) * metres(capacitor.params["l"]) * int(capacitor.params.get("m", 1))
+    area = spice_number(capacitor.params["w"]) * spice_number(capacitor.params["l"]) * int(capacitor.params.get("m", 1))
     hand = chain_resistance(subckt) * area * oxide_capacitance(pdk_root / "ihp-sg13g2") * 1e6
     # the MOS capacitor is small in depletion while rc is low, so the time is under R x C
     assert 0.75 * hand < result["rc_us"] < hand

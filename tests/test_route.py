@@ -157,17 +157,13 @@ def test_strap_without_a_band_above_fails(kit):
 
 
 def test_tie_candidates_span_the_way_the_placer_keeps(kit):
-    world = route.World(kit, 40.0)
+    world = World(kit, 40.0)
     way = next(way for way in tie_ways(kit) if (way.net, way.low, way.high) == ("iovss", 34.5, 126.0))
 
-    found = route.tie_candidates(world, "iovss", (34.5, 60.0), (126.0, 134.0))
+    found = route.tie_candidates(world, way)
 
     strips = [candidate.rects[0] for candidate in found]
     assert min(strip.x0 for strip in strips) == pytest.approx(way.edge)
     assert max(strip.x1 for strip in strips) == pytest.approx(40.0 - way.edge, abs=route.TIE_STEP)
     assert all((strip.y0, strip.y1) == (way.y0, way.y1) for strip in strips)
-
-
-def test_tie_between_bands_that_are_no_neighbours_fails(kit):
-    with pytest.raises(route.RoutingError, match="no tie way"):
-        route.tie_candidates(route.World(kit, 40.0), "iovss", (7.0, 32.5), (126.0, 134.0))
+    assert {candidate.connection for candidate in found} == {"tie:iovss:34.5-126"}

@@ -28,15 +28,6 @@ DEVICES = {device for _, device, _, _ in DIODES}
 # leaf net on each port of a unit; the pad port is on the leaf's signal net
 RAILS = {"vdd": "iovdd", "vss": "iovss"}
 
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
-
-def metres(text):
-    text = text.strip().lower()
-    if text and text[-1] in SI:
-        return float(text[:-1]) * SI[text[-1]]
-    return float(text)
-
 
 @dataclass(frozen=True)
 class Unit:
