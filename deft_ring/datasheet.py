@@ -171,6 +171,8 @@ def our_corner(figures, name, source):
                                  number(figures, f"{base}.toggle.fails_mhz", source), f"{source}: {base}.toggle"),
         "toggle_slew": number(figures, f"{base}.toggle.slew_ns", source),
         "toggle_load": number(figures, f"{base}.toggle.load_pf", source),
+        "toggle_periods": (number(figures, f"{base}.toggle.judged_periods", source),
+                           number(figures, f"{base}.toggle.periods", source)),
         "leakage_high": number(figures, f"{leakage}.high", source),
         "leakage_low": number(figures, f"{leakage}.low", source),
         "energy_rise": energy["rise"],
@@ -442,12 +444,15 @@ def document(figures, source, corners, kits, budget, image):
                         [[kit_id(c.name), f"``{path}``", c.name, f"{low:g} V"]
                          for c, (path, low, _) in zip(corners, kits)])
     toggles = sorted({(c.values["toggle_slew"], c.values["toggle_load"]) for c in corners})
+    windows = sorted({c.values["toggle_periods"] for c in corners})
     methods = (
         f"The small-signal pad capacitance is taken at {AC_HZ / 1e6:g} MHz with the supplies up and the pad at "
         "iovdd/2. The Liberty's pad capacitance is the charge that the pad source gives over the full pad edges "
         "divided by the swing, for rise and fall. The input thresholds are the pad voltages at which p2c crosses "
         "vdd/2 on DC sweeps up and down, and the hysteresis is their difference. The maximum toggle rate is the "
-        "highest pad frequency at which p2c still swings to within 10% of each rail, at an input slew and load of "
+        "highest pad frequency at which p2c still swings to within 10% of each rail in each of the last "
+        f"{join_words(f'{judged:g} of {periods:g}' for judged, periods in windows)} pad periods, at an input slew "
+        "and load of "
         f"{join_words(f'{slew:g} ns and {load:g} pF' for slew, load in toggles)}. It is bracketed by bisection, "
         "and the passing end is quoted, rounded down.")
     power = (

@@ -289,6 +289,7 @@ def test_missing_figures_file_fails(kit_root, tmp_path):
     "corners.typ.thresholds_v.rising",
     "corners.slow.leakage_pw.low",
     "corners.fast.toggle.fails_mhz",
+    "corners.slow.toggle.judged_periods",
     "corners.slow.tables_ns.cell_fall",
     "corners.fast.energy_pj.vdd.fall",
     "corners.slow.pad_capacitance_pf.small_signal",

@@ -149,6 +149,7 @@ def characterise_corner(runs, slice_, folder):
         "thresholds_v": {"rising": thresholds["rising"], "falling": thresholds["falling"],
                          "hysteresis": thresholds["rising"] - thresholds["falling"]},
         "toggle": {"slew_ns": DATASHEET_SLEW_NS, "load_pf": DATASHEET_LOAD_PF,
+                   "periods": sim.PERIODS, "judged_periods": sim.JUDGED,
                    "passes_mhz": toggle[0] / 1e6, "fails_mhz": toggle[1] / 1e6},
         "transfer": {"up": thin(thresholds["transfer_up"]), "down": thin(thresholds["transfer_down"])},
     }

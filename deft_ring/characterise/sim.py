@@ -18,6 +18,8 @@ SLOW_STEP = 20e-12    # s, step limit of runs that only integrate a charge
 SETTLED = 0.02        # share of vdd from its rail at which p2c counts as settled
 CHARGE_STEP = 0.05    # V, half the step of the charge run for pad capacitance
 AC_HZ = 10e6          # frequency of the small-signal pad capacitance
+PERIODS = 12          # pad periods of a toggle run
+JUDGED = 4            # the last periods of a toggle run, in each of which p2c must swing
 
 
 @dataclass(frozen=True)
@@ -291,18 +293,31 @@ def read_wrdata(path):
     return points
 
 
-def swings(sim, folder, name, source, end, window):
-    """Least and greatest p2c in the window (s, s) of a run with this pad source."""
-    body = [f"tran 5p {end:.6g} 0 {MAX_STEP:.6g}",
-            f"meas tran least min v(p2c) from={window[0]:.6g} to={window[1]:.6g}",
-            f"meas tran most max v(p2c) from={window[0]:.6g} to={window[1]:.6g}",
-            "echo least = $&least", "echo most = $&most"]
+def swings(sim, folder, name, source, end, windows):
+    """Least and greatest p2c in each window (s, s) of a run with this pad source, as (least, most) pairs."""
+    body = [f"tran 5p {end:.6g} 0 {MAX_STEP:.6g}"]
+    for index, (start, stop) in enumerate(windows):
+        body += [f"meas tran least_{index} min v(p2c) from={start:.6g} to={stop:.6g}",
+                 f"meas tran most_{index} max v(p2c) from={start:.6g} to={stop:.6g}",
+                 f"echo least_{index} = $&least_{index}", f"echo most_{index} = $&most_{index}"]
     figures = run(sim.deck(name, source, "\n".join(body)), folder, name, sim.kit_root)
-    return need(figures, "least", "most", deck=f"({name})")
+    levels = need(figures, *(f"{kind}_{index}" for index in range(len(windows)) for kind in ("least", "most")),
+                  deck=f"({name})")
+    return list(zip(levels[::2], levels[1::2]))
 
 
-def toggles(sim, folder, frequency, slew, load, periods=4):
-    """True when p2c swings to within 10% of each rail over the last two of a few pad periods."""
+def swings_in_each(levels, vdd):
+    """True when p2c reaches within 10% of vdd and of 0 V in every window of (least, most) pairs."""
+    if not levels:
+        raise BenchError("no window to judge p2c's swing in")
+    return all(least <= 0.1 * vdd and most >= 0.9 * vdd for least, most in levels)
+
+
+def toggles(sim, folder, frequency, slew, load):
+    """True when p2c swings to within 10% of each rail in each of the last JUDGED of PERIODS pad periods.
+
+    The early periods are not judged: above its true rate p2c follows the first pad edges and then sticks
+    at one level. A window of one period holds a whole cycle of p2c however late p2c runs behind the pad."""
     corner = sim.corner
     period = 1 / frequency
     edge = ramp(slew)
@@ -310,9 +325,9 @@ def toggles(sim, folder, frequency, slew, load, periods=4):
         return False
     source = (f"Vpad pad 0 PULSE(0 {corner.vddio:g} {START:.6g} {edge:.6g} {edge:.6g} "
               f"{period / 2 - edge:.6g} {period:.6g})\nCtoggle p2c 0 {load:g}p")
-    end = START + periods * period
-    least, most = swings(sim, folder, f"toggle_{frequency / 1e6:.0f}MHz", source, end, (end - 2 * period, end))
-    return least <= 0.1 * corner.vdd and most >= 0.9 * corner.vdd
+    windows = [(START + k * period, START + (k + 1) * period) for k in range(PERIODS - JUDGED, PERIODS)]
+    levels = swings(sim, folder, f"toggle_{frequency / 1e6:.0f}MHz", source, windows[-1][1], windows)
+    return swings_in_each(levels, corner.vdd)
 
 
 def passes_pulse(sim, folder, width, slew, load):
@@ -326,8 +341,8 @@ def passes_pulse(sim, folder, width, slew, load):
               f"{START + edge + flat:.6g} {corner.vddio:g} {START + 2 * edge + flat:.6g} 0)"
               f"\nCtoggle p2c 0 {load:g}p")
     end = START + 2 * edge + flat + 6e-9
-    least, most = swings(sim, folder, f"pulse_{width * 1e12:.0f}ps", source, end, (START + width, end))
-    return most >= 0.9 * corner.vdd and least <= 0.1 * corner.vdd
+    levels = swings(sim, folder, f"pulse_{width * 1e12:.0f}ps", source, end, [(START + width, end)])
+    return swings_in_each(levels, corner.vdd)
 
 
 def bisect(passes, good, bad, steps):
