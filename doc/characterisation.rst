@@ -76,10 +76,14 @@ Beside the tables, each corner has these runs:
 - input thresholds on a DC sweep of the pad up and one down, the transfer curves kept for the
   datasheet's figure;
 - the maximum toggle rate: the highest pad frequency at which p2c still swings to within 10% of each
-  rail over the last two of four periods, at 0.2 ns edges and 0.03 pF, bisected in eight runs between
-  50 MHz and 5 GHz. A bracket whose ends do not pass and fail as they must is an error, never a
-  figure, and so is one whose failing end lies where the 0.25 ns pad ramps no longer fit in half a
-  period (2 GHz).
+  rail in each of the last four of twelve periods, at 0.2 ns edges and 0.03 pF, bisected in eight runs
+  between 50 MHz and 5 GHz. Each judged period is a window of its own, so a run in which p2c follows
+  the first pad edges and then sticks at one level fails. A bracket whose ends do not pass and fail as
+  they must is an error, never a figure, and so is one whose failing end lies where the 0.25 ns pad
+  ramps no longer fit in half a period (2 GHz). In the run of ``deft-ring characterise --jobs 6`` on
+  8a800a7 the rate passes at 1,083.7 MHz and fails at 1,103.4 MHz at typ, 857.7 and 873.3 MHz at
+  slow, and 1,274.1 and 1,297.3 MHz at fast. At typ the pulse method gives 1,052.1 MHz, a ratio of
+  1.030.
 
 At the typical corner each kind of figure that signoff does not simulate again is also measured a
 second way, and the characteriser stops when the two disagree:

@@ -477,6 +477,25 @@ dr_input_3v3. It is kept here as E1.
        tests/test_esd_drc.py (``test_strap_width``); the resistance of the new path is for the HBM bench
        on the klayout-pex netlist to judge (signoff/pending, ``deft_ring:spec:hbm_bvdss``)
 
+Found in the characteriser's runs
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The toggle run judged the last two of four periods, where p2c's start-up edges fell; rates at
+       which p2c had stuck passed, 26% high at fast.
+     - serious
+     - each of the last four of twelve periods judged
+     - tests/test_toggle.py
+
 Where a diode area loses its scale
 ----------------------------------
 
