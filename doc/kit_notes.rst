@@ -447,6 +447,14 @@ w=7.5e-07 l=1.3e-07 ...``), and every wiring capacitor named by its nets (``Cext
 18.2675f``). The ports follow kpex's own LVS, in another order than the schematic's where the netlists
 do not match, so the project's readers and signoff take the ports by name.
 
+The order of the devices is not the same from one run to the next. Two runs of ``make kpex`` on
+dr_input_3v3 from the same flat GDS, one beside the characteriser's run on 8a800a7 and one in .ci/run on
+319da63, wrote the same 142 elements in another order, and the LVS netlist CELL_extracted.cir of the
+kit's deck differed in the same way. ngspice's figures on the two netlists differ in the fourth digit:
+at typ the triangle thresholds of the datasheet's second methods moved by 3.0 and 5.7 mV, and one
+Liberty value of deft_ring_typ.lib by 0.001, inside the 1% to which signoff's rebuilt check holds
+Liberty figures.
+
 kpex's own comparison reports "Netlists don't match" on every cell here. It runs the kit's deck with
 device combination off, so a schematic that writes six units as ``m=6`` or a finger block as one device
 does not match the layout's separate devices. Its schematic reader also takes an ESD unit only as a D
