@@ -7,15 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from corners import LOCKED
 from deft_ring.bench.spice import BenchError
-from deft_ring.characterise import corners, run, sim
+from deft_ring.characterise import run, sim
 
-ROOT = Path(__file__).parent.parent
 # the netlist that deft-ring characterise reads, as signoff extract writes it from the klayout-pex netlist
-NETLIST = ROOT / "build" / "extracted" / "dr_input_3v3.spice"
-LOCKED = ROOT / "signoff" / "deft_ring.limits.toml"
-
-
+NETLIST = Path(__file__).parent.parent / "build" / "extracted" / "dr_input_3v3.spice"
 VDD = 1.2
 
 
@@ -42,9 +39,8 @@ def test_no_window_is_an_error():
 
 def test_a_window_that_ngspice_printed_no_level_for_fails(monkeypatch):
     monkeypatch.setattr(sim, "run", lambda *args: {"least_0": 0.0, "most_0": 1.2, "least_1": 0.0})
-    typ = corners.read(LOCKED)[0]
     with pytest.raises(BenchError, match="printed no most_1"):
-        sim.swings(sim.Slice(NETLIST, typ, Path("/nowhere")), Path("/nowhere"), "case", "", 1e-9,
+        sim.swings(sim.Slice(NETLIST, LOCKED["typ"], Path("/nowhere")), Path("/nowhere"), "case", "", 1e-9,
                    [(0, 0.5e-9), (0.5e-9, 1e-9)])
 
 
@@ -55,8 +51,7 @@ def test_the_judged_periods_follow_the_start_up_ones(monkeypatch):
         seen.extend(windows)
         return [(0.0, 1.2)] * len(windows)
     monkeypatch.setattr(sim, "swings", swings)
-    typ = corners.read(LOCKED)[0]
-    assert sim.toggles(sim.Slice(NETLIST, typ, Path("/nowhere")), Path("/nowhere"), 1e9, 0.2e-9, 0.03)
+    assert sim.toggles(sim.Slice(NETLIST, LOCKED["typ"], Path("/nowhere")), Path("/nowhere"), 1e9, 0.2e-9, 0.03)
     assert len(seen) == sim.JUDGED
     assert seen[0][0] == pytest.approx(sim.START + (sim.PERIODS - sim.JUDGED) * 1e-9)
     assert seen[-1][1] == pytest.approx(sim.START + sim.PERIODS * 1e-9)
@@ -66,8 +61,7 @@ def test_the_judged_periods_follow_the_start_up_ones(monkeypatch):
 
 def fast_slice(pdk_root):
     assert NETLIST.is_file(), f"{NETLIST} missing; signoff extract signoff/deft_ring.toml dr_input_3v3 writes it"
-    fast = {c.name: c for c in corners.read(LOCKED)}["fast"]
-    return sim.Slice(NETLIST, fast, pdk_root / "ihp-sg13g2")
+    return sim.Slice(NETLIST, LOCKED["fast"], pdk_root / "ihp-sg13g2")
 
 
 def toggles(slice_, folder, megahertz):
