@@ -1,7 +1,8 @@
 * dr_clamp_hv: RC-triggered rail clamp between iovdd and iovss, hv devices
 * rhigh from iovdd charges a MOS capacitor; while rc lags a fast edge, three inverters drive the gate of
-* the clamp NMOS high. 88 fingers of 40 um hold iovdd at 3.5 V or less at 1.33 A at the slow corner.
-* XD decouples the bare rail, so that the first nanosecond of a zap does not outrun the trigger.
+* the clamp NMOS high. 88 fingers of 40 um hold iovdd at 3.5 V or less at 1.33 A with a 10 ns rise at the
+* slow corner. XD decouples the bare rail, so that the first nanosecond of that rise does not outrun the
+* trigger; a 2 ns rise still does (doc/leaves.rst, dr_clamp).
 
 .subckt dr_clamp_hv iovdd iovss
 XR1 iovdd r1 iovss rhigh w=0.5u l=32u b=0

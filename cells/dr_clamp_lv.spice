@@ -1,6 +1,7 @@
 * dr_clamp_lv: RC-triggered rail clamp between vdd and vss, lv devices
 * rhigh from vdd charges a MOS capacitor; while rc lags a fast edge, three inverters drive the gate of
-* the clamp NMOS up to vdd. 140 fingers of 50 um hold vdd at 1.0 V or less at 1.33 A at the slow corner.
+* the clamp NMOS up to vdd. 140 fingers of 50 um hold vdd at 1.0 V or less at 1.33 A with a 10 ns rise at
+* the slow corner; a 2 ns rise lifts vdd past 1.0 V (doc/leaves.rst, dr_clamp).
 
 .subckt dr_clamp_lv vdd vss
 XR1 vdd r1 vss rhigh w=0.5u l=32u b=0

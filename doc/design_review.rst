@@ -496,6 +496,25 @@ Found in the characteriser's runs
      - each of the last four of twelve periods judged
      - tests/test_toggle.py
 
+Found in probes of the rail clamp
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A 2 ns current rise lifts unpowered rails past the clamp holds and the input pad past 5.3 V; a
+       1 us supply ramp through a package lifts iovdd past 5.3 V.
+     - serious
+     - none; limits documented
+     - ``deft_ring:spec:hbm_bvdss``; ramp: nothing
+
 Where a diode area loses its scale
 ----------------------------------
 

@@ -248,11 +248,12 @@ the same width written as m fingers of 40 um follows the DC value within the pul
 extracts the drawn fingers one by one, so the clamp schematics write the NMOS as m fingers.
 
 With no other capacitance on an unpowered rail, the current ramp of a zap lifts the rail by several
-volts within 0.4 ns, before a three-inverter trigger has lifted the clamp's gate. The drawn
-dr_clamp_hv without its decoupling capacitor, extracted, peaked at 3.72 V at the slow corner in that
-first nanosecond and settled at 3.08 V. Two, three and four sg13_hv_nmos fingers of 20 by 13.5 um
-across the rail (about 2.4, 3.6 and 4.8 pF) gave 3.28, 3.19 and 3.13 V, the last being the settled
-value at the end of the ramp.
+volts within 0.4 ns, before a three-inverter trigger has lifted the clamp's gate. The drawn dr_clamp_hv
+without its decoupling capacitor, extracted, peaked at 3.72 V at the slow corner in that first
+nanosecond and settled at 3.08 V. Two, three and four sg13_hv_nmos fingers of 20 by 13.5 um across the
+rail (about 2.4, 3.6 and 4.8 pF) gave 3.28, 3.19 and 3.13 V, the last being the settled value at the
+end of the ramp. All of these were taken with the clamp bench's current rise of 10 ns; section dr_clamp
+of doc/leaves.rst gives what a 2 ns rise does.
 
 OpenROAD's pad flow with a slice
 --------------------------------

@@ -325,20 +325,22 @@ follows it and the gate stays low. No gate has an antenna diode.
      - decoupling capacitor of the bare rail
 
 Each clamp is sized by its share of the BVDSS row of its domain. At 2 kV the HBM current is 1.33 A.
-The hv clamp holds iovdd at 3.5 V or less, which leaves 1.8 V of the 5.3 V row to a primary diode of
-about 600 um2 and the straps. The lv clamp's gate rises no higher than the rail it clamps, so it needs
-about 1 V across it in any width that fits. It holds vdd at 1.0 V or less, which leaves 1.0 V of the
-2.0 V row to the primary diode of the 1.2 V slice. Both close at the slow corner, where the hv clamp
-NMOS alone, with its gate at its drain, drops 3.41 V at 3,000 um and 3.11 V at 3,500 um, and the lv
-one 0.93 V at 6,000 um and 0.88 V at 7,000 um (the clamp sizing probe of doc/kit_notes.rst).
+With a current rise of 10 ns (the clamp bench's pulse) the hv clamp holds iovdd at 3.5 V or less, which
+leaves 1.8 V of the 5.3 V row to a primary diode of about 600 um2 and the straps. The lv clamp's gate
+rises no higher than the rail it clamps, so it needs about 1 V across it in any width that fits. With
+the same pulse it holds vdd at 1.0 V or less, which leaves 1.0 V of the 2.0 V row to the primary diode
+of the 1.2 V slice. Both close at the slow corner, where the hv clamp NMOS alone, with its gate at its
+drain, drops 3.41 V at 3,000 um and 3.11 V at 3,500 um, and the lv one 0.93 V at 6,000 um and 0.88 V at
+7,000 um (the clamp sizing probe of doc/kit_notes.rst).
 
-The inverters are skewed for the event: the first and the third pull up hard and hold their outputs
-low with small NMOS, the second pulls down hard. An unpowered iovdd that sees the current ramp of a zap
+The inverters are skewed for the event: the first and the third pull up hard and hold their outputs low
+with small NMOS, the second pulls down hard. An unpowered iovdd that sees the current ramp of a zap
 rises several volts within 0.4 ns, before the trigger has lifted the gate of the clamp NMOS. Drawn
 without XD, the extracted hv clamp peaked at 3.72 V at slow in that first nanosecond and then settled
-at 3.08 V (the same probe). XD adds about 4.6 pF across the rail, which slows that first
-rise until the gate is up, and the peak becomes the settled value at the end of the ramp. The lv clamp
-has no such peak.
+at 3.08 V (the same probe). XD adds about 4.6 pF across the rail, which slows that first rise until the
+gate is up, and the peak becomes the settled value at the end of the ramp. With the 10 ns rise the lv
+clamp has no such peak. A 2 ns rise, the fast end of the HBM standard, still lifts an unpowered iovdd
+past 3.5 V and vdd past 1.0 V at every corner before the gate is up (design review P1).
 
 Layout
 ~~~~~~

@@ -447,7 +447,9 @@ Supply slices
 dr_rail_iovdd and dr_rail_vdd are the supply pads of a bank, CLASS PAD POWER on dr_ioSite. Their bond
 pad is the rail itself, and carries no pad net of its own. Each holds the rail clamp of its domain and
 the anti-parallel diodes between the two grounds. One recipe each in deft_ring/slices.py places them
-with the same placer and router as the input slice.
+with the same placer and router as the input slice. Each supply must rise from 0 V over 10 us or
+longer. A faster ramp fires the rail clamp, and on a 1 us ramp through a bond wire and package the hv
+clamp switches on and off and lifts iovdd past the 5.3 V BVDSS minimum (design review P1).
 
 .. list-table::
    :header-rows: 1

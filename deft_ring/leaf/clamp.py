@@ -90,8 +90,9 @@ def draw(kit, flavour):
     resistor_top = max(body.top for body in segments)
     bottom = min(body.bottom for body in segments)
 
-    # the hv clamp's decoupling capacitor under the resistor, its gate bar on top: it slows the first
-    # nanosecond of a zap on an otherwise bare rail until the trigger has turned the clamp on
+    # the hv clamp's decoupling capacitor under the resistor, its gate bar on top: on an otherwise bare
+    # rail it slows the first nanosecond of a zap with a 10 ns current rise until the trigger has turned
+    # the clamp on; a 2 ns rise outruns it (doc/leaves.rst, dr_clamp)
     decoupling_strip = None
     if flavour.decoupling:
         width, length, fingers = flavour.decoupling
